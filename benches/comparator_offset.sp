@@ -1,0 +1,45 @@
+comparator offset referred to inp
+
+* supplies and comparator bias
+vdd vdd 0 {vdd}
+xref vbcmp vbcmp vdd vdd sg13_lv_pmos w=8u l=1u
+iref vbcmp 0 5u
+
+* clock and enable through kit buffers
+vclk clks 0 pulse(0 {vdd} 10n 150p 150p 24.85n 50n)
+ven ens 0 pulse(0 {vdd} 5n 150p 150p 10u 20u)
+xbclk clk clks vdd 0 sg13g2_buf_2
+xben en ens vdd 0 sg13g2_buf_2
+
+* inn sits on a vr-like source, inp ramps from -6 mV to +6 mV over 48 strobes
+vinn inns 0 {vdd/3}
+rinn inns inn 5k
+cinn inn 0 4p
+vinp inps 0 pwl(0 {vdd/3-6m} 60n {vdd/3-6m} 2460n {vdd/3+6m})
+rinp inps inp 20k
+cinp inp inn 100f
+cinpg inp 0 20f
+
+xdut vdd 0 inp inn clk en vbcmp out comparator
+cout out 0 5f
+
+.tran 0.5n 2500n
+
+.control
+run
+let half = v(vdd)[0]/2
+meas tran tfirst when v(clk)=$&half fall=1
+meas tran tflip when v(out)=$&half rise=1 td=40n
+let tstrobe = tfirst + 50e-9*floor((tflip - tfirst)/50e-9)
+let tbefore = tstrobe - 1e-9
+let tprev = tstrobe - 51e-9
+let vdiff = v(inp) - v(inn)
+meas tran vnow find vdiff at=$&tbefore
+meas tran vprev find vdiff at=$&tprev
+* one LSB of tap 0 is counted on 160 fF over 25 ns
+let offset_mv = 1e3*abs((vnow + vprev)/2)
+let offset_na = offset_mv*1e-3*160e-15/25e-9*1e9
+print offset_mv offset_na
+.endc
+
+.end

@@ -1,0 +1,122 @@
+captap oppoint: amplifier headroom at both full-scale codes
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm bias
+
+* amplifier, outputs joined to the feedback ports as in dac
+.include circuits/tia.sp
+xtia vdd 0 sump sumn outp outn outp outn vbtail vbcasp vbcasn vbout vbn vbnc vcm tia
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* static tap controls through a buffer's output resistance
+* clk is held low, so every tap latch is transparent and follows its bit
+vclk clks 0 0
+rclk clks clk 2k
+vcal cals 0 0
+rcal cals cal 2k
+vtrim0 t0 0 0
+vtrim1 t1 0 0
+vtrim2 t2 0 0
+vtrim3 t3 0 0
+rtrim4 vdd t4 2k
+vd0 d0s 0 0
+vd1 d1s 0 0
+vd2 d2s 0 0
+vd3 d3s 0 0
+vd4 d4s 0 0
+vd5 d5s 0 0
+rd0 d0s d0 2k
+rd1 d1s d1 2k
+rd2 d2s d2 2k
+rd3 d3s d3 2k
+rd4 d4s d4 2k
+rd5 d5s d5 2k
+
+* taps, ical parked on vr as after calibration
+xtap0 vdd 0 vbp vbpc clk d0 cal t0 t1 t2 t3 t4 sump sumn vr tap units=16
+xtap1 vdd 0 vbp vbpc clk d1 cal t0 t1 t2 t3 t4 sump sumn vr tap units=79
+xtap2 vdd 0 vbp vbpc clk d2 cal t0 t1 t2 t3 t4 sump sumn vr tap units=156
+xtap3 vdd 0 vbp vbpc clk d3 cal t0 t1 t2 t3 t4 sump sumn vr tap units=156
+xtap4 vdd 0 vbp vbpc clk d4 cal t0 t1 t2 t3 t4 sump sumn vr tap units=79
+xtap5 vdd 0 vbp vbpc clk d5 cal t0 t1 t2 t3 t4 sump sumn vr tap units=16
+
+* replicas for Vdsat, same sizes as in ota.sp
+* their terminals are set from the operating point, because device
+* parameters inside the cells are not reachable once the tool renumbers them
+vrs rsrc 0 0
+vrgp rgp 0 0
+vrdp rdp 0 0
+xrepdrv rdp rgp rsrc rsrc sg13_lv_pmos w=5u l=0.25u m=16
+vrgn rgn 0 0
+vrdn rdn 0 0
+xrepload rdn rgn 0 0 sg13_lv_nmos w=4u l=1u m=56
+vrgt rgt 0 0
+vrdt rdt 0 0
+xreptail rdt rgt rsrc rsrc sg13_lv_pmos w=6u l=1u m=30
+
+.control
+* results are kept in shell variables, because every op opens a new plot
+set outmin = 10
+set satmin = 10
+set tailmin = 10
+repeat 2
+  op
+  let x = v(vdd)
+  set vsup = "$&x"
+  let x = v(xtia.xota.op)
+  set vop = "$&x"
+  let x = v(xtia.xota.on)
+  set von = "$&x"
+  let x = v(xtia.xota.tail)
+  set vtl = "$&x"
+  let x = v(vbout)
+  set vbo = "$&x"
+  let x = v(vbtail)
+  set vbt = "$&x"
+  let x = v(outp)
+  set vo1 = "$&x"
+  let x = v(outn)
+  set vo2 = "$&x"
+  let x = min($outmin, min(min($vo1, $vsup - $vo1), min($vo2, $vsup - $vo2)))
+  set outmin = "$&x"
+
+  * outp side driver and load, then the tail
+  alter vrs dc=$vsup
+  alter vrgp dc=$vop
+  alter vrdp dc=$vo1
+  alter vrgn dc=$vbo
+  alter vrdn dc=$vo1
+  alter vrgt dc=$vbt
+  alter vrdt dc=$vtl
+  op
+  let x = min($satmin, min($vsup - $vo1 - abs(@n.xrepdrv.nsg13_lv_pmos[vdss]), $vo1 - abs(@n.xrepload.nsg13_lv_nmos[vdss])))
+  set satmin = "$&x"
+  let x = min($tailmin, $vsup - $vtl - abs(@n.xreptail.nsg13_lv_pmos[vdss]))
+  set tailmin = "$&x"
+
+  * outn side
+  alter vrgp dc=$von
+  alter vrdp dc=$vo2
+  alter vrdn dc=$vo2
+  op
+  let x = min($satmin, min($vsup - $vo2 - abs(@n.xrepdrv.nsg13_lv_pmos[vdss]), $vo2 - abs(@n.xrepload.nsg13_lv_nmos[vdss])))
+  set satmin = "$&x"
+
+  * second pass at 111111
+  alter vd0 dc=$vsup
+  alter vd1 dc=$vsup
+  alter vd2 dc=$vsup
+  alter vd3 dc=$vsup
+  alter vd4 dc=$vsup
+  alter vd5 dc=$vsup
+end
+let satmv = 1000 * $satmin
+let tailmv = 1000 * $tailmin
+echo "out_margin_v = $outmin"
+echo "sat_margin_mv = $&satmv"
+echo "tail_margin_mv = $&tailmv"
+.endc
+.end

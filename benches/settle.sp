@@ -1,0 +1,51 @@
+* captap settle: full-scale steps of the tia driven by six taps
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm bias
+
+* amplifier, outputs joined to the feedback ports as in dac
+.include circuits/tia.sp
+xtia vdd 0 sump sumn outp outn outp outn vbtail vbcasp vbcasn vbout vbn vbnc vcm tia
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* tap clock, 20 MHz through a kit buffer, falling at 25 ns and every 50 ns after
+vclk clkg 0 pulse(0 {vdd} 0 150p 150p 24.85n 50n)
+rclk clkg clka 1k
+xbufclk clk clka vdd 0 sg13g2_buf_2
+
+* data for all six taps, changed 0.3 ns after a rising edge as the register does
+* the taps step up at the falling edge at 225 ns and down at 425 ns
+vdat datg 0 pwl(0 0 200.3n 0 200.45n {vdd} 400.3n {vdd} 400.45n 0)
+rdat datg data 1k
+xbufdat d data vdd 0 sg13g2_buf_2
+
+* static controls through a buffer's output resistance
+vcal cals 0 0
+rcal cals cal 2k
+vtrim0 t0 0 0
+vtrim1 t1 0 0
+vtrim2 t2 0 0
+vtrim3 t3 0 0
+rtrim4 vdd t4 2k
+
+* taps, ical parked on vr as after calibration
+xtap0 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sump sumn vr tap units=16
+xtap1 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sump sumn vr tap units=79
+xtap2 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sump sumn vr tap units=156
+xtap3 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sump sumn vr tap units=156
+xtap4 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sump sumn vr tap units=79
+xtap5 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sump sumn vr tap units=16
+
+.control
+save v(outp) v(outn) v(clk) v(vdd)
+tran 50p 620n 0 100p
+let vout = v(outp) - v(outn)
+let clock = v(clk)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat vout clock
+.endc
+.end

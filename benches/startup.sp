@@ -1,0 +1,62 @@
+* captap start-up: supply and reference ramped from zero in 1 us
+
+.include circuits/dac.sp
+.include circuits/tia.sp
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+iref vdd iref pwl(0 0 1u 10u)
+
+* clock held low through its kit buffer, so the taps' latches stay transparent
+* to their static data and the run needs no clock edges
+rclk clk_in 0 100
+xclkbuf clk clk_in vdd 0 sg13g2_buf_2
+
+* the logic's reset state: integrator held, trims at 16, comparator and branches off, mid-scale data
+rd0 d0 vdd 2k
+rd1 d1 0 2k
+rd2 d2 vdd 2k
+rd3 d3 0 2k
+rd4 d4 vdd 2k
+rd5 d5 0 2k
+rcal cal 0 2k
+rref ref 0 2k
+rint_rst int_rst vdd 2k
+rcmp_en cmp_en 0 2k
+rtrim_high trim_high vdd 2k
+rtrim_low trim_low 0 2k
+
+xdut vdd 0 iref clk d0 d1 d2 d3 d4 d5 cal cal cal cal cal cal ref ref ref int_rst cmp_en
++ trim_low trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_low trim_high
++ trim_low trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_low trim_high
++ trim_low trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_low trim_high
++ cmp outp outn dac
+
+cloadp outp 0 2p
+cloadn outn 0 2p
+ccmp cmp 0 5f
+
+.control
+save v(vdd) v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn)
++ v(xdut.vbnc) v(xdut.vbtail) v(xdut.vbcasp) v(xdut.vbcasn) v(xdut.vbout) v(xdut.vbcmp)
++ v(xdut.vr) v(xdut.vcm)
+tran 1n 10u 0 2n uic
+
+let supply = v(vdd)
+let vbp = v(xdut.vbp)
+let vbpc = v(xdut.vbpc)
+let vbn = v(xdut.vbn)
+let vbnc = v(xdut.vbnc)
+let vbtail = v(xdut.vbtail)
+let vbcasp = v(xdut.vbcasp)
+let vbcasn = v(xdut.vbcasn)
+let vbout = v(xdut.vbout)
+let vbcmp = v(xdut.vbcmp)
+let vr = v(xdut.vr)
+let vcm = v(xdut.vcm)
+let outcm = (v(outp) + v(outn)) / 2
+let sumcm = (v(xdut.sump) + v(xdut.sumn)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat supply vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm outcm sumcm
+.endc
+.end

@@ -1,0 +1,73 @@
+* captap ota: folded cascode, class-A output stage, resistive CMFB
+.subckt ota vdd vss inp inn outp outn cms cmi vbtail vbcasp vbcasn vbout vbn vbnc vcm
+
+* tail, 30 units of the vbtail reference (150 uA)
+* wide for a low Vdsat: the pair sits at vr + |Vgs| at ss_cold
+xmt tail vbtail vdd vdd sg13_lv_pmos w=6u l=1u m=30
+
+* input pair, bulk to source, weak inversion for headroom and gm
+xm1 fp inp tail tail sg13_lv_pmos w=4u l=0.25u m=14
+xm2 fn inn tail tail sg13_lv_pmos w=4u l=0.25u m=14
+
+* folding sinks, fixed part (100 uA)
+* kept well below the largest top current, so that an output stuck high
+* (input pair cut off) always recovers
+xmfp fp vbout vss vss sg13_lv_nmos w=4u l=1u m=20
+xmfn fn vbout vss vss sg13_lv_nmos w=4u l=1u m=20
+
+* folding sinks, CMFB part (80 uA)
+* short devices keep the mirror pole well above the CM crossover
+xmgp fp cmn vss vss sg13_lv_nmos w=2u l=0.25u m=8
+xmgn fn cmn vss vss sg13_lv_nmos w=2u l=0.25u m=8
+
+* cascodes, wide for a low Vdsat at ss_hot
+xmcnp op vbcasn fp vss sg13_lv_nmos w=30u l=0.5u
+xmcnn on vbcasn fn vss sg13_lv_nmos w=30u l=0.5u
+xmcpp op vbcasp tp vdd sg13_lv_pmos w=40u l=0.5u
+xmcpn on vbcasp tn vdd sg13_lv_pmos w=40u l=0.5u
+
+* top sources (110 uA), set by the CMFB
+* the ratios to the CMFB sinks balance the CMFB pair at vcm
+xmsp tp cmd vdd vdd sg13_lv_pmos w=2u l=0.25u m=11
+xmsn tn cmd vdd vdd sg13_lv_pmos w=2u l=0.25u m=11
+
+* output drivers, 0.2 to 0.5 mA over the codes
+xmop outp op vdd vdd sg13_lv_pmos w=5u l=0.25u m=16
+xmon outn on vdd vdd sg13_lv_pmos w=5u l=0.25u m=16
+
+* output loads (280 uA)
+* sized for the falling slew into 2 pF, not for the 70 uA DC sink
+xmlp outp vbout vss vss sg13_lv_nmos w=4u l=1u m=56
+xmln outn vbout vss vss sg13_lv_nmos w=4u l=1u m=56
+
+* Miller compensation, 1.9 pF with a 1.1 kOhm nulling resistor
+xccp op zp cap_cmim w=36u l=36u
+xrzp zp outp vss rppd w=1u l=4u
+xccn on zn cap_cmim w=36u l=36u
+xrzn zn outn vss rppd w=1u l=4u
+
+* CM sense, 100 kOhm each to keep the output stage gain, with lead
+* capacitors for the CM loop
+xrsp outp cms vss rppd w=0.5u l=190u
+xrsn outn cms vss rppd w=0.5u l=190u
+xcsp outp cms cap_cmim w=8u l=8u
+xcsn outn cms cap_cmim w=8u l=8u
+
+* CMFB amplifier
+* an NMOS pair, because a PMOS pair at vcm has no headroom at ss_cold
+xmct ct vbout vss vss sg13_lv_nmos w=4u l=1u m=8
+xmc1 cmd cmi ct vss sg13_lv_nmos w=10u l=0.5u
+xmc2 cmx vcm ct vss sg13_lv_nmos w=10u l=0.5u
+xmcd cmd cmd vdd vdd sg13_lv_pmos w=2u l=0.25u m=2
+xmcx cmx cmx vdd vdd sg13_lv_pmos w=2u l=0.25u m=2
+xmcm cmn cmx vdd vdd sg13_lv_pmos w=2u l=0.25u m=2
+xmcn cmn cmn vss vss sg13_lv_nmos w=2u l=0.25u m=2
+
+* input common-mode sinks, 0.75 of the tap current (188 uA each)
+* l=4u instead of the unit's 8u, width set by simulation
+* the cascode is dense to keep its drain capacitance off the summing node
+xmkp kp vbn vss vss sg13_lv_nmos w=8u l=4u m=45
+xmkn kn vbn vss vss sg13_lv_nmos w=8u l=4u m=45
+xmkcp inp vbnc kp vss sg13_lv_nmos w=10u l=0.3u m=12
+xmkcn inn vbnc kn vss sg13_lv_nmos w=10u l=0.3u m=12
+.ends ota

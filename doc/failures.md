@@ -1,0 +1,45 @@
+# Design failures
+
+Each entry is a failure met while building the design, with its cause and the fix.
+
+## Logic in d_cosim
+
+- **ngspice hung at the start of every whole-circuit run.** The d_cosim shim for Icarus loses output ports wider than 32 bits, and the first logic wrapper had one 48-bit output. Fix: the wrapper gives two 24-bit output ports, which the deck still lists as one vector.
+- **The logic's outputs came out in the wrong order.** d_cosim maps the first node of a SPICE vector to the most significant bit. Fix: the wrapper's port comments list the nodes first to last, and the harness follows them.
+- **Control lines read as file redirects.** In an ngspice control block, `>` and `<` in a `let` or `if` redirect output. Fix: the decks use `gt` and `lt`.
+
+## Bias
+
+- **The cascode lines floated at ss_hot.** The first bias tied the NMOS cascode's gate to the reference input but never drove the `vbnc` port. Fix: `vbnc` is taken from the reference input through a resistor.
+- **The PMOS replica's drain sat only 40 mV from vdd at ss_cold.** The resistor that sets the cascode's gate below the mirror's dropped 0.12 V, and the cascode's Vsg rose above the mirror's at -40 C. Fix: 0.29 V across that resistor, which leaves 0.28 V on the mirror at every corner.
+
+## Tap
+
+- **Tap 0's trim LSB could not be a width-scaled cell.** A 0.15 to 0.16 um cell at l=4u carries 0.92 to 1.93 times its width share over the corners, where a 4 um cell carries 0.93 to 0.96. Fix: a ladder that halves the current at every node, built from cells close to the unit's width, with the main source of whole unit cells plus one fractional cell.
+- **The major trim step came out 20% low at ss_hot.** With the used bits joined at the main source's drain (vdd - 0.25 V), the ladder cells had about 0.1 V across them. Fix: used bits go below the cascode and unused bits to a PMOS dump to vss, so every ladder drain sits near 0.5 V.
+- **Break before make on a falling bit.** The first NAND driver turned the sump switch off about 0.1 ns before the sumn switch came on, because the complementary latch output lags by an inverter. Fix: cross-coupled gate drivers in which each gate rises only after the other side's gate is low, with the cal gate in the same interlock.
+- **No hold margin at ff_cold.** With the transmission gate straight on d, the latch closed one inverter after the clock. Fix: an inverter ahead of the transmission gate.
+- **The 156-unit tap's latch was too slow.** After the hold fix, the minimum-size latch only reached 0.7 V before closing. Fix: the latch scales with the driver's multiplier.
+
+## Amplifier
+
+- **Outputs stuck at the rails in the first operating point.** The input pair's drains were on the wrong folding nodes, so the loop was positive. Fix: the drains were swapped.
+- **A second operating point with the outputs high and the pair cut off.** The common-mode feedback acted only on the top sources and could not supply the missing pair current. Fix: the feedback also drives part of the folding sinks, and the fixed sink stays below the largest top current. Recovery from forced-high initial conditions was run at every corner.
+- **The PMOS cascodes went into triode.** A cascode bias of vdd - 0.65 V left the top sources no room. Fix: a stacked replica bias for each cascode gate.
+- **Low DC gain.** 20 kOhm common-mode sense resistors loaded the outputs. Fix: 100 kOhm.
+- **Common-mode phase margin near zero.** Long mirror diodes in the feedback path with large ratios put a pole near 30 MHz. Fix: l=0.25u mirrors with 20 uA diodes.
+- **Settling of 31 to 34 ns.** The 190 uA output sinks limited the falling slew while the summing-node jump fed current back through Rf. Fix: 280 uA output loads.
+- **Summing-node split of 3 mV at ss_hot.** The cascodes left saturation. Fix: wider cascodes, lower current density on vbout and retuned cascode stacks.
+- **Settling of 21 ns at ss_cold.** The feedback set only 46 uA in the folding branches there, which limited the first stage's slew. Fix: a 100 uA fixed folding sink and rebalanced ratios, which also removed an 18 mV common-mode offset.
+- **Output loads 28% high.** A 4 um reference mirrored into 8 um loads, and the narrow-width effect differs. Fix: every device on vbout repeats the reference finger.
+- **Input sinks at 117 uA instead of 188 uA.** l=2u devices on the long unit's gate voltage. Fix: l=4u with the width set by simulation.
+
+## Comparator and calibration path
+
+- **4.6 mV offset from kickback.** The strobe coupled through the latch's inputs into the preamplifier and through the input devices' Cgd onto ical. Fix: PMOS cascodes with their gates on vss between the pair and the loads.
+- **The latch's offset dominated.** A preamplifier gain of 3 and minimum-length cross-coupled devices gave 2.4 mV referred to the input. Fix: a gain of about 5.4, 8 um2 latch inputs and l=0.5u cross-coupled devices.
+- **State-dependent load on the latch outputs.** The StrongARM drove the SR gates directly, and the nominal offset was -0.8 mV. Fix: an inverter on each output ahead of a NAND latch.
+- **One LSB of tap 0 gave only 4.7 mV at ss_hot.** About 200 fF sat on ical. Fix: fingered cascodes and a 55 fF Cint, since the preamplifier and the active branch already add about 120 fF.
+- **Branch switch too small.** A 0.5 um switch dropped 60 mV at ss_hot and pushed the cascode into triode. Fix: 2 um.
+- **Reset switch too weak.** 6.5 kOhm at ss_cold. Fix: 3 um with a half-size dummy for the injected charge.
+- **The kit's width mismatch does not shrink with m.** A single m=16 device keeps a 0.2% floor. Fix: each branch is split into four instances, as it will be in layout.
