@@ -63,6 +63,16 @@ if 31 - vecmax(codes) lt trim_margin
 end
 echo "trim_margin = $&trim_margin"
 
+* taps of a pair meet the same branch, so without mismatch their codes agree
+let pair_code_split = abs(code0 - code5)
+if abs(code1 - code4) gt pair_code_split
+  let pair_code_split = abs(code1 - code4)
+end
+if abs(code2 - code3) gt pair_code_split
+  let pair_code_split = abs(code2 - code3)
+end
+echo "pair_code_split = $&pair_code_split"
+
 * largest movement of vr while the taps and branches switch in and out of ical
 meas tran vr_quiet avg v(xdut.vr) from=5.95u to=6.0u
 meas tran vr_high max v(xdut.vr) from=6.05u to=9.2u

@@ -73,15 +73,17 @@ xckn clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * data latch, open while clk is low
 * The input inverter delays d past the late edge of clkb, which gives the hold.
-* Latch devices scale with the gate drivers they load, the keeper does not.
+* Latch devices scale with the gate drivers they load, the keeper does not. The
+* keeper is long: at l=0.5u it held the 16-unit tap's latch against a falling d
+* at ss_cold.
 xdap da d vdd vdd sg13_lv_pmos w=0.3u l=0.13u m={mdrv}
 xdan da d vss vss sg13_lv_nmos w=0.15u l=0.13u m={mdrv}
 xtdp dn clk da vdd sg13_lv_pmos w=0.5u l=0.13u m={mdrv}
 xtdn dn clkb da vss sg13_lv_nmos w=0.3u l=0.13u m={mdrv}
 xdip dq dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u m={mdrv}
 xdin dq dn vss vss sg13_lv_nmos w=0.3u l=0.13u m={mdrv}
-xdkp dn dq vdd vdd sg13_lv_pmos w=0.15u l=0.5u
-xdkn dn dq vss vss sg13_lv_nmos w=0.15u l=0.5u
+xdkp dn dq vdd vdd sg13_lv_pmos w=0.15u l=2u
+xdkn dn dq vss vss sg13_lv_nmos w=0.15u l=2u
 
 * cal latch
 xcap ca cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u m={mdrv}
@@ -90,8 +92,8 @@ xtcp cn clk ca vdd sg13_lv_pmos w=0.5u l=0.13u m={mdrv}
 xtcn cn clkb ca vss sg13_lv_nmos w=0.3u l=0.13u m={mdrv}
 xcip cq cn vdd vdd sg13_lv_pmos w=0.6u l=0.13u m={mdrv}
 xcin cq cn vss vss sg13_lv_nmos w=0.3u l=0.13u m={mdrv}
-xckp2 cn cq vdd vdd sg13_lv_pmos w=0.15u l=0.5u
-xckn2 cn cq vss vss sg13_lv_nmos w=0.15u l=0.5u
+xckp2 cn cq vdd vdd sg13_lv_pmos w=0.15u l=2u
+xckn2 cn cq vss vss sg13_lv_nmos w=0.15u l=2u
 
 * sump gate
 * A gate falls as soon as its side is chosen but rises only once the other side

@@ -94,8 +94,13 @@ gave three more cases.
        ical, and 78 uA flows into vr
      - serious
      - ref_en is registered on the falling edge, the edge on which the taps'
-       latches move cal
-     - ``calibrate`` (largest movement of vr during calibration)
+       latches move cal. Simulating it showed a larger effect of the same kind:
+       a branch turned on from zero drew 0.35 pC from vr and kicked vbn, and one
+       turned off pulled vbn down by 27 mV. The branches now run into a park
+       node from reset on, are steered into ical one at a time, and are cut from
+       vbn and vbnc before they stop
+     - ``calibrate`` (largest movement of vr during calibration, trim codes of
+       a run without mismatch within one code of each other)
    * - The rows of the extracted amplifier can pass on its schematic
      - Settling and phase margin are read from the schematic and pass while the
        drawn cell would miss

@@ -1,10 +1,9 @@
 // Shift register and successive-approximation trim controller of the captap DAC.
-// After reset release the controller trims the taps in the order 0, 5, 1, 4, 2, 3,
-// five bits each, two clocks a bit: a reset clock that sets the trial bit while the
-// integrator is held at vr, then an integrate clock whose comparison is strobed on
-// the falling edge and read at the next rising edge. Calibration ends with done at
-// the 61st clock after reset release, when the reference branches and the
-// comparator are turned off and every tap returns to the data path.
+// Two clocks after reset release the controller trims the taps in the order 0, 5,
+// 1, 4, 2, 3, five bits each and two clocks a bit: a clock that sets the trial bit
+// while the integrator is held at vr, then a clock whose comparison is strobed on
+// the falling edge and read at the next rising edge. done rises on the 61st clock
+// of the sequence, when the reference branches and the comparator turn off.
 
 `timescale 1ns / 1ps
 

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fir import ClockedRecord, errors_pct, impulse_weights, notch_db, tap_error_pct  # noqa: E402
-from waveforms import MeasurementError, read_table, signoff_dir  # noqa: E402
+from waveforms import MeasurementError, read_table, report  # noqa: E402
 
 # an output within 1% of full scale of the ideal FIR counts as valid
 VALID_BAND_PCT = 1.0
@@ -39,14 +39,7 @@ def measure(path):
 
 
 def main():
-    try:
-        figures = measure(os.path.join(signoff_dir(), "calibrate.dat"))
-    except MeasurementError as error:
-        print(f"calibrate_post: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("calibrate_post", measure, "calibrate.dat")
 
 
 if __name__ == "__main__":

@@ -54,13 +54,18 @@ def last_isolated_one(bits, start=0):
 
 
 def impulse_weights(record):
-    """Baseline and tap weights from the last impulse of the record."""
+    """Baseline and tap weights from the last impulse of the record.
+
+    The baseline is taken on both sides of the response and interpolated, so a
+    slow drift of the output after calibration does not end up in the late taps.
+    """
     index = last_isolated_one(record.bits)
-    if index + TAPS - 1 >= len(record.output):
+    if index + TAPS >= len(record.output):
         raise MeasurementError("the record ends inside the impulse response")
-    baseline = record.output[index - 1]
+    before, after = record.output[index - 1], record.output[index + TAPS]
+    baseline = before + (after - before) * np.arange(1, TAPS + 1) / (TAPS + 1)
     weights = record.output[index:index + TAPS] - baseline
-    return baseline, weights
+    return before, weights
 
 
 def tap_error_pct(weights):

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fir import TAPS, ClockedRecord, errors_pct  # noqa: E402
-from waveforms import MeasurementError, read_table, signoff_dir  # noqa: E402
+from waveforms import MeasurementError, read_table, report  # noqa: E402
 
 
 def last_run(record, value):
@@ -36,14 +36,7 @@ def measure(path):
 
 
 def main():
-    try:
-        figures = measure(os.path.join(signoff_dir(), "stream.dat"))
-    except MeasurementError as error:
-        print(f"stream_post: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("stream_post", measure, "stream.dat")
 
 
 if __name__ == "__main__":

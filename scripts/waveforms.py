@@ -100,3 +100,15 @@ def signoff_dir():
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set")
     return folder
+
+
+def report(label, measure, filename):
+    """Print the figures that measure finds in the run's file, or why it can't; the exit code."""
+    try:
+        figures = measure(os.path.join(signoff_dir(), filename))
+    except MeasurementError as error:
+        print(f"{label}: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -66,3 +66,14 @@ def test_clocked_record_refuses_a_second_reset():
     table["reset"] = np.where((table["time"] > 1e-6) & (table["time"] < 1.1e-6), 0.0, table["reset"])
     with pytest.raises(MeasurementError):
         ClockedRecord(table)
+
+
+def test_drifting_baseline_stays_out_of_the_weights():
+    weights = 1.6e-3 * UNITS
+    bits = calibrate_bits()
+    impulse = max(i for i, b in enumerate(bits) if b)
+    # 0.1 mV more each cycle from ten cycles before the impulse on
+    offsets = np.array([1e-4 * max(0, i - impulse + 10) for i in range(len(bits))])
+    table = clocked(bits, weights, low=-0.4, offsets=offsets)
+    _, measured = impulse_weights(ClockedRecord(table))
+    assert np.allclose(measured, weights, atol=1e-6)

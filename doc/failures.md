@@ -43,3 +43,11 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Branch switch too small.** A 0.5 um switch dropped 60 mV at ss_hot and pushed the cascode into triode. Fix: 2 um.
 - **Reset switch too weak.** 6.5 kOhm at ss_cold. Fix: 3 um with a half-size dummy for the injected charge.
 - **The kit's width mismatch does not shrink with m.** A single m=16 device keeps a 0.2% floor. Fix: each branch is split into four instances, as it will be in layout.
+- **The 16-unit taps missed a falling bit at ss_cold.** The latch's keeper (l=0.5u) held the internal node against the minimum-size input inverter, which only reached 0.38 V. The settling bench caught it, because the falling step did not return to its starting level. Fix: a keeper of l=2u.
+
+## Calibration
+
+- **Trim codes 8 to 13 codes off in a run without mismatch.** Turned on from zero, a reference branch drew 0.35 pC out of vr through the reset switch (vr fell by 0.25 V) and kicked vbn, whose slow recovery changed the branch currents during the next trials. Fix: the branches run into a park node from reset on and are steered into ical one at a time.
+- **Outputs saturated for a microsecond after calibration.** Stopping the branches with their gates on vbn pulled vbn down by 24 mV, which starved the amplifier's input sinks and the PMOS replica. Fix: the branches' gates and cascodes are cut from vbn and vbnc by switches before the branches stop.
+- **The bench's short reset left vbn 28 mV high when calibration started.** The logic parks the branches as reset begins, and vbn needs about 2.5 us to recover from their turn-on. Fix: the whole-circuit benches hold reset for 3 us with the clock stopped, and the interface asks for 5 us of reset after power-up.
+- **Start-up took 6 us.** The PMOS replica's 5 uA slewed the 30 pF of tap gates on vbp. Fix: 20 uA in the replica.
