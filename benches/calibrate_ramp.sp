@@ -9,8 +9,9 @@
 vdd vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref pwl(0 0 1u 10u)
 
-* the clock runs from the start of the ramp
-.param clock_start=25n
+* The clock starts 4.9 us after the ramp, a few cycles ahead of the reset's
+* release, since nothing but the bias moves before then.
+.param clock_start=5925n
 vrst rst_n 0 pwl(0 0 6012n 0 6012.15n {vdd})
 * random bits through calibration, then zeros, one impulse, zeros
 vdin din 0 pwl(0 0 5925n 0 5925.15n {vdd} 5975n {vdd} 5975.15n 0 6075n 0 6075.15n {vdd} 6125n {vdd}

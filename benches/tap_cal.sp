@@ -1,19 +1,8 @@
 tap current left in the summing nodes while cal is high, 16, 79 and 156 units
 
-* bias lines, ideal until the bias cell is in (swap the xbias line)
-.subckt tapbias vdd vss iref vbp vbpc
-xref iref iref vss vss sg13_lv_nmos w=2u l=8u m=20
-xunit unit vbp vdd vdd sg13_lv_pmos w=2u l=4u m=16
-xunitc vbp vbpc unit vdd sg13_lv_pmos w=2u l=1u m=16
-iunit vbp vss 8u
-xcasc held vbpc vbpc vdd sg13_lv_pmos w=2u l=1u m=4
-vheld vdd held 0.25
-icasc vbpc vss 2u
-.ends tapbias
-
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbpc tapbias
+xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm bias
 
 * clock, cal and data from kit buffers
 * cal rises 0.3 ns after the first rising edge and takes over at the falling edge

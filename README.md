@@ -12,7 +12,41 @@ captap is a self-calibrating semi-digital FIR reconstruction DAC for IHP SG13G2 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run `signoff run signoff/dac.toml` of this design (its table is `build/signoff/dac/spec/table.md`), simulated on the schematic netlists with estimated wire loads. Nothing here is from an extracted layout or from the real-number model, neither of which exists yet. "Corners" is the worst over tt, ss_cold, ss_hot and ff_cold, and over 5 fixed-seed mismatch samples at each corner where the row has samples.
+
+| Row | Limit | tt | Corners | Status |
+|---|---|---|---|---|
+| Tap weight error after trim (mismatch) | at most 2% | 0.39 to 1.39% | 1.39% | met |
+| fs/2 notch depth, from the calibrated weights | at least 32 dB (stretch 40) | 54.5 to 70.8 dB | 54.5 dB | met |
+| Calibration done and first valid output | at most 100 cycles | 62.8 | 62.8 | met |
+| Full scale, differential peak to peak | 0.64 to 0.96 V | 0.803 V | 0.722 to 0.889 V | met |
+| Stream error, typical | at most 1% of full scale | 0.18% | | met |
+| Stream error over corners | at most 2% of full scale | 0.18% | 0.19% | met |
+| Supply power after calibration | at most 2.4 mW | 1.78 mW | | met |
+| Start-up from a 1 us supply ramp | at most 5 us | 1.9 us | 2.1 us | met |
+| Full-scale settling to 1% | at most 25 ns, extracted amplifier | 16.1 ns on the schematic | 21.9 ns on the schematic | open, no layout |
+| Differential loop phase margin | at least 55 deg, extracted amplifier | 78.6 deg on the schematic | 75.0 deg on the schematic | open, no layout |
+| Common-mode loop phase margin | at least 55 deg, extracted amplifier | 78.3 deg on the schematic | 75.6 deg on the schematic | open, no layout |
+| Model against transistors | at most 2% of full scale | | | open, no model |
+| Controller bench, reset test, flow | no failures, no unknowns, no violations or negative slack | | | open, not built |
+
+The rows of the design review, in the same run:
+
+| Row | Limit | tt | Corners |
+|---|---|---|---|
+| Summing-node difference over all 64 codes | at most 2 mV | 0.66 mV | 1.17 mV |
+| Smaller input device's share of the tail | at least 10% | 49.8% | 49.6% |
+| Output distance from either rail, full-scale codes | at least 0.15 V | 0.30 V | 0.25 V |
+| Output stage Vds over Vdsat | at least 50 mV | 163 mV | 87 mV |
+| Input-pair tail Vds over Vdsat | at least 0 mV | 195 mV | 60 mV |
+| Current left in the summing nodes with cal high | at most 0.05% | 0.0003% | 0.0017% |
+| Smallest and largest trim step | 0.375 to 0.625% | 0.49 to 0.52% | 0.44 to 0.57% |
+| Comparator offset, 5 samples | at most 3.5 mV | 1.02 mV | |
+| Trim codes' distance from 0 and 31 | at least 1 | 15 | 15 |
+| Code difference inside a pair, no mismatch | at most 1 | 1 | 1 |
+| Tap error with reset released 5 us after the supply ramp | at most 2% | 0.34% | |
+
+One whole-circuit run takes, on one core of this machine inside the sign-off run: `calibrate` 5.9 min at tt and 6.4 min at ss_cold, `stream` 8.7 min at tt and 9.1 min at ss_cold. The whole sign-off run took 35 minutes on 8 cores.
 
 ## Running it
 
