@@ -40,13 +40,13 @@ The rows of the design review, in the same run:
 | Output stage Vds over Vdsat | at least 50 mV | 163 mV | 87 mV |
 | Input-pair tail Vds over Vdsat | at least 0 mV | 195 mV | 60 mV |
 | Current left in the summing nodes with cal high | at most 0.05% | 0.0003% | 0.0017% |
-| Smallest and largest trim step | 0.375 to 0.625% | 0.49 to 0.52% | 0.44 to 0.57% |
-| Comparator offset, 5 samples | at most 3.5 mV | 1.02 mV | |
+| Smallest and largest trim step | 0.375 to 0.625% | 0.49 to 0.51% | 0.44 to 0.57% |
+| Comparator offset, 5 samples a corner | at most 3.5 mV | 1.02 mV | 1.02 mV |
 | Trim codes' distance from 0 and 31 | at least 1 | 15 | 15 |
 | Code difference inside a pair, no mismatch | at most 1 | 1 | 1 |
 | Tap error with reset released 5 us after the supply ramp | at most 2% | 0.34% | |
 
-One whole-circuit run takes, on one core of this machine inside the sign-off run: `calibrate` 5.9 min at tt and 6.4 min at ss_cold, `stream` 8.7 min at tt and 9.1 min at ss_cold. The whole sign-off run took 35 minutes on 8 cores.
+One whole-circuit run takes, on one core of this machine inside the sign-off run: `calibrate` 5.9 min at tt and 6.4 min at ss_cold, `stream` 8.7 min at tt and 9.1 min at ss_cold, `calibrate_ramp` 6.1 min at tt. `bash .ci/run` in a clean clone took 32 minutes on 8 cores (212 CPU-minutes), most of it the 24 `calibrate` runs.
 
 ## Running it
 
