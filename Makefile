@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 BUILD := build
 
-.PHONY: all logic test clean
+.PHONY: all logic lint test clean
 
 all: logic
 
@@ -12,7 +12,11 @@ $(BUILD)/logic/dac_logic_cosim.vvp: rtl/dac_logic.sv benches/dac_logic_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s dac_logic_cosim $^
 
-test: logic
+# elaborate the logic as the flow's front end does
+lint:
+	yosys -q -p "read_slang rtl/dac_logic.sv; hierarchy -check -top dac_logic"
+
+test: lint logic
 	python3 -m pytest -q tests
 
 clean:

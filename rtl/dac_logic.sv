@@ -28,6 +28,9 @@ module dac_logic (
     localparam logic [2:0] REF_PARK = 3'b111;
 
     // reset: asserted at once by rst_n, released two clocks later
+    // Only rst_n clears the registers. While held they keep their reset
+    // values, because the flow's front end takes no second term in an
+    // asynchronous reset branch.
     logic [1:0] rst_sync;
     logic       held;
 
@@ -39,8 +42,8 @@ module dac_logic (
 
     // data shift register, newest bit on tap 0
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n || held) d <= '0;
-        else                d <= {d[4:0], din};
+        if (!rst_n)     d <= '0;
+        else if (!held) d <= {d[4:0], din};
 
     // calibration order: position 0..5 maps to taps 0, 5, 1, 4, 2, 3
     function automatic logic [2:0] tap_at(input logic [2:0] position);
@@ -64,7 +67,7 @@ module dac_logic (
     wire [2:0] tap = tap_at(position);
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n || held) begin
+        if (!rst_n) begin
             busy      <= 1'b0;
             done      <= 1'b0;
             position  <= '0;
@@ -75,6 +78,8 @@ module dac_logic (
             cal       <= '0;
             ref_next  <= REF_PARK;
             for (int k = 0; k < 6; k++) code[k] <= TRIM_RESET;
+        end else if (held) begin
+            // keep the reset values
         end else if (!busy && !done) begin
             // first clock after release: tap 0 joins ical with its first trial
             busy      <= 1'b1;
