@@ -15,7 +15,7 @@ xtap3 vdd vss vbp vbpc clkt d3 cal3 trim15 trim16 trim17 trim18 trim19 sump sumn
 xtap4 vdd vss vbp vbpc clkt d4 cal4 trim20 trim21 trim22 trim23 trim24 sump sumn ical tap units=79
 xtap5 vdd vss vbp vbpc clkt d5 cal5 trim25 trim26 trim27 trim28 trim29 sump sumn ical tap units=16
 
-xtia vdd vss sump sumn outp outn outp outn vbtail vbcasp vbcasn vbout vbn vbnc vcm tia
+xtia vdd vss sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbn vbnc vcm tia
 xcalpath vdd vss ical vr int_rst ref0 ref1 ref2 vbn vbnc calpath
 xcomparator vdd vss ical vr clkt cmp_en vbcmp cmp comparator
 

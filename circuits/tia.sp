@@ -1,6 +1,7 @@
 * captap tia: ota with rppd feedback and wire loads
-.subckt tia vdd vss inp inn outp outn fbp fbn vbtail vbcasp vbcasn vbout vbn vbnc vcm
-xota vdd vss inp inn outp outn cm cm vbtail vbcasp vbcasn vbout vbn vbnc vcm ota
+.subckt tia vdd vss inp inn outp outn fbp fbn cms cmi vbtail vbcasp vbcasn vbout vbn vbnc vcm
+* fbp, fbn, cms and cmi are joined in dac and opened by the loop bench
+xota vdd vss inp inn outp outn cms cmi vbtail vbcasp vbcasn vbout vbn vbnc vcm ota
 
 * Rf crosses over (fbn to inp, fbp to inn), so current pushed into inp raises outp - outn
 * Rf 1.6 kOhm, Cf 0.15 pF for phase margin

@@ -6,7 +6,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import MeasurementError, signoff_dir  # noqa: E402
+from waveforms import MeasurementError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -38,33 +38,3 @@ def refusal(figures):
     shown = ", ".join(f"{name} = {value}" for name, value in figures.items())
     return (f"{shown} from the amplifier's schematic; the row binds on the extracted "
             "amplifier, which this run did not simulate")
-
-
-def printed_figures(log_path, names):
-    """Figures that the deck printed as name = number."""
-    figures = {}
-    if os.path.isfile(log_path):
-        with open(log_path) as handle:
-            for line in handle:
-                match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-                if match and match.group(1) in names:
-                    figures[match.group(1)] = match.group(2)
-    return figures
-
-
-def main():
-    folder = signoff_dir()
-    try:
-        schematic = is_schematic(os.path.join(folder, "cells.spice"), os.path.join(ROOT, "circuits", "ota.sp"))
-    except MeasurementError as error:
-        print(f"ota_view: {error}")
-        return 1
-    if schematic:
-        names = ["pm_deg", "cmfb_pm_deg", "ugf_mhz", "dc_gain_db"]
-        print(refusal(printed_figures(os.path.join(folder, "run.log"), names)))
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

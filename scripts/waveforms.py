@@ -10,14 +10,14 @@ class MeasurementError(Exception):
     """A waveform that can't give the figure it was asked for."""
 
 
-def read_table(path, names, min_rows=10):
+def read_table(path, names, min_rows=10, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasurementError(f"no waveform file {path}")
     with open(path) as handle:
         header = handle.readline().split()
-        if not header or header[0] != "time":
-            raise MeasurementError(f"{path}: the first line is not a header starting with time")
+        if not header or header[0] != scale:
+            raise MeasurementError(f"{path}: the first line is not a header starting with {scale}")
         rows = []
         for number, line in enumerate(handle, start=2):
             fields = line.split()
@@ -30,12 +30,11 @@ def read_table(path, names, min_rows=10):
     if len(rows) < min_rows:
         raise MeasurementError(f"{path}: only {len(rows)} rows")
     data = np.array(rows)
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time runs backwards")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: {scale} runs backwards")
 
     # ngspice lowers names and may write v(a,b) for a difference
-    columns = {"time": time}
+    columns = {scale: data[:, 0]}
     lowered = [re.sub(r"\s", "", name.lower()) for name in header]
     for name in names:
         key = name.lower()
@@ -102,10 +101,11 @@ def signoff_dir():
     return folder
 
 
-def report(label, measure, filename):
-    """Print the figures that measure finds in the run's file, or why it can't; the exit code."""
+def report(label, measure, filename=None):
+    """Print the figures that measure finds in the run's file (or folder), or why it can't; the exit code."""
     try:
-        figures = measure(os.path.join(signoff_dir(), filename))
+        folder = signoff_dir()
+        figures = measure(folder if filename is None else os.path.join(folder, filename))
     except MeasurementError as error:
         print(f"{label}: {error}")
         return 1

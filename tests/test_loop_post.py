@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+import loop_post
+from synthetic import write_table
+from waveforms import MeasurementError
+
+# 40 points a decade from 100 Hz to 2 GHz, as the deck's ac analyses
+FREQUENCY = np.logspace(2, np.log10(2e9), int(40 * np.log10(2e7)) + 1)
+
+
+def two_pole(gain, first, second, frequency=FREQUENCY):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def exact_margin(gain, first, second):
+    """Phase margin of the two-pole loop, from its crossing found by bisection."""
+    low, high = first, 1e12
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        if abs(two_pole(gain, first, second, np.array([middle]))[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 - np.degrees(np.arctan(low / first) + np.arctan(low / second)), low
+
+
+def write_loop(path, tdm, tcm, frequency=FREQUENCY):
+    write_table(path, {"frequency": frequency, "tdm_re": tdm.real, "tdm_im": tdm.imag,
+                       "tcm_re": tcm.real, "tcm_im": tcm.imag})
+
+
+def test_two_pole_margin_within_one_degree():
+    for second in [30e6, 60e6, 150e6]:
+        expected, crossing = exact_margin(1e4, 5e3, second)
+        loop = two_pole(1e4, 5e3, second)
+        assert loop_post.phase_margin(FREQUENCY, loop) == pytest.approx(expected, abs=1.0)
+        assert loop_post.crossover(FREQUENCY, loop)[0] == pytest.approx(crossing, rel=0.02)
+
+
+def test_known_margins_are_far_apart():
+    # 45 and 76 degrees, well apart, so a factor in the phase would show
+    wide = loop_post.phase_margin(FREQUENCY, two_pole(1e4, 5e3, 150e6))
+    narrow = loop_post.phase_margin(FREQUENCY, two_pole(1e4, 5e3, 50e6))
+    assert narrow == pytest.approx(exact_margin(1e4, 5e3, 50e6)[0], abs=1.0)
+    assert wide - narrow > 20
+
+
+def test_sign_flip_reads_unstable():
+    loop = two_pole(1e4, 5e3, 60e6)
+    expected, _ = exact_margin(1e4, 5e3, 60e6)
+    flipped = loop_post.phase_margin(FREQUENCY, -loop)
+    assert flipped == pytest.approx(expected - 180, abs=1.0)
+    assert flipped < 0
+
+
+def test_gain_below_0db_fails():
+    with pytest.raises(MeasurementError):
+        loop_post.phase_margin(FREQUENCY, two_pole(0.5, 5e3, 60e6))
+
+
+def test_gain_that_never_crosses_fails():
+    # the record ends at 2 GHz while the gain is still above 0 dB
+    with pytest.raises(MeasurementError):
+        loop_post.phase_margin(FREQUENCY, two_pole(1e9, 5e6, 1e12))
+
+
+def measured(tmp_path, seconds):
+    """Figures of a run whose three codes have second poles seconds[code]."""
+    for code, second in zip(loop_post.CODES, seconds):
+        loop = two_pole(1e4, 5e3, second)
+        write_loop(tmp_path / f"loop_{code}.dat", loop, two_pole(300, 1e5, second / 2))
+    return loop_post.measure(str(tmp_path))
+
+
+def test_worst_code_in_both_orders(tmp_path):
+    narrow, _ = exact_margin(1e4, 5e3, 40e6)
+    for seconds in [(40e6, 150e6, 150e6), (150e6, 150e6, 40e6)]:
+        figures = measured(tmp_path, seconds)
+        assert figures["pm_deg"] == pytest.approx(narrow, abs=1.0)
+        assert figures["cmfb_pm_deg"] == pytest.approx(exact_margin(300, 1e5, 20e6)[0], abs=1.0)
+
+
+def test_crossover_and_gain_from_mid_scale(tmp_path):
+    figures = measured(tmp_path, (60e6, 150e6, 150e6))
+    assert figures["dc_gain_db"] == pytest.approx(80, abs=0.01)
+    assert figures["ugf_mhz"] == pytest.approx(exact_margin(1e4, 5e3, 60e6)[1] / 1e6, rel=0.02)
+
+
+def test_truncated_file_fails(tmp_path):
+    measured(tmp_path, (60e6, 60e6, 60e6))
+    path = tmp_path / "loop_111111.dat"
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(MeasurementError):
+        loop_post.measure(str(tmp_path))
+
+
+def test_record_cut_before_the_crossing_fails(tmp_path):
+    measured(tmp_path, (60e6, 60e6, 60e6))
+    keep = FREQUENCY < 1e6
+    loop = two_pole(1e4, 5e3, 60e6)
+    write_loop(tmp_path / "loop_000000.dat", loop[keep], loop[keep], FREQUENCY[keep])
+    with pytest.raises(MeasurementError):
+        loop_post.measure(str(tmp_path))
+
+
+def test_missing_code_fails(tmp_path):
+    measured(tmp_path, (60e6, 60e6, 60e6))
+    (tmp_path / "loop_101010.dat").unlink()
+    with pytest.raises(MeasurementError):
+        loop_post.measure(str(tmp_path))
+
+
+def test_main_refuses_the_schematic(tmp_path, monkeypatch, capsys):
+    measured(tmp_path, (60e6, 60e6, 60e6))
+    ota = open(loop_post.os.path.join(loop_post.ROOT, "circuits", "ota.sp")).read()
+    (tmp_path / "cells.spice").write_text(ota)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loop_post.main() == 1
+    assert "schematic" in capsys.readouterr().out
