@@ -15,80 +15,17 @@ iref ref_supply iref 10u
 * vbn; the reset lasts 3 us with the clock stopped, so the bias has settled when
 * calibration starts and the quiet stretch costs little simulation time.
 .param clock_start=3025n
-vrst rst_n 0 pwl(0 0 3112n 0 3112.15n {vdd})
+.param release=3112n
+vrst rst_n 0 pwl(0 0 {release} 0 {release+0.15n} {vdd})
 * random bits through calibration, then zeros, one impulse, zeros
-vdin din 0 pwl(0 0 3025n 0 3025.15n {vdd} 3075n {vdd} 3075.15n 0 3175n 0 3175.15n {vdd} 3225n {vdd}
+vdin din_source 0 pwl(0 0 3025n 0 3025.15n {vdd} 3075n {vdd} 3075.15n 0 3175n 0 3175.15n {vdd} 3225n {vdd}
 + 3225.15n 0 3425n 0 3425.15n {vdd} 3475n {vdd} 3475.15n 0 3525n 0 3525.15n {vdd} 3775n {vdd}
 + 3775.15n 0 3825n 0 3825.15n {vdd} 3925n {vdd} 3925.15n 0 4075n 0 4075.15n {vdd} 4225n {vdd}
 + 4225.15n 0 4275n 0 4275.15n {vdd} 4425n {vdd} 4425.15n 0 4475n 0 4475.15n {vdd} 4675n {vdd}
 + 4675.15n 0 5025n 0 5025.15n {vdd} 5125n {vdd} 5125.15n 0 5275n 0 5275.15n {vdd} 5375n {vdd}
 + 5375.15n 0 5525n 0 5525.15n {vdd} 5575n {vdd} 5575.15n 0 5775n 0 5775.15n {vdd} 5825n {vdd}
-+ 5825.15n 0 6525n 0 6525.15n {vdd} 6575n {vdd} 6575.15n 0)
-.control
-save v(outp) v(outn) v(clk) v(d0) v(rst_n) v(done) v(xdut.vr)
-+ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9)
-+ v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19)
-+ v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29)
-tran 0.05n 6.96u 0 2n
++ 5825.15n 0 6525n 0 6525.15n {vdd} 6575n {vdd} 6575.15n 0) td={din_delay}
 
-let vout = v(outp) - v(outn)
-let clock = v(clk)
-let data = v(d0)
-let reset = v(rst_n)
-set wr_singlescale
-set wr_vecnames
-wrdata calibrate.dat vout clock data reset
-
-* trim codes at the end of the run
-let last = length(time) - 1
-let half = v(rst_n)[last] / 2
-let code0 = 16*(v(trim4)[last] gt half) + 8*(v(trim3)[last] gt half) + 4*(v(trim2)[last] gt half) + 2*(v(trim1)[last] gt half) + 1*(v(trim0)[last] gt half)
-echo "trim_code0 = $&code0"
-let code1 = 16*(v(trim9)[last] gt half) + 8*(v(trim8)[last] gt half) + 4*(v(trim7)[last] gt half) + 2*(v(trim6)[last] gt half) + 1*(v(trim5)[last] gt half)
-echo "trim_code1 = $&code1"
-let code2 = 16*(v(trim14)[last] gt half) + 8*(v(trim13)[last] gt half) + 4*(v(trim12)[last] gt half) + 2*(v(trim11)[last] gt half) + 1*(v(trim10)[last] gt half)
-echo "trim_code2 = $&code2"
-let code3 = 16*(v(trim19)[last] gt half) + 8*(v(trim18)[last] gt half) + 4*(v(trim17)[last] gt half) + 2*(v(trim16)[last] gt half) + 1*(v(trim15)[last] gt half)
-echo "trim_code3 = $&code3"
-let code4 = 16*(v(trim24)[last] gt half) + 8*(v(trim23)[last] gt half) + 4*(v(trim22)[last] gt half) + 2*(v(trim21)[last] gt half) + 1*(v(trim20)[last] gt half)
-echo "trim_code4 = $&code4"
-let code5 = 16*(v(trim29)[last] gt half) + 8*(v(trim28)[last] gt half) + 4*(v(trim27)[last] gt half) + 2*(v(trim26)[last] gt half) + 1*(v(trim25)[last] gt half)
-echo "trim_code5 = $&code5"
-let codes = vector(6)
-let codes[0] = code0
-let codes[1] = code1
-let codes[2] = code2
-let codes[3] = code3
-let codes[4] = code4
-let codes[5] = code5
-let trim_margin = vecmin(codes)
-if 31 - vecmax(codes) lt trim_margin
-  let trim_margin = 31 - vecmax(codes)
-end
-echo "trim_margin = $&trim_margin"
-
-* taps of a pair meet the same branch, so without mismatch their codes agree
-let pair_code_split = abs(code0 - code5)
-if abs(code1 - code4) gt pair_code_split
-  let pair_code_split = abs(code1 - code4)
-end
-if abs(code2 - code3) gt pair_code_split
-  let pair_code_split = abs(code2 - code3)
-end
-echo "pair_code_split = $&pair_code_split"
-
-* largest movement of vr while the taps and branches switch in and out of ical
-meas tran vr_quiet avg v(xdut.vr) from=3.05u to=3.1u
-meas tran vr_high max v(xdut.vr) from=3.15u to=6.3u
-meas tran vr_low min v(xdut.vr) from=3.15u to=6.3u
-let vr_swing_mv = 1e3 * (vr_high - vr_quiet)
-if vr_swing_mv lt 1e3 * (vr_quiet - vr_low)
-  let vr_swing_mv = 1e3 * (vr_quiet - vr_low)
-end
-echo "vr_swing_mv = $&vr_swing_mv"
-
-meas tran done_ns when v(done)=0.5 rise=1
-let done_cycles = (done_ns - 3112e-9) / 50e-9
-echo "done_cycles = $&done_cycles"
-.endc
+.tran 0.05n 6.96u 0 2n
+.include benches/calibrate_record.inc
 .end

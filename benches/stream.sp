@@ -17,7 +17,7 @@ iref ref_supply iref 10u
 .param clock_start=3025n
 vrst rst_n 0 pwl(0 0 3112n 0 3112.15n {vdd})
 * random bits through calibration, a full-scale step, then a 40-bit stream
-vdin din 0 pwl(0 0 3025n 0 3025.15n {vdd} 3075n {vdd} 3075.15n 0 3425n 0 3425.15n {vdd} 3475n {vdd}
+vdin din_source 0 pwl(0 0 3025n 0 3025.15n {vdd} 3075n {vdd} 3075.15n 0 3425n 0 3425.15n {vdd} 3475n {vdd}
 + 3475.15n 0 3525n 0 3525.15n {vdd} 3675n {vdd} 3675.15n 0 3775n 0 3775.15n {vdd} 3925n {vdd}
 + 3925.15n 0 4025n 0 4025.15n {vdd} 4075n {vdd} 4075.15n 0 4125n 0 4125.15n {vdd} 4175n {vdd}
 + 4175.15n 0 4225n 0 4225.15n {vdd} 4375n {vdd} 4375.15n 0 4425n 0 4425.15n {vdd} 4625n {vdd}
@@ -30,7 +30,7 @@ vdin din 0 pwl(0 0 3025n 0 3025.15n {vdd} 3075n {vdd} 3075.15n 0 3425n 0 3425.15
 + 7925.15n 0 7975n 0 7975.15n {vdd} 8025n {vdd} 8025.15n 0 8125n 0 8125.15n {vdd} 8175n {vdd}
 + 8175.15n 0 8325n 0 8325.15n {vdd} 8375n {vdd} 8375.15n 0 8425n 0 8425.15n {vdd} 8525n {vdd}
 + 8525.15n 0 8675n 0 8675.15n {vdd} 8725n {vdd} 8725.15n 0 8775n 0 8775.15n {vdd} 8975n {vdd}
-+ 8975.15n 0)
++ 8975.15n 0) td={din_delay}
 .control
 save v(outp) v(outn) v(clk) v(d0) v(rst_n) v(vdd) i(vdd)
 tran 0.05n 9.08u 0 2n

@@ -1,5 +1,6 @@
 * Whole-circuit harness: the analog core, its logic in d_cosim and the interface cells.
-* The deck that includes it supplies vdd, iref, rst_n and din.
+* The deck that includes it supplies vdd, iref, rst_n and din_source, whose bits
+* change on the clock's rising edges.
 
 .include circuits/dac.sp
 .include circuits/tia.sp
@@ -8,6 +9,12 @@
 vclk clk_source 0 pulse(0 {vdd} {clock_start} 0.15n 0.15n 24.85n 50n)
 rclk clk_source clk_in 100
 xclkbuf clk clk_in vdd 0 sg13g2_buf_2
+
+* din leaves the microcontroller's register 3 ns after the rising edge, so the
+* logic never sees it change at the instant it samples
+.param din_delay=3n
+rdin din_source din 200
+cdin din 0 20f
 
 * logic; the input bridge's 0.3 ns stands for the flip-flops' clock-to-output time
 alogic_in [clk_in rst_n din cmp] [clk_l rst_l din_l cmp_l] logic_in
