@@ -6,8 +6,9 @@
 xmt tail vbtail vdd vdd sg13_lv_pmos w=6u l=1u m=30
 
 * input pair, bulk to source, weak inversion for headroom and gm
-xm1 fp inp tail tail sg13_lv_pmos w=4u l=0.25u m=14
-xm2 fn inn tail tail sg13_lv_pmos w=4u l=0.25u m=14
+* four fingers each, for the common-centroid rows of the layout
+xm1 fp inp tail tail sg13_lv_pmos w=14u l=0.25u m=4
+xm2 fn inn tail tail sg13_lv_pmos w=14u l=0.25u m=4
 
 * folding sinks, fixed part (100 uA)
 * kept well below the largest top current, so that an output stuck high
@@ -17,14 +18,14 @@ xmfn fn vbout vss vss sg13_lv_nmos w=4u l=1u m=20
 
 * folding sinks, CMFB part (80 uA)
 * short devices keep the mirror pole well above the CM crossover
-xmgp fp cmn vss vss sg13_lv_nmos w=2u l=0.25u m=8
-xmgn fn cmn vss vss sg13_lv_nmos w=2u l=0.25u m=8
+xmgp fp cmn vss vss sg13_lv_nmos w=4u l=0.25u m=4
+xmgn fn cmn vss vss sg13_lv_nmos w=4u l=0.25u m=4
 
 * cascodes, wide for a low Vdsat at ss_hot
-xmcnp op vbcasn fp vss sg13_lv_nmos w=30u l=0.5u
-xmcnn on vbcasn fn vss sg13_lv_nmos w=30u l=0.5u
-xmcpp op vbcasp tp vdd sg13_lv_pmos w=40u l=0.5u
-xmcpn on vbcasp tn vdd sg13_lv_pmos w=40u l=0.5u
+xmcnp op vbcasn fp vss sg13_lv_nmos w=15u l=0.5u m=2
+xmcnn on vbcasn fn vss sg13_lv_nmos w=15u l=0.5u m=2
+xmcpp op vbcasp tp vdd sg13_lv_pmos w=20u l=0.5u m=2
+xmcpn on vbcasp tn vdd sg13_lv_pmos w=20u l=0.5u m=2
 
 * top sources (110 uA), set by the CMFB
 * the ratios to the CMFB sinks balance the CMFB pair at vcm
@@ -41,9 +42,10 @@ xmlp outp vbout vss vss sg13_lv_nmos w=4u l=1u m=56
 xmln outn vbout vss vss sg13_lv_nmos w=4u l=1u m=56
 
 * Miller compensation, 1.9 pF with a 1.1 kOhm nulling resistor
-xccp op zp cap_cmim w=36u l=36u
+* two units each, because the kit's cap_cmim is at most 30 um a side
+xccp op zp cap_cmim w=30u l=21.6u m=2
 xrzp zp outp vss rppd w=1u l=4u
-xccn on zn cap_cmim w=36u l=36u
+xccn on zn cap_cmim w=30u l=21.6u m=2
 xrzn zn outn vss rppd w=1u l=4u
 
 * CM sense, 100 kOhm each to keep the output stage gain, with lead
@@ -61,13 +63,13 @@ xmc2 cmx vcm ct vss sg13_lv_nmos w=10u l=0.5u
 xmcd cmd cmd vdd vdd sg13_lv_pmos w=2u l=0.25u m=2
 xmcx cmx cmx vdd vdd sg13_lv_pmos w=2u l=0.25u m=2
 xmcm cmn cmx vdd vdd sg13_lv_pmos w=2u l=0.25u m=2
-xmcn cmn cmn vss vss sg13_lv_nmos w=2u l=0.25u m=2
+xmcn cmn cmn vss vss sg13_lv_nmos w=4u l=0.25u
 
 * input common-mode sinks, 0.75 of the tap current (188 uA each)
 * l=4u instead of the unit's 8u, width set by simulation
 * the cascode is dense to keep its drain capacitance off the summing node
 xmkp kp vbn vss vss sg13_lv_nmos w=8u l=4u m=45
 xmkn kn vbn vss vss sg13_lv_nmos w=8u l=4u m=45
-xmkcp inp vbnc kp vss sg13_lv_nmos w=10u l=0.3u m=12
-xmkcn inn vbnc kn vss sg13_lv_nmos w=10u l=0.3u m=12
+xmkcp inp vbnc kp vss sg13_lv_nmos w=20u l=0.3u m=6
+xmkcn inn vbnc kn vss sg13_lv_nmos w=20u l=0.3u m=6
 .ends ota
