@@ -1,8 +1,9 @@
 # captap build and test targets
 SHELL := /bin/bash
 BUILD := build
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic test clean
+.PHONY: all logic test layout clean
 
 all: logic
 
@@ -11,6 +12,14 @@ logic: $(BUILD)/logic/dac_logic_cosim.vvp
 $(BUILD)/logic/dac_logic_cosim.vvp: rtl/dac_logic.sv benches/dac_logic_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s dac_logic_cosim $^
+
+layout: $(BUILD)/layout/ota.gds
+
+# Magic writes rppd without EXTBlock, which the kit needs to see a resistor
+$(BUILD)/layout/ota.gds: layout/ota.tcl layout/extblock.py
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl </dev/null
+	$(PYTHON) layout/extblock.py $@
 
 test: logic
 	python3 -m pytest -q tests
