@@ -55,8 +55,8 @@ bdrain1 rd1s 0 v = v(xtia.xota.fp)
 bdrain2 rd2s 0 v = v(xtia.xota.fn)
 vmeas1 rd1s rd1 0
 vmeas2 rd2s rd2 0
-xrep1 rd1 rg1 rsrc rsrc sg13_lv_pmos w=4u l=0.25u m=14
-xrep2 rd2 rg2 rsrc rsrc sg13_lv_pmos w=4u l=0.25u m=14
+xrep1 rd1 rg1 rsrc rsrc sg13_lv_pmos w=14u l=0.25u m=4
+xrep2 rd2 rg2 rsrc rsrc sg13_lv_pmos w=14u l=0.25u m=4
 
 .control
 save v(sump) v(sumn) i(vmeas1) i(vmeas2)
