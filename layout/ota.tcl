@@ -24,7 +24,7 @@ set lead_w 8;      set lead_l 8
 # rows that long devices are split into
 set load_rows 4
 set fold_rows 2
-set sink_rows 6
+set sink_rows 3
 
 load ota
 box 0 0 0 0

@@ -55,9 +55,11 @@ The sign-off needs `signoff`, the project's sign-off tool, on the PATH, with ngs
 | Command | What it does |
 |---|---|
 | `make test` | builds the logic for d_cosim and runs the measurement scripts' tests |
+| `make layout` | draws the amplifier from the kit's device generators into `build/layout/ota.gds` |
 | `signoff run signoff/dac.toml` | the sign-off: every bench at every corner, the mismatch samples and the planted faults |
+| `signoff run signoff/ota.toml` | the drawn amplifier: DRC, LVS, extraction, its open-loop gain at every corner and the planted layout fault |
 
-`bash .ci/run` does both from a clean tree and prints the open items.
+`bash .ci/run` runs all of them from a clean tree and prints the open items.
 
 ## Interface
 
