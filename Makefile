@@ -1,10 +1,11 @@
 # captap build and test targets
 SHELL := /bin/bash
 BUILD := build
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic lint test clean
+.PHONY: all logic lint test layout clean
 
-all: logic
+all: logic layout
 
 logic: $(BUILD)/logic/dac_logic_cosim.vvp
 
@@ -15,6 +16,14 @@ $(BUILD)/logic/dac_logic_cosim.vvp: rtl/dac_logic.sv benches/dac_logic_cosim.sv
 # elaborate the logic as the flow's front end does
 lint:
 	yosys -q -p "read_slang rtl/dac_logic.sv; hierarchy -check -top dac_logic"
+
+layout: $(BUILD)/layout/ota.gds
+
+# Magic writes rppd without EXTBlock, which the kit needs to see a resistor
+$(BUILD)/layout/ota.gds: layout/ota.tcl layout/extblock.py
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl </dev/null
+	$(PYTHON) layout/extblock.py $@
 
 test: lint logic
 	python3 -m pytest -q tests
