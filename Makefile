@@ -19,11 +19,14 @@ lint:
 
 layout: $(BUILD)/layout/ota.gds
 
-# Magic writes rppd without EXTBlock, which the kit needs to see a resistor
-$(BUILD)/layout/ota.gds: layout/ota.tcl layout/extblock.py
+# Magic writes rppd without EXTBlock, which the kit needs to see a resistor.
+# The drawing script also extracts the cell, and the merged netlist is the one
+# that the whole-circuit runs simulate.
+$(BUILD)/layout/ota.gds: layout/ota.tcl layout/extblock.py layout/merge_fingers.py
 	mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl </dev/null
 	$(PYTHON) layout/extblock.py $@
+	python3 layout/merge_fingers.py $(@D)/ota_fingers.spice $(@D)/ota.spice ota
 
 test: lint logic
 	python3 -m pytest -q tests

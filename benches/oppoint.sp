@@ -11,37 +11,14 @@ xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbn vb
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* static tap controls through a buffer's output resistance
-* clk is held low, so every tap latch is transparent and follows its bit
-vclk clks 0 0
-rclk clks clk 2k
-vcal cals 0 0
-rcal cals cal 2k
-vtrim0 t0 0 0
-vtrim1 t1 0 0
-vtrim2 t2 0 0
-vtrim3 t3 0 0
-rtrim4 vdd t4 2k
+* bits, set by the control block
 vd0 d0s 0 0
 vd1 d1s 0 0
 vd2 d2s 0 0
 vd3 d3s 0 0
 vd4 d4s 0 0
 vd5 d5s 0 0
-rd0 d0s d0 2k
-rd1 d1s d1 2k
-rd2 d2s d2 2k
-rd3 d3s d3 2k
-rd4 d4s d4 2k
-rd5 d5s d5 2k
-
-* taps, ical parked on vr as after calibration
-xtap0 vdd 0 vbp vbpc clk d0 cal t0 t1 t2 t3 t4 sump sumn vr tap units=16
-xtap1 vdd 0 vbp vbpc clk d1 cal t0 t1 t2 t3 t4 sump sumn vr tap units=79
-xtap2 vdd 0 vbp vbpc clk d2 cal t0 t1 t2 t3 t4 sump sumn vr tap units=156
-xtap3 vdd 0 vbp vbpc clk d3 cal t0 t1 t2 t3 t4 sump sumn vr tap units=156
-xtap4 vdd 0 vbp vbpc clk d4 cal t0 t1 t2 t3 t4 sump sumn vr tap units=79
-xtap5 vdd 0 vbp vbpc clk d5 cal t0 t1 t2 t3 t4 sump sumn vr tap units=16
+.include benches/static_taps.inc
 
 * replicas for Vdsat, same sizes as in ota.sp
 * their terminals are set from the operating point, because device

@@ -11,18 +11,6 @@ xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbn vb
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* static tap controls through a buffer's output resistance
-* clk is held low, so every tap latch is transparent and follows its bit
-vclk clks 0 0
-rclk clks clk 2k
-vcal cals 0 0
-rcal cals cal 2k
-vtrim0 t0 0 0
-vtrim1 t1 0 0
-vtrim2 t2 0 0
-vtrim3 t3 0 0
-rtrim4 vdd t4 2k
-
 * the bits count up the codes 000000 to 111111, one every 100 ns, in one
 * transient (an operating point per code needs gmin stepping with the tap latches)
 vd0 d0s 0 pulse(0 {vdd} 100n 150p 150p 99.85n 200n)
@@ -31,20 +19,7 @@ vd2 d2s 0 pulse(0 {vdd} 400n 150p 150p 399.85n 800n)
 vd3 d3s 0 pulse(0 {vdd} 800n 150p 150p 799.85n 1.6u)
 vd4 d4s 0 pulse(0 {vdd} 1.6u 150p 150p 1.59985u 3.2u)
 vd5 d5s 0 pulse(0 {vdd} 3.2u 150p 150p 3.19985u 6.4u)
-rd0 d0s d0 2k
-rd1 d1s d1 2k
-rd2 d2s d2 2k
-rd3 d3s d3 2k
-rd4 d4s d4 2k
-rd5 d5s d5 2k
-
-* taps, ical parked on vr as after calibration
-xtap0 vdd 0 vbp vbpc clk d0 cal t0 t1 t2 t3 t4 sump sumn vr tap units=16
-xtap1 vdd 0 vbp vbpc clk d1 cal t0 t1 t2 t3 t4 sump sumn vr tap units=79
-xtap2 vdd 0 vbp vbpc clk d2 cal t0 t1 t2 t3 t4 sump sumn vr tap units=156
-xtap3 vdd 0 vbp vbpc clk d3 cal t0 t1 t2 t3 t4 sump sumn vr tap units=156
-xtap4 vdd 0 vbp vbpc clk d4 cal t0 t1 t2 t3 t4 sump sumn vr tap units=79
-xtap5 vdd 0 vbp vbpc clk d5 cal t0 t1 t2 t3 t4 sump sumn vr tap units=16
+.include benches/static_taps.inc
 
 * replica of the input pair (sizes as in ota.sp), its terminals copied from
 * the amplifier to read the pair currents

@@ -679,7 +679,32 @@ foreach {net column} {
     incr index
 }
 
+# inner nets that the benches probe, labelled so that they keep their names
+foreach {net column} {op L on R fp C fn C tail C} {
+    set x [dict get $trunk_x $column $net]
+    set y [expr {[tcl::mathfunc::max {*}[dict get $trunk_y "$column $net"]] + 0.25}]
+    box [fmt $x] [fmt $y] [fmt $x] [fmt $y]
+    label $net c m4
+}
+
 select top cell
 puts "ota: [box values]"
 gds write build/layout/ota.gds
+
+# ---------------------------------------------------------------- extraction
+
+# A flat copy is extracted here, where the ports and the resistor devices are
+# still known. Capacitance only, every finger a device of its own.
+flatten ota_flat
+load ota_flat
+cd build/layout
+extract do local
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o ota_fingers.spice
 quit -noprompt
