@@ -59,7 +59,7 @@ xrep1 rd1 rg1 rsrc rsrc sg13_lv_pmos w=4u l=0.25u m=14
 xrep2 rd2 rg2 rsrc rsrc sg13_lv_pmos w=4u l=0.25u m=14
 
 .control
-save v(sump) v(sumn) i(vmeas1) i(vmeas2)
+save v(sump) v(sumn) v(vr) i(vmeas1) i(vmeas2)
 tran 1n 6.4u 0 2n
 linearize
 
@@ -68,16 +68,20 @@ let split = 1000 * abs(v(sump) - v(sumn))
 let current1 = abs(i(vmeas1))
 let current2 = abs(i(vmeas2))
 let share = 100 * min(current1, current2) / (current1 + current2 + 1e-12)
+let shift = 1000 * abs((v(sump) + v(sumn)) / 2 - v(vr))
 let splitmax = 0
+let shiftmax = 0
 let sharemin = 100
 let code = 0
 while code < 64
   let k = 100 * code + 95
   let splitmax = max(splitmax, split[k])
   let sharemin = min(sharemin, share[k])
+  let shiftmax = max(shiftmax, shift[k])
   let code = code + 1
 end
 echo "sum_diff_mv = $&splitmax"
 echo "pair_min_pct = $&sharemin"
+echo "sum_shift_mv = $&shiftmax"
 .endc
 .end
