@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic lint test layout clean
+.PHONY: all logic lint test layout sim clean
 
 all: logic layout
 
@@ -30,6 +30,12 @@ $(BUILD)/layout/ota.gds: layout/ota.tcl layout/extblock.py layout/merge_fingers.
 
 test: lint logic
 	python3 -m pytest -q tests
+
+# one bench at one corner, for example make sim BENCH=loop CORNER=ss_cold
+CONFIG ?= signoff/dac.toml
+CORNER ?= tt
+sim: logic layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

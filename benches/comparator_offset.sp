@@ -1,4 +1,4 @@
-comparator offset referred to inp
+* captap comparator_offset: comparator offset referred to its input, and the current on ical that it stands for
 
 * supplies and comparator bias
 vdd vdd 0 {vdd}

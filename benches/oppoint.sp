@@ -1,4 +1,4 @@
-captap oppoint: amplifier headroom at both full-scale codes
+* captap oppoint: amplifier headroom at both full-scale codes
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -26,10 +26,10 @@ vd5 d5s 0 0
 vrs rsrc 0 0
 vrgp rgp 0 0
 vrdp rdp 0 0
-xrepdrv rdp rgp rsrc rsrc sg13_lv_pmos w=5u l=0.25u m=16
+xrepdrv rdp rgp rsrc rsrc sg13_lv_pmos w=5u l=0.25u m=20
 vrgn rgn 0 0
 vrdn rdn 0 0
-xrepload rdn rgn 0 0 sg13_lv_nmos w=4u l=1u m=56
+xrepload rdn rgn 0 0 sg13_lv_nmos w=4u l=1u m=70
 vrgt rgt 0 0
 vrdt rdt 0 0
 xreptail rdt rgt rsrc rsrc sg13_lv_pmos w=6u l=1u m=30

@@ -53,7 +53,7 @@ foreach name 101010 000000 111111
   end
   ac lin 2 10 20
   let gain = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
-  let x = real(gain[0])
+  let x = mean(real(gain))
   echo "code $name"
   echo "dc_gain_db = $&x"
 end

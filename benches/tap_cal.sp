@@ -1,4 +1,4 @@
-tap current left in the summing nodes while cal is high, 16, 79 and 156 units
+* captap tap_cal: tap current left in the summing nodes while cal is high, 16, 79 and 156 units
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u

@@ -27,14 +27,16 @@ xpath79 vdd 0 ibranch79 vr low low high low vbn vbnc calpath
 xpath156 vdd 0 ibranch156 vr low low low high vbn vbnc calpath
 
 .control
+* each tap prints its own figure
 op
-let error16 = 100 * (abs(i(vtap16)) / abs(i(vbranch16)) - 1)
-let error79 = 100 * (abs(i(vtap79)) / abs(i(vbranch79)) - 1)
-let error156 = 100 * (abs(i(vtap156)) / abs(i(vbranch156)) - 1)
-let ratio_error_pct = max(abs(error16), max(abs(error79), abs(error156)))
-echo "ratio_error16_pct = $&error16"
-echo "ratio_error79_pct = $&error79"
-echo "ratio_error156_pct = $&error156"
-echo "ratio_error_pct = $&ratio_error_pct"
+let error16 = 100 * abs(abs(i(vtap16)) / abs(i(vbranch16)) - 1)
+let error79 = 100 * abs(abs(i(vtap79)) / abs(i(vbranch79)) - 1)
+let error156 = 100 * abs(abs(i(vtap156)) / abs(i(vbranch156)) - 1)
+echo "units 16"
+echo "ratio_error_pct = $&error16"
+echo "units 79"
+echo "ratio_error_pct = $&error79"
+echo "units 156"
+echo "ratio_error_pct = $&error156"
 .endc
 .end

@@ -1,4 +1,4 @@
-captap tia_codes: summing nodes and input pair over all 64 codes
+* captap tia_codes: summing nodes and input pair over all 64 codes
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-trim sweep of the tap, codes 0 to 31 for 16, 79 and 156 units
+* captap trim_sweep: trim codes 0 to 31 of taps of 16, 79 and 156 units
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u

@@ -56,8 +56,11 @@ xmcasn1 vbcasn vbcasn cnm vss sg13_lv_nmos w=1.5u l=0.5u
 xmcasn2 cnm vbcasn vss vss sg13_lv_nmos w=1u l=2.4u
 xmcasnc vbcasn vbpc nsrc vdd sg13_lv_pmos w=2u l=1u m=10
 xmcasnp nsrc vbp vdd vdd sg13_lv_pmos w=2u l=4u m=10
+* xmcasp2 stands for the amplifier's top sources and sets their Vds. At 1.5 um
+* it leaves them just enough at ff, 1.08 V, 105 C, where the output drivers
+* hold op high and the PMOS cascodes need every spare millivolt.
 xmcasp1 vbcasp vbcasp cpm vdd sg13_lv_pmos w=2u l=0.5u
-xmcasp2 cpm vbcasp vdd vdd sg13_lv_pmos w=1u l=3u
+xmcasp2 cpm vbcasp vdd vdd sg13_lv_pmos w=1.5u l=3u
 xmcasps vbcasp vbnc csink vss sg13_lv_nmos w=2u l=1u m=10
 xmcaspn csink vbn vss vss sg13_lv_nmos w=2u l=8u m=10
 

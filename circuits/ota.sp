@@ -32,21 +32,24 @@ xmcpn on vbcasp tn vdd sg13_lv_pmos w=20u l=0.5u m=2
 xmsp tp cmd vdd vdd sg13_lv_pmos w=2u l=0.25u m=11
 xmsn tn cmd vdd vdd sg13_lv_pmos w=2u l=0.25u m=11
 
-* output drivers, 0.2 to 0.5 mA over the codes
-xmop outp op vdd vdd sg13_lv_pmos w=5u l=0.25u m=16
-xmon outn on vdd vdd sg13_lv_pmos w=5u l=0.25u m=16
+* output drivers, 0.3 to 0.55 mA over the codes
+xmop outp op vdd vdd sg13_lv_pmos w=5u l=0.25u m=20
+xmon outn on vdd vdd sg13_lv_pmos w=5u l=0.25u m=20
 
-* output loads (280 uA)
+* output loads (350 uA)
 * sized for the falling slew into 2 pF, not for the 70 uA DC sink
-xmlp outp vbout vss vss sg13_lv_nmos w=4u l=1u m=56
-xmln outn vbout vss vss sg13_lv_nmos w=4u l=1u m=56
+xmlp outp vbout vss vss sg13_lv_nmos w=4u l=1u m=70
+xmln outn vbout vss vss sg13_lv_nmos w=4u l=1u m=70
 
-* Miller compensation, 1.9 pF with a 1.1 kOhm nulling resistor
+* Miller compensation, 1.5 pF with a 1.2 kOhm nulling resistor
+* The resistor is a compromise between corners. Longer, its zero falls below
+* crossover at ss_cold and leaves a slow tail in the step. Shorter, the falling
+* output overshoots at ss_hot.
 * two units each, because the kit's cap_cmim is at most 30 um a side
-xccp op zp cap_cmim w=30u l=21.6u m=2
-xrzp zp outp vss rppd w=1u l=4u
-xccn on zn cap_cmim w=30u l=21.6u m=2
-xrzn zn outn vss rppd w=1u l=4u
+xccp op zp cap_cmim w=25.6u l=20u m=2
+xrzp zp outp vss rppd w=1u l=4.5u
+xccn on zn cap_cmim w=25.6u l=20u m=2
+xrzn zn outn vss rppd w=1u l=4.5u
 
 * CM sense, 100 kOhm each to keep the output stage gain, with lead
 * capacitors for the CM loop

@@ -108,3 +108,135 @@ gave three more cases.
      - ``loop`` and ``settle`` refuse a run whose amplifier is the schematic,
        and their rows stay pending until the layout is extracted
      - the post scripts of ``loop`` and ``settle`` (``scripts/ota_view.py``)
+
+Review of the first landing
+---------------------------
+
+The landed netlists, benches, logic and sign-off set-up were read against the
+plan of the remaining work. Each case below came with a failing case, and each
+was fixed before the amplifier was drawn, because most of them change what the
+whole-circuit runs simulate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 8 22 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The controller does not elaborate in the flow's front end
+     - ``yosys -p "read_slang rtl/dac_logic.sv"`` stops at both
+       ``if (!rst_n || held)`` branches of the asynchronous ``always_ff``
+     - serious
+     - rst_n alone clears the registers, and while ``held`` they keep their
+       reset values (same outputs, clock for clock)
+     - ``make lint`` inside ``make test``; every whole-circuit bench reran on
+       the new logic (done and first valid output unchanged at 62.8 cycles)
+   * - CI time grows with the extracted amplifier
+     - Magic gives each of the 383 drawn fingers its own device, and one
+       ``calibrate`` at tt took 8.95 CPU-minutes against 5.60 on the
+       schematic, 1.60 times as long
+     - serious
+     - The layout script extracts a flat copy of the cell, and
+       ``layout/merge_fingers.py`` joins equal fingers in parallel into one
+       device with m (30 MOS), keeping the capacitance and the junction areas;
+       the cell's ``extracted`` key names that netlist, which must match the
+       schematic
+     - ``tests/test_merge_fingers.py``; LVS of the merged netlist in
+       ``signoff/ota.toml``; CPU time of one ``calibrate`` on each view in the
+       README
+   * - The phase margin is judged on a copy of the feedback network by
+       untested control-language code
+     - A change to Cf in ``tia`` leaves the margin judged on the old network,
+       and a wrapped phase or a missed crossing in the search reads as a margin
+     - serious
+     - ``tia`` has cms and cmi as ports, ``dac`` joins them, and the loop,
+       settle and review benches instantiate that ``tia``; the search is in
+       ``scripts/loop_post.py``
+     - ``tests/test_loop_post.py`` (two-pole loops of known margin, a sign
+       flip, no crossing, a truncated file); the trim decode, pair split and
+       vr swing moved to ``scripts/calibrate_post.py`` with their tests
+   * - din changes on the logic's clock edge
+     - The whole-circuit decks changed din at the instant of the rising edge,
+       so the sampled bit depended on event order in d_cosim
+     - minor
+     - din leaves its source 3 ns after the rising edge through 200 Ohm into
+       20 fF, as a microcontroller's output register would
+     - ``calibrate`` and ``stream`` at every corner
+   * - The planted layout fault would not redraw the layout
+     - A patch to the layout script changes nothing that is judged unless the
+       fault's copy rebuilds the layout
+     - minor
+     - The fault's entry remakes the layout (``build = "make layout"``)
+     - the fault caught by LVS in ``signoff/ota.toml``
+   * - cal[5:0] passes the tap latch like d[5:0] with no hold constraint
+     - A missed hold would move cal half a period early unseen
+     - minor
+     - The flow's constraints will name cal with d against the latch's hold
+     - the flow of the logic, not set up yet (``signoff/pending``)
+   * - A first-order step in the model uses most of the 2% agreement
+     - The largest cycle-to-cycle step is 31% of full scale, and a first-order
+       fit misses a near-critically damped step by up to 1.4% of full scale
+     - minor
+     - The model's step will come from the TIA's block simulation, and the
+       locked figure compares at the settled instants
+     - the model bench, not built yet (``signoff/pending``)
+   * - A whole-circuit run stops with another mismatch draw
+     - ``calibrate`` at ff_cold with seed 7, sample 5: "timestep too small"
+       at 6.726 us, on the falling edge of d3
+     - serious
+     - The tap latch closed 1.2 ns before the data moved, so its hold was not
+       the cause. The data lines had no wire load, and a kit buffer drove a
+       bare gate with a 30 ps edge. They now carry 20 fF each, as does cal
+     - ``calibrate`` at ff_cold with seed 7 and three other seeds (README)
+
+Crossed corners and the drawn amplifier
+---------------------------------------
+
+Every short bench then ran once at seven crossed corners: ss at 1.08 V and
+-40 C with bcs passives, ff at 1.08 V and 105 C with wcs passives, ff at
+1.32 V and 105 C, and sf and fs at 1.08 V and -40 C and at 1.32 V and 105 C.
+Before drawing, a copy of the amplifier with estimated wiring was run at the
+four locked corners. The cases that failed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 8 22 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Settling without margin once the layout adds wiring
+     - The copy with 15 to 45 fF of estimated wiring settled in 21.5 ns at
+       ss_cold and 20.4 ns at ss_hot, against an aim of 20 ns. The first
+       stage slewed for about 15 ns into 1.9 pF
+     - minor
+     - 1.5 pF Miller capacitors, 350 uA output loads with drivers a quarter
+       wider (the falling output overshot with the old loads), 1.2 kOhm
+       nulling resistors
+     - ``settle`` and ``loop`` on the extracted amplifier at every locked and
+       crossed corner: at most 18.4 ns, at least 67.8 degrees
+   * - The folded cascode's PMOS cascodes leave saturation at low supply with
+       fast devices
+     - ff_hot_wcs with the resized amplifier: the cascodes had 0.10 V across
+       them, the DC gain fell to 46 dB and the summing nodes split by 2.15 mV
+       at full scale
+     - serious
+     - The top sources had 85 mV of spare Vds, so the device of the
+       cascode bias that stands for them (xmcasp2) is 1.5 um wide instead of
+       1 um, which lifts the cascodes' sources. The split is 1.48 mV
+     - ``summing_node_split`` in ``signoff/crossed.toml`` at ff_hot_wcs and
+       the sf and fs corners
+   * - The drawn amplifier's floating resistor bodies
+     - Magic gives every rppd body a node that only capacitors touch, and the
+       whole-circuit runs with mismatch at ff_cold stopped at their operating
+       point
+     - serious
+     - The merge script drops the capacitors of nodes that reach no device,
+       because the kit's rppd model carries the body's capacitance
+     - ``tests/test_merge_fingers.py``; ``calibrate`` at ff_cold with seeds
+       7 to 10

@@ -89,11 +89,36 @@ def merge(lines):
     return result
 
 
+def without_floating(lines):
+    """The netlist without capacitors on nodes that reach no device and no port.
+
+    Magic gives each resistor body a node of its own, which only capacitors
+    touch. The kit's rppd model already carries the body's capacitance, and a
+    node with no DC path leaves the operating point singular.
+    """
+    connected = set()
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            connected.update(fields[2:])
+        elif fields[0][0] in "xX":
+            connected.update(field for field in fields[1:] if "=" not in field)
+    kept = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "cC" and not all(node in connected for node in fields[1:3]):
+            continue
+        kept.append(line)
+    return kept
+
+
 def main(source, target, name):
     with open(source) as handle:
         lines = handle.readlines()
     try:
-        merged = merge(lines)
+        merged = without_floating(merge(lines))
     except NetlistError as error:
         print(f"merge_fingers: {error}")
         return 1

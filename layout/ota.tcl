@@ -8,21 +8,21 @@ set cmsink_w 4;    set cmsink_l 0.25; set cmsink_fingers 4
 set ncas_w 15;     set ncas_l 0.5
 set pcas_w 20;     set pcas_l 0.5
 set top_w 2;       set top_l 0.25;   set top_fingers 11
-set drive_w 5;     set drive_l 0.25; set drive_fingers 16
-set load_w 4;      set load_l 1;     set load_fingers 56
+set drive_w 5;     set drive_l 0.25; set drive_fingers 20
+set load_w 4;      set load_l 1;     set load_fingers 70
 set cmtail_w 4;    set cmtail_l 1;   set cmtail_fingers 8
 set cmpair_w 10;   set cmpair_l 0.5
 set cmload_w 2;    set cmload_l 0.25
 set cmdiode_w 4;   set cmdiode_l 0.25
 set sink_w 8;      set sink_l 4;     set sink_fingers 45
 set sinkcas_w 20;  set sinkcas_l 0.3; set sinkcas_fingers 6
-set miller_w 30;   set miller_l 21.6; set miller_units 2
-set null_w 1;      set null_l 4
+set miller_w 25.6; set miller_l 20;   set miller_units 2
+set null_w 1;      set null_l 4.5
 set sense_w 0.5;   set sense_l 190;  set sense_segments 5
 set lead_w 8;      set lead_l 8
 
 # rows that long devices are split into
-set load_rows 4
+set load_rows 5
 set fold_rows 2
 set sink_rows 3
 

@@ -102,3 +102,18 @@ def test_main_names_the_subcircuit(tmp_path):
 
     source.write_text(".subckt one a\n.ends\n.subckt two b\n.ends\n")
     assert merge_fingers.main(str(source), str(target), "ota") == 1
+
+
+def test_capacitors_on_floating_bodies_are_dropped():
+    lines = [
+        ".subckt ota a b",
+        "X1 a body_end b rppd l=38u w=0.5u",
+        "XM0 a g b b sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=1u m=1",
+        "C0 a b 1f",
+        "C1 body vss 5f",
+        "C2 a body 0.1f",
+        "C3 g b 2f",
+        ".ends",
+    ]
+    kept = merge_fingers.without_floating(lines)
+    assert [line.split()[0] for line in kept if line.startswith("C")] == ["C0", "C3"]

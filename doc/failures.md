@@ -51,3 +51,29 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Outputs saturated for a microsecond after calibration.** Stopping the branches with their gates on vbn pulled vbn down by 24 mV, which starved the amplifier's input sinks and the PMOS replica. Fix: the branches' gates and cascodes are cut from vbn and vbnc by switches before the branches stop.
 - **The bench's short reset left vbn 28 mV high when calibration started.** The logic parks the branches as reset begins, and vbn needs about 2.5 us to recover from their turn-on. Fix: the whole-circuit benches hold reset for 3 us with the clock stopped, and the interface asks for 5 us of reset after power-up.
 - **Start-up took 6 us.** The PMOS replica's 5 uA slewed the 30 pF of tap gates on vbp. Fix: 20 uA in the replica.
+
+## Logic and benches, second round
+
+- **The flow's front end rejected the controller.** `read_slang` takes only the asynchronous reset in the reset branch of an `always_ff`, and both branches read `if (!rst_n || held)`. Icarus and Verilator accept that form, so no simulation saw it. Fix: rst_n alone clears the registers, and while `held` they keep their reset values. The old and new RTL gave identical outputs over 32,000 random clocks with random resets, and `make lint` now elaborates the logic as the flow does.
+- **The loop bench judged a copy of the feedback network.** `tia` joined cms to cmi inside, so the loop bench carried its own Rf, Cf and wire loads. Fix: `tia` has cms and cmi as ports, `dac` joins them, and every amplifier bench instantiates that `tia`.
+- **A whole-circuit run stopped with "timestep too small" at ff_cold.** One mismatch draw stopped 1.4 ns after a rising clock edge, ten cycles after done. The tap latches were not the cause. They closed 1.2 ns before the data moved. The step collapsed on the falling edge of d3, where a kit buffer drove the tap's bare input gate with a 30 ps edge and 50 mV of overshoot, because the data lines had no wire load. Fix: estimated wire loads of 20 fF on d0 to d5 and cal0 to cal5 and 10 fF on int_rst and cmp_en, the Metal2 that runs from the logic along the tap row.
+
+## Amplifier layout
+
+- **Devices missing from the layout.** Magic does not place a generated cell on an identical copy of itself, so 12 fingers and one Miller unit were lost. Fix: each cell is generated at a spot of its own and then moved.
+- **Metal2 minimum area (M2.d).** The generator's gate pads and the rppd head pads are smaller than 0.144 um2. Fix: a Metal2 stub on each pad.
+- **rppd without EXTBlock.** Magic writes rppd without layer 111/0, so the kit's decks did not see the resistors. Fix: `layout/extblock.py` adds the layer to the GDS.
+- **The Miller capacitors could not be drawn as one square.** The cap_cmim generator stops at 30 um a side. Fix: two units a side.
+- **Wider mirror fingers moved the currents.** At l=4u a 30 um finger carries 4% more current than four narrower ones at tt, 15% more at ss_cold and 2.5% less at ss_hot. Fix: every mirror finger keeps the width of its reference in the bias.
+- **The extracted amplifier made every whole-circuit run 1.6 times slower.** The extraction gives each of the 383 drawn fingers a device of its own, where the schematic has 28 instances with m. Fix: the layout script extracts a flat copy of the cell itself, and `layout/merge_fingers.py` joins equal fingers in parallel into one device with m, keeping every capacitor and the sum of the junction areas.
+- **Magic's own merge doubled the dummies' junction area.** `ext2spice merge conservative` keeps the first finger's drain and source areas, and one dummy finger carried the whole 41 um2 of fp's shared diffusion. Fix: the merge is done by the script, which sums the areas of the fingers it joins.
+- **The merged netlist lowered the phase margins by 3 to 4.5 degrees.** The kit's MOS models add an estimate of overlap and fringe capacitance unless `pre_layout=0` is given, so the extraction's parasitics were counted twice. Fix: the merged devices carry `pre_layout=0`, as the sign-off's own extraction does.
+- **Magic lost the ports and the resistors when it read the GDS back.** Labels come back without their port flags, and the rppd bodies, whose EXTBlock sits in the top cell, come back as plain poly. Fix: the extraction runs in the drawing session, on a flat copy of the cell.
+- **The resistor bodies left the operating point singular.** Magic gives every rppd body a node that only capacitors touch. The nominal runs got through on ngspice's transient fallback, but four of five mismatch draws of `calibrate` at ff_cold stopped at their operating point. Fix: `layout/merge_fingers.py` drops the capacitors of nodes that reach no device, because the kit's rppd model carries the body's capacitance.
+
+## Amplifier margin
+
+- **Settling of 21.5 ns at ss_cold and 20.4 ns at ss_hot with estimated wiring.** The first stage slewed for about 15 ns into 1.9 pF (0.44 V a side at about 25 V/us). Fix: 1.5 pF Miller capacitors.
+- **The falling output overshot 3.5% with 1.5 pF.** The 280 uA loads could not sink the load, Miller and Rf currents at the faster slew, so the driver cut off and its gate overshot by about 100 mV. Settling at ss_hot rose to 22.2 ns. Fix: 350 uA loads and drivers a quarter wider, which also raises the output pole.
+- **A slow tail at ss_cold.** The error stayed near 1% from 16 to 18 ns, and a small step showed it too, so it was linear. The nulling resistor's zero sat below crossover at cold. A longer resistor made it worse, and a shorter one made ss_hot ring. Fix: 4.5 um instead of 4 um.
+- **The summing nodes split by 2.15 mV at ff_hot_wcs.** With fast devices at 1.08 V the output drivers need little gate drive, so op sits high and the PMOS cascodes of the folded cascode had only 0.10 V across them. The DC gain fell to 46 dB. The top sources above them had 85 mV more than they needed. Fix: the device of the cascode bias that stands for the top sources (xmcasp2) is 1.5 um wide instead of 1 um, which lifts vbcasp and gives the cascodes that room.
