@@ -24,7 +24,8 @@ layout: $(BUILD)/layout/ota.gds
 # that the whole-circuit runs simulate.
 $(BUILD)/layout/ota.gds: layout/ota.tcl layout/extblock.py layout/merge_fingers.py
 	mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl \
+		</dev/null >$(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py $@
 	python3 layout/merge_fingers.py $(@D)/ota_fingers.spice $(@D)/ota.spice ota
 

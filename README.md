@@ -12,45 +12,55 @@ captap is a self-calibrating semi-digital FIR reconstruction DAC for IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/dac.toml` of this design (its table is `build/signoff/dac/spec/table.md`), simulated on the schematic netlists with estimated wire loads. Nothing here is from an extracted layout or from the real-number model, neither of which exists yet. "Corners" is the worst over tt, ss_cold, ss_hot and ff_cold, and over 5 fixed-seed mismatch samples at each corner where the row has samples.
+Every figure in this section names the run that made it and its view. In all of them the amplifier is its extracted layout (capacitance only, `build/layout/ota.spice`), and the other blocks are schematic netlists with estimated wire loads. Nothing here comes from the real-number model, which does not exist yet.
 
-| Row | Limit | tt | Corners | Status |
-|---|---|---|---|---|
-| Tap weight error after trim (mismatch) | at most 2% | 0.39 to 1.39% | 1.39% | met |
-| fs/2 notch depth, from the calibrated weights | at least 32 dB (stretch 40) | 54.5 to 70.8 dB | 54.5 dB | met |
-| Calibration done and first valid output | at most 100 cycles | 62.8 | 62.8 | met |
-| Full scale, differential peak to peak | 0.64 to 0.96 V | 0.803 V | 0.722 to 0.889 V | met |
-| Stream error, typical | at most 1% of full scale | 0.18% | | met |
-| Stream error over corners | at most 2% of full scale | 0.18% | 0.19% | met |
-| Supply power after calibration | at most 2.4 mW | 1.78 mW | | met |
-| Start-up from a 1 us supply ramp | at most 5 us | 1.9 us | 2.1 us | met |
-| Full-scale settling to 1% | at most 25 ns, extracted amplifier | 16.1 ns on the schematic | 21.9 ns on the schematic | open, no layout |
-| Differential loop phase margin | at least 55 deg, extracted amplifier | 78.6 deg on the schematic | 75.0 deg on the schematic | open, no layout |
-| Common-mode loop phase margin | at least 55 deg, extracted amplifier | 78.3 deg on the schematic | 75.6 deg on the schematic | open, no layout |
-| Model against transistors | at most 2% of full scale | | | open, no model |
-| Controller bench, reset test, flow | no failures, no unknowns, no violations or negative slack | | | open, not built |
+The table below is the sign-off run `signoff run signoff/dac.toml` that `bash .ci/run` makes in a clean clone (its table is `build/signoff/dac/spec/table.md`). "Corners" is the worst over tt, ss_cold, ss_hot and ff_cold, and over 5 fixed-seed mismatch samples at each corner where the row has samples.
+
+| Row | Limit | tt | Corners | View | Status |
+|---|---|---|---|---|---|
+| Tap weight error after trim (mismatch) | at most 2% | 0.26 to 0.95% | 1.01% | transistors, extracted amplifier | met |
+| fs/2 notch depth, from the calibrated weights | at least 32 dB (stretch 40) | 61.0 to 77.6 dB | 50.8 dB | FIR equation on the transistor run's weights | met |
+| Calibration done and first valid output | at most 100 cycles | 62.8 | 62.8 | transistors with the logic, extracted amplifier | met |
+| Full scale, differential peak to peak | 0.64 to 0.96 V | 0.802 V | 0.722 to 0.889 V | transistors, extracted amplifier | met |
+| Stream error, typical | at most 1% of full scale | 0.12% | | transistors, extracted amplifier | met |
+| Stream error over corners | at most 2% of full scale | 0.12% | 0.17% | transistors, extracted amplifier | met |
+| Supply power after calibration | at most 2.4 mW | 1.99 mW | | transistors, extracted amplifier | met |
+| Start-up from a 1 us supply ramp | at most 5 us | 1.9 us | 2.2 us | transistors, extracted amplifier | met |
+| Full-scale settling to 1% | at most 25 ns | 12.7 ns | 18.4 ns | extracted amplifier | met |
+| Differential loop phase margin | at least 55 deg | 77.1 deg | 71.7 deg | extracted amplifier | met |
+| Common-mode loop phase margin | at least 55 deg | 74.7 deg | 69.5 deg | extracted amplifier | met |
+| Model against transistors | at most 2% of full scale | | | | open, no model |
+| Controller bench, reset test, flow | no failures, no unknowns, no violations or negative slack | | | | open, not built |
 
 The rows of the design review, in the same run:
 
 | Row | Limit | tt | Corners |
 |---|---|---|---|
-| Summing-node difference over all 64 codes | at most 2 mV | 0.66 mV | 1.17 mV |
-| Smaller input device's share of the tail | at least 10% | 49.8% | 49.6% |
-| Output distance from either rail, full-scale codes | at least 0.15 V | 0.30 V | 0.25 V |
-| Output stage Vds over Vdsat | at least 50 mV | 163 mV | 87 mV |
-| Input-pair tail Vds over Vdsat | at least 0 mV | 195 mV | 60 mV |
+| Summing-node difference over all 64 codes | at most 2 mV | 0.57 mV | 0.99 mV |
+| Smaller input device's share of the tail | at least 10% | 49.8% | 49.7% |
+| Output distance from either rail, full-scale codes | at least 0.15 V | 0.29 V | 0.24 V |
+| Output stage Vds over Vdsat | at least 50 mV | 158 mV | 78 mV |
+| Input-pair tail Vds over Vdsat | at least 0 mV | 207 mV | 76 mV |
 | Current left in the summing nodes with cal high | at most 0.05% | 0.0003% | 0.0017% |
 | Smallest and largest trim step | 0.375 to 0.625% | 0.49 to 0.51% | 0.44 to 0.57% |
 | Comparator offset, 5 samples a corner | at most 3.5 mV | 1.02 mV | 1.02 mV |
 | Trim codes' distance from 0 and 31 | at least 1 | 15 | 15 |
-| Code difference inside a pair, no mismatch | at most 1 | 1 | 1 |
-| Tap error with reset released 5 us after the supply ramp | at most 2% | 0.34% | |
+| Code difference inside a pair, no mismatch | at most 1 | 0 | 1 |
+| Tap error with reset released 5 us after the supply ramp | at most 2% | 0.06% | |
 
-One whole-circuit run takes, on one core of this machine inside the sign-off run: `calibrate` 5.9 min at tt and 6.4 min at ss_cold, `stream` 8.7 min at tt and 9.1 min at ss_cold, `calibrate_ramp` 6.1 min at tt. `bash .ci/run` in a clean clone took 32 minutes on 8 cores (212 CPU-minutes), most of it the 24 `calibrate` runs.
+At ff_cold, where one mismatch draw used to stop the simulator, other draws run through too. `signoff sim signoff/dac.toml calibrate --seed 7 --corner ff_cold` ran all five draws (tap error 0.18 to 1.08%, notch 51.8 to 93.9 dB), and seeds 8, 9 and 10 with two draws each (`--samples 2`) gave tap errors of 0.60 to 1.30% and notches of 55.2 to 76.2 dB.
 
-### Crossed corners
+## The drawn amplifier
 
-The locked corners move the devices, the passives and the supply together. `signoff/crossed.toml` runs the short benches at seven more corners where they pull against each other, with the same cells and simulator settings.
+`layout/ota.tcl` draws the amplifier with its common-mode feedback from the kit's generators in about 0.024 mm2 (23,651 um2, 163 x 145 um). The input pair is common-centroid in two rows (ABBA over BAAB) with a dummy at each row end, the two halves are mirror images, and the input common-mode sinks are interdigitated. Each 100 kOhm sense resistor is five straight segments in series. `signoff run signoff/ota.toml` passes DRC in the kit's KLayout deck and LVS, and holds one row on the amplifier alone, its open-loop DC gain in `tia` with the taps, the bias and 2 pF: at least 46 dB, which keeps the summing nodes within 2 mV at a 0.4 V differential output. The extracted gain is 56.4 dB at tt and 51.9 dB at ss_hot, the lowest corner (the same CI run). Extraction adds 1,677 fF of wiring capacitance, most of it the 0.63 pF of the input sinks' gate tracks on vbn.
+
+Magic extracts every drawn finger as a device of its own, 383 of them where the schematic has 28 instances with m. On that netlist one `calibrate` at tt took 8.95 CPU-minutes, 1.6 times the 5.60 of the schematic, before the amplifier was resized. The layout script therefore extracts the cell itself, and `layout/merge_fingers.py` joins equal fingers in parallel into one device with m (30 MOS), keeping every capacitor and the sum of the junction areas. The cell's `extracted` key names that netlist, and the sign-off holds it to LVS against the schematic. The loop margins on the two netlists agreed within 0.1 degree at tt. With the merged netlist, one `calibrate` at tt takes 4.71 CPU-minutes against 4.66 on the schematic (`signoff sim signoff/dac.toml calibrate --corner tt --samples 0`, with and without `--schematic`).
+
+Before drawing, a copy of the schematic with estimated wiring (15 to 45 fF on the folding nodes, the output-stage gates, the Miller nodes, the tail, the outputs and the CMFB nodes) settled in 21.5 ns at ss_cold and 20.4 ns at ss_hot (`settle` and `loop` at the four corners, on that copy). The Miller capacitors went from 1.9 to 1.5 pF, the output loads from 280 to 350 uA with drivers a quarter wider, and the nulling resistors from 1.1 to 1.2 kOhm. This raised the amplifier's current at tt from 1.14 to 1.29 mA.
+
+## Crossed corners
+
+The locked corners move the devices, the passives and the supply together. `signoff/crossed.toml` holds seven more corners where they pull against each other, with the same cells and simulator settings.
 
 | Corner | Process | Supply | Temperature | Passives | What it stresses |
 |---|---|---|---|---|---|
@@ -60,39 +70,61 @@ The locked corners move the devices, the passives and the supply together. `sign
 | sf_cold, sf_hot | sf | 1.08 V, 1.32 V | -40 C, 105 C | typical | slow NMOS sinks and branches against fast PMOS taps |
 | fs_cold, fs_hot | fs | 1.08 V, 1.32 V | -40 C, 105 C | typical | the reverse |
 
-Every bench was run once at every crossed corner on the schematic, without mismatch except where noted. Nothing failed, and every block kept doing its job. The taps stay within 0.65% of their reference branches at code 16 (the trim reaches 8%), and the summing nodes sit within 23 mV of vr (VDD/3). The last column is the worst of the four locked corners.
+Every short bench ran once at every crossed corner on this design (`signoff sim signoff/crossed.toml` with all nine benches, `--corner` with the seven corners and `--samples 0`, 30 CPU-minutes). Every figure meets its row. One case failed on the way. With the resized amplifier, the summing nodes split by 2.15 mV at ff_hot_wcs, because the PMOS cascodes of the folded cascode had only 0.10 V across them there and the DC gain fell to 46 dB. The top sources had 85 mV of margin that the cascodes lacked, so the device of the cascode bias that stands for the top sources is now 1.5 um wide instead of 1 um, and the split is 1.48 mV. The worst crossed corner of each figure:
 
-| Figure | Limit | ss_cold_bcs | ff_hot_wcs | ff_hot | sf_cold | fs_cold | sf_hot | fs_hot | Locked |
-|---|---|---|---|---|---|---|---|---|---|
-| Summing-node difference (mV) | at most 2 | 0.48 | 1.50 | 1.32 | 0.49 | 0.53 | 1.09 | 0.95 | 1.17 |
-| Smaller input device's share (%) | at least 10 | 49.8 | 49.5 | 49.6 | 49.8 | 49.8 | 49.6 | 49.7 | 49.6 |
-| Summing nodes from vr (mV) | | 10.0 | 2.5 | 12.0 | 12.1 | 22.5 | 15.0 | 8.9 | 19.1 |
-| Output from either rail (V) | at least 0.15 | 0.265 | 0.256 | 0.356 | 0.254 | 0.259 | 0.340 | 0.345 | 0.245 |
-| Output stage Vds over Vdsat (mV) | at least 50 | 158 | 88 | 188 | 146 | 150 | 173 | 177 | 87 |
-| Input-pair tail Vds over Vdsat (mV) | at least 0 | 52 | 178 | 328 | 142 | 106 | 299 | 254 | 60 |
-| Current left with cal high (%) | at most 0.05 | 0.0002 | 0.0021 | 0.0027 | 0.0002 | 0.0003 | 0.0024 | 0.0020 | 0.0017 |
-| Smallest trim step (%) | at least 0.375 | 0.485 | 0.462 | 0.483 | 0.480 | 0.483 | 0.481 | 0.474 | 0.44 |
-| Largest trim step (%) | at most 0.625 | 0.517 | 0.506 | 0.509 | 0.527 | 0.519 | 0.508 | 0.508 | 0.57 |
-| Tap against its branch at code 16 (%) | at most 3 | 0.02 | 0.23 | 0.65 | 0.15 | 0.02 | 0.62 | 0.44 | |
-| Comparator offset, nominal (mV) | | 0.03 | 0.24 | 0.98 | 0.03 | 0.03 | 0.73 | 0.48 | |
-| Comparator offset, 5 samples (mV) | at most 3.5 | | | 2.02 | | | 1.27 | | 1.02 |
-| Full-scale settling, schematic (ns) | at most 25 | 15.1 | 22.7 | 20.5 | 16.7 | 17.0 | 22.7 | 20.0 | 21.9 |
-| Differential phase margin, schematic (deg) | at least 55 | 73.0 | 80.4 | 68.6 | 78.9 | 79.7 | 73.6 | 76.9 | 75.0 |
-| Common-mode phase margin, schematic (deg) | at least 55 | 71.3 | 83.6 | 71.8 | 78.8 | 81.5 | 76.2 | 77.5 | 75.6 |
-| Start-up (us) | at most 5 | 1.96 | 2.04 | 2.00 | 1.91 | 1.87 | 2.08 | 2.02 | 2.1 |
+| Figure | Limit | Worst crossed corner | Worst locked corner |
+|---|---|---|---|
+| Summing-node difference | at most 2 mV | 1.48 mV, ff_hot_wcs | 0.99 mV, ss_hot |
+| Smaller input device's share | at least 10% | 49.5%, ff_hot_wcs | 49.7%, ss_hot |
+| Output from either rail | at least 0.15 V | 0.250 V, sf_cold | 0.241 V, ss_cold |
+| Output stage Vds over Vdsat | at least 50 mV | 82.6 mV, ff_hot_wcs | 78.1 mV, ss_hot |
+| Input-pair tail Vds over Vdsat | at least 0 mV | 72.0 mV, ss_cold_bcs | 76.1 mV, ss_hot |
+| Tap against its branch at code 16 | at most 3% | 0.65%, ff_hot | |
+| Current left with cal high | at most 0.05% | 0.0027%, ff_hot | 0.0017%, ss_hot |
+| Trim steps | 0.375 to 0.625% | 0.462 to 0.527% | 0.439 to 0.567% |
+| Comparator offset, nominal | | 0.98 mV, ff_hot | |
+| Full-scale settling, extracted amplifier | at most 25 ns | 17.6 ns, ff_hot_wcs | 18.4 ns, ss_cold |
+| Differential phase margin, extracted amplifier | at least 55 deg | 67.8 deg, ff_hot | 71.7 deg, ff_cold |
+| Common-mode phase margin, extracted amplifier | at least 55 deg | 66.7 deg, ss_cold_bcs | 69.5 deg, ff_cold |
+| Start-up | at most 5 us | 2.06 us, sf_hot | 2.21 us, ss_hot |
 
-The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the sf and fs corners, and each other row only at the crossed corner where its figure is worse than at every locked corner. The settling and both phase-margin rows are among them, so they stay open until the amplifier is drawn, like their rows in `signoff/dac.toml`. The comparator's nominal offset at the hot, high-supply corners comes from the testbench's unequal source impedances on its two inputs (20 kOhm against 5 kOhm with 4 pF), because with equal impedances it drops to 0.04 mV. One pass of the sweep took 40 CPU-minutes: `tia_codes` 95 to 111 s a corner, `settle` 64 to 87 s, `startup` 54 to 69 s, `loop` 30 to 45 s, `oppoint` 18 to 31 s, `trim_sweep` 15 to 24 s, `tap_cal` 11 to 13 s, `comparator_offset` 10 to 12 s and `tap_ratio` 4 to 5 s. `signoff run signoff/crossed.toml -j 2` takes 13.4 CPU-minutes (6.8 minutes on 2 cores), most of it five `tia_codes` runs.
+The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the sf and fs corners, and each other row at its worst crossed corner, with the comparator's offset over 5 samples at ff_hot. It takes about 13 CPU-minutes. The comparator's nominal offset at the hot, high-supply corners comes from the testbench's unequal source impedances on its two inputs (20 kOhm against 5 kOhm with 4 pF). With equal impedances it drops to 0.04 mV.
+
+## Benches
+
+| Bench | Holds | Prints |
+|---|---|---|
+| `calibrate` | whole circuit with the logic in d_cosim: reset, calibration, an impulse | tap error, notch, first valid cycle, trim codes, vr swing |
+| `calibrate_ramp` | `calibrate` after a 1 us supply ramp, reset released 5 us later | tap error |
+| `stream` | whole circuit: calibration, a full-scale step, a 40-bit stream | full scale, stream error, power |
+| `loop` | `tia` with six idle taps, bias and 2 pF, both loops opened at its ports | phase margins, crossover, DC loop gain |
+| `settle` | `tia` with six taps switched together, bias and 2 pF | full-scale settling to 1% |
+| `startup` | analog core with the supply and reference ramped from zero | time until every bias line is within 1% |
+| `tia_codes` | `tia` with six taps over all 64 codes | summing-node split, input pair's share |
+| `oppoint` | `tia` at both full-scale codes | output headroom, saturation margins |
+| `tap_cal` | taps of 16, 79 and 156 units with cal high | current left in the summing nodes |
+| `trim_sweep` | taps of 16, 79 and 156 units, codes 0 to 31 | smallest and largest trim step |
+| `tap_ratio` | each tap at code 16 against its reference branch | systematic ratio error |
+| `comparator_offset` | comparator with a slow input ramp | offset and the current on ical it stands for |
+| `ota_gain` | `tia` with six taps, bias and 2 pF (`signoff/ota.toml`) | open-loop DC gain at three codes |
+
+`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner.
+
+## CI
+
+`bash .ci/run` in a clean clone with an empty HOME took 26 minutes on 8 cores (1567 s): 2 minutes for the crossed corners, 23 minutes for `signoff/dac.toml` and half a minute for the drawn amplifier. Most of it is the 24 `calibrate` runs. One `calibrate` at tt takes 4.7 CPU-minutes with the merged extraction of the amplifier and 4.7 on its schematic (282 s against 280 s).
 
 ## Running it
 
-The sign-off needs `signoff`, the project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The sign-off needs `signoff`, the project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog, Yosys with read_slang, Magic and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the logic for d_cosim and runs the measurement scripts' tests |
-| `make layout` | draws the amplifier from the kit's device generators into `build/layout/ota.gds` |
-| `signoff run signoff/dac.toml` | the sign-off: every bench at every corner, the mismatch samples and the planted faults |
-| `signoff run signoff/ota.toml` | the drawn amplifier: DRC, LVS, extraction, its open-loop gain at every corner and the planted layout fault |
+| `make test` | elaborates the logic as the flow's front end does (`make lint`), builds it for d_cosim and runs the scripts' tests |
+| `make layout` | draws the amplifier into `build/layout/ota.gds` and extracts it into `build/layout/ota.spice` |
+| `make sim BENCH=... CORNER=...` | one bench at one corner |
+| `signoff run signoff/dac.toml` | the sign-off: every bench at every corner, the mismatch samples and the planted fault |
+| `signoff run signoff/ota.toml` | the drawn amplifier: DRC, LVS, extraction, its gain at every corner and the planted layout fault |
 | `signoff run signoff/crossed.toml` | the short benches' rows at the crossed corners |
 
 `bash .ci/run` runs all of them from a clean tree and prints the open items.
@@ -116,9 +148,10 @@ rst_n must stay low until at least 5 us after the supply and the reference curre
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `bias`, `tap`, `ota`, `comparator`, `calpath`, and the levels `tia` and `dac` |
+| `layout/` | the amplifier's Magic script, the EXTBlock step for its GDS and the finger merge of its extraction |
 | `rtl/` | `dac_logic.sv`, the shift register and the calibration controller |
-| `benches/` | ngspice decks, the whole-circuit harness and the d_cosim wrapper of the logic |
-| `scripts/` | measurements that the decks' post scripts run: impulse weights, tap error, notch, full scale, stream error, first valid cycle, settling and start-up |
-| `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | the locked limits, the configuration and the list of open items |
+| `benches/` | ngspice decks, the whole-circuit harness, shared includes and the d_cosim wrapper of the logic |
+| `scripts/` | measurements that the decks' post scripts run: impulse weights, tap error, notch, trim codes, full scale, stream error, first valid cycle, phase margins, settling and start-up |
+| `tests/` | pytest tests of the measurements and the finger merge, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the locked limits, the three configurations and the list of open items |
 | `doc/` | the design review and the design failures met on the way |
