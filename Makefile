@@ -4,6 +4,7 @@ BUILD := build
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all logic lint test layout sim clean
+.DELETE_ON_ERROR:
 
 all: logic layout
 

@@ -3,7 +3,9 @@
 .include circuits/dac.sp
 .include circuits/tia.sp
 
-vdd vdd 0 pwl(0 0 1u {vdd})
+* the supply through 1 Ohm of source resistance, as a regulator and its wiring give it
+vsupply supply_source 0 pwl(0 0 1u {vdd})
+rsupply supply_source vdd 1
 iref vdd iref pwl(0 0 1u 10u)
 
 * clock held low through its kit buffer, so the taps' latches stay transparent

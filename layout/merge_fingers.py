@@ -114,11 +114,46 @@ def without_floating(lines):
     return kept
 
 
+def canonical(lines):
+    """The netlist's devices and capacitors in sorted order, numbered afresh.
+
+    Magic numbers them in an order that changes from one extraction of the
+    same layout to the next, and the simulator's step control follows the
+    order of the matrix, so an unsorted netlist gave different runs.
+    """
+    body = {"mos": [], "other": [], "caps": []}
+    before, after, inside = [], [], False
+    for line in lines:
+        fields = line.split("$")[0].split()
+        lowered = fields[0].lower() if fields else ""
+        if lowered == ".subckt":
+            inside = True
+            before.append(line)
+        elif lowered == ".ends":
+            inside = False
+            after.append(line)
+        elif inside and lowered.startswith("x"):
+            kind = "mos" if len(fields) >= 6 and fields[5] in MOS_MODELS else "other"
+            body[kind].append(fields[1:])
+        elif inside and lowered.startswith("c"):
+            if len(fields) != 4:
+                raise NetlistError(f"a capacitor that is not two nodes and a value: {line}")
+            body["caps"].append(sorted(fields[1:3]) + fields[3:])
+        else:
+            (before if not after else after).append(line)
+    if inside:
+        raise NetlistError("the subcircuit has no .ends")
+    devices = [f"XM{k} " + " ".join(fields) for k, fields in enumerate(sorted(body["mos"]))]
+    devices += [f"XP{k} " + " ".join(fields) for k, fields in enumerate(sorted(body["other"]))]
+    devices += [f"C{k} " + " ".join(fields) for k, fields in enumerate(sorted(body["caps"]))]
+    return before + devices + after
+
+
 def main(source, target, name):
     with open(source) as handle:
         lines = handle.readlines()
     try:
-        merged = without_floating(merge(lines))
+        merged = canonical(without_floating(merge(lines)))
     except NetlistError as error:
         print(f"merge_fingers: {error}")
         return 1

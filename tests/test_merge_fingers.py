@@ -117,3 +117,28 @@ def test_capacitors_on_floating_bodies_are_dropped():
     ]
     kept = merge_fingers.without_floating(lines)
     assert [line.split()[0] for line in kept if line.startswith("C")] == ["C0", "C3"]
+
+
+def test_any_order_of_the_extraction_gives_one_netlist(tmp_path):
+    devices = [
+        "X0 out in mid vss sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=4u l=1u",
+        "X1 mid in out vss sg13_lv_nmos ad=5p pd=10u as=1p ps=4u w=4u l=1u",
+        "X2 a b vss rppd l=38u w=0.5u",
+        "X3 out b cap_cmim l=8u w=8u",
+        "C0 out vss 2.5f",
+        "C1 b a 0.1f $ **FLOATING",
+    ]
+    texts = []
+    for order in [devices, devices[::-1], devices[2:] + devices[:2]]:
+        source = tmp_path / "fingers.spice"
+        source.write_text("\n".join([".subckt flat a b out vss"] + order + [".ends"]) + "\n")
+        target = tmp_path / "ota.spice"
+        assert merge_fingers.main(str(source), str(target), "ota") == 0
+        texts.append(target.read_text())
+    assert texts[0] == texts[1] == texts[2]
+    assert "C0 a b 0.1f" in texts[0]
+
+
+def test_unclosed_subcircuit_fails():
+    with pytest.raises(NetlistError):
+        merge_fingers.canonical([".subckt ota a", "C0 a vss 1f"])

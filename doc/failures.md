@@ -77,3 +77,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **The falling output overshot 3.5% with 1.5 pF.** The 280 uA loads could not sink the load, Miller and Rf currents at the faster slew, so the driver cut off and its gate overshot by about 100 mV. Settling at ss_hot rose to 22.2 ns. Fix: 350 uA loads and drivers a quarter wider, which also raises the output pole.
 - **A slow tail at ss_cold.** The error stayed near 1% from 16 to 18 ns, and a small step showed it too, so it was linear. The nulling resistor's zero sat below crossover at cold. A longer resistor made it worse, and a shorter one made ss_hot ring. Fix: 4.5 um instead of 4 um.
 - **The summing nodes split by 2.15 mV at ff_hot_wcs.** With fast devices at 1.08 V the output drivers need little gate drive, so op sits high and the PMOS cascodes of the folded cascode had only 0.10 V across them. The DC gain fell to 46 dB. The top sources above them had 85 mV more than they needed. Fix: the device of the cascode bias that stands for the top sources (xmcasp2) is 1.5 um wide instead of 1 um, which lifts vbcasp and gives the cascodes that room.
+
+## Sign-off runs
+
+- **A clean CI run failed start-up at ff_cold, and the one before had passed.** Magic numbers devices and capacitors in an order that changes from one extraction of the same layout to the next, and the start-up run at ff_cold stopped with "timestep too small" at 0.40 us for one such order. The run follows the order of the matrix, so the same design gave different results. Fix: `layout/merge_fingers.py` sorts and renumbers the netlist, which is now the same for every build. The start-up bench also feeds the supply through 1 Ohm, as a regulator would, and with it the order that had failed runs through.
