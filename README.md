@@ -54,7 +54,7 @@ At ff_cold, where one mismatch draw used to stop the simulator, other draws run 
 
 `layout/ota.tcl` draws the amplifier with its common-mode feedback from the kit's generators in about 0.024 mm2 (23,651 um2, 163 x 145 um). The input pair is common-centroid in two rows (ABBA over BAAB) with a dummy at each row end, the two halves are mirror images, and the input common-mode sinks are interdigitated. Each 100 kOhm sense resistor is five straight segments in series. `signoff run signoff/ota.toml` passes DRC in the kit's KLayout deck and LVS, and holds one row on the amplifier alone, its open-loop DC gain in `tia` with the taps, the bias and 2 pF: at least 46 dB, which keeps the summing nodes within 2 mV at a 0.4 V differential output. The extracted gain is 56.4 dB at tt and 51.9 dB at ss_hot, the lowest corner (the same CI run). Extraction adds 1,677 fF of wiring capacitance, most of it the 0.63 pF of the input sinks' gate tracks on vbn.
 
-Magic extracts every drawn finger as a device of its own, 383 of them where the schematic has 28 instances with m. On that netlist one `calibrate` at tt took 8.95 CPU-minutes, 1.6 times the 5.60 of the schematic, before the amplifier was resized. The layout script therefore extracts the cell itself, and `layout/merge_fingers.py` joins equal fingers in parallel into one device with m (30 MOS), keeping every capacitor and the sum of the junction areas. The cell's `extracted` key names that netlist, and the sign-off holds it to LVS against the schematic. The loop margins on the two netlists agreed within 0.1 degree at tt. With the merged netlist, one `calibrate` at tt takes 4.71 CPU-minutes against 4.66 on the schematic (`signoff sim signoff/dac.toml calibrate --corner tt --samples 0`, with and without `--schematic`).
+Magic extracts every drawn finger as a device of its own, 383 of them where the schematic has 28 instances with m. On that netlist one `calibrate` at tt took 8.95 CPU-minutes, 1.6 times the 5.60 of the schematic, before the amplifier was resized. The layout script therefore extracts the cell itself, and `layout/merge_fingers.py` joins equal fingers in parallel into one device with m (30 MOS), keeping every capacitor and the sum of the junction areas. It also sorts the netlist, because Magic's order changes from one extraction to the next and the simulator's results move with it. The cell's `extracted` key names that netlist, and the sign-off holds it to LVS against the schematic. The loop margins on the two netlists agreed within 0.1 degree at tt. With the merged netlist, one `calibrate` at tt takes 4.71 CPU-minutes against 4.66 on the schematic (`signoff sim signoff/dac.toml calibrate --corner tt --samples 0`, with and without `--schematic`).
 
 Before drawing, a copy of the schematic with estimated wiring (15 to 45 fF on the folding nodes, the output-stage gates, the Miller nodes, the tail, the outputs and the CMFB nodes) settled in 21.5 ns at ss_cold and 20.4 ns at ss_hot (`settle` and `loop` at the four corners, on that copy). The Miller capacitors went from 1.9 to 1.5 pF, the output loads from 280 to 350 uA with drivers a quarter wider, and the nulling resistors from 1.1 to 1.2 kOhm. This raised the amplifier's current at tt from 1.14 to 1.29 mA.
 
@@ -99,7 +99,7 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 | `stream` | whole circuit: calibration, a full-scale step, a 40-bit stream | full scale, stream error, power |
 | `loop` | `tia` with six idle taps, bias and 2 pF, both loops opened at its ports | phase margins, crossover, DC loop gain |
 | `settle` | `tia` with six taps switched together, bias and 2 pF | full-scale settling to 1% |
-| `startup` | analog core with the supply and reference ramped from zero | time until every bias line is within 1% |
+| `startup` | analog core with the supply (through 1 Ohm) and the reference ramped from zero | time until every bias line is within 1% |
 | `tia_codes` | `tia` with six taps over all 64 codes | summing-node split, input pair's share |
 | `oppoint` | `tia` at both full-scale codes | output headroom, saturation margins |
 | `tap_cal` | taps of 16, 79 and 156 units with cal high | current left in the summing nodes |
@@ -112,7 +112,7 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 
 ## CI
 
-`bash .ci/run` in a clean clone with an empty HOME took 26 minutes on 8 cores (1567 s): 2 minutes for the crossed corners, 23 minutes for `signoff/dac.toml` and half a minute for the drawn amplifier. Most of it is the 24 `calibrate` runs. One `calibrate` at tt takes 4.7 CPU-minutes with the merged extraction of the amplifier and 4.7 on its schematic (282 s against 280 s).
+`bash .ci/run` in a clean clone with an empty HOME took 25 minutes on 8 cores (1518 s): 2 minutes for the crossed corners, 23 minutes for `signoff/dac.toml` and half a minute for the drawn amplifier. Most of it is the 24 `calibrate` runs, 280 to 340 s each with eight running side by side. The wall time follows the machine's speed. An earlier run of the same design took 39 minutes, with 390 to 450 s for each `calibrate` and the ramp's run started last, alone, which is why its row now comes first among our own rows. One `calibrate` at tt alone takes 4.7 CPU-minutes with the merged extraction of the amplifier and 4.7 on its schematic (282 s against 280 s).
 
 ## Running it
 
