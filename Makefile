@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic lint test layout sim clean
+.PHONY: all logic lint test layout sim plots area clean
 .DELETE_ON_ERROR:
 
 all: logic layout
@@ -38,6 +38,16 @@ CONFIG ?= signoff/dac.toml
 CORNER ?= tt
 sim: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# datasheet plots from the files of the last sign-off run
+RUN ?= $(BUILD)/signoff/dac/spec
+plots: layout
+	python3 scripts/plots.py --run $(RUN)
+
+# block areas from device area, scaled by the drawn amplifier's ratio
+OTA_AREA_UM2 ?= 23651
+area:
+	python3 scripts/device_area.py --ota-layout-um2 $(OTA_AREA_UM2)
 
 clean:
 	rm -rf $(BUILD)
