@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic lint test layout sim clean
+.PHONY: all logic lint test layout sim logic-bench reset-test clean
 .DELETE_ON_ERROR:
 
 all: logic layout
@@ -32,6 +32,10 @@ $(BUILD)/layout/ota.gds: layout/ota.tcl layout/extblock.py layout/merge_fingers.
 
 test: lint logic
 	python3 -m pytest -q tests
+
+# controller bench and reset test in Icarus, into build/logic
+logic-bench reset-test:
+	bash benches/logic.sh
 
 # one bench at one corner, for example make sim BENCH=loop CORNER=ss_cold
 CONFIG ?= signoff/dac.toml
