@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic lint test layout sim logic-bench reset-test clean
+.PHONY: all logic lint test layout sim logic-bench reset-test flow clean
 .DELETE_ON_ERROR:
 
 all: logic layout
@@ -36,6 +36,10 @@ test: lint logic
 # controller bench and reset test in Icarus, into build/logic
 logic-bench reset-test:
 	bash benches/logic.sh
+
+# the logic through the stock flow into build/flow
+flow:
+	bash flow/run.sh
 
 # one bench at one corner, for example make sim BENCH=loop CORNER=ss_cold
 CONFIG ?= signoff/dac.toml

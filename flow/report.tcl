@@ -1,0 +1,41 @@
+# Timing, power and area of the routed logic with one corner loaded, as the
+# sign-off times it. Appends to $REPORT for the corner $CORNER.
+set lib_dir $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
+set liberty [dict get {
+    slow sg13g2_stdcell_slow_1p08V_125C.lib
+    fast sg13g2_stdcell_fast_1p32V_m40C.lib
+    typ sg13g2_stdcell_typ_1p20V_25C.lib
+} $::env(CORNER)]
+
+read_liberty $lib_dir/$liberty
+read_db $::env(RESULTS_DIR)/6_final.odb
+set ::clock_tree_built 1
+read_sdc $::env(CAPTAP_SDC)
+read_spef $::env(RESULTS_DIR)/6_final.spef
+
+# After calibration only the register moves: din is a random stream with half a
+# transition a clock, and cmp and rst_n stay put.
+set_power_activity -input -activity 0.0
+set_power_activity -input_ports din -activity 0.5 -duty 0.5
+
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set dbu [$block getDbUnitsPerMicron]
+set core_area [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]
+set cell_area 0.0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {![$master isFiller]} {
+        set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
+    }
+}
+
+set power [sta::design_power [sta::cmd_scene]]
+set out [open $::env(REPORT) a]
+puts $out "corner $::env(CORNER)"
+puts $out "setup_slack_ns [format %.4f [sta::worst_slack -max]]"
+puts $out "hold_slack_ns [format %.4f [sta::worst_slack -min]]"
+puts $out "power_uw [format %.4f [expr {1e6 * [lindex $power 3]}]]"
+puts $out "core_area_um2 [format %.2f $core_area]"
+puts $out "cell_area_um2 [format %.2f $cell_area]"
+close $out

@@ -1,0 +1,68 @@
+import os
+
+import pytest
+
+import flow_post
+from flow_post import ReportError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def test_figures_of_a_known_run():
+    result = flow_post.figures(case("flow_timing.rpt"), case("flow_route.json"))
+    assert result["route_violations"] == 0
+    assert result["setup_slack_ns"] == pytest.approx(2.815)
+    assert result["hold_slack_ns"] == pytest.approx(0.0933)
+    assert result["setup_slack_fast_ns"] == pytest.approx(3.9413)
+    assert result["hold_slack_slow_ns"] == pytest.approx(0.5175)
+    assert result["logic_power_uw"] == pytest.approx(92.0454)
+    assert result["logic_area_um2"] == pytest.approx(13118.11)
+
+
+def test_worst_corner_in_the_other_order():
+    # fast first, and the worse setup and hold at different corners
+    result = flow_post.figures(case("flow_timing_fast_first.rpt"), case("flow_route.json"))
+    assert result["setup_slack_ns"] == pytest.approx(-0.42)
+    assert result["hold_slack_ns"] == pytest.approx(-0.07)
+
+
+def test_typical_corner_is_not_timed():
+    # typ has the larger slack in one file and never sets the worst
+    result = flow_post.figures(case("flow_timing.rpt"), case("flow_route.json"))
+    assert result["hold_slack_ns"] != pytest.approx(0.2752)
+
+
+def test_route_violations_counted():
+    result = flow_post.figures(case("flow_timing.rpt"), case("flow_route_violations.json"))
+    assert result["route_violations"] == 3
+
+
+@pytest.mark.parametrize("timing, route", [
+    ("flow_timing_no_fast.rpt", "flow_route.json"),
+    ("flow_timing_unconstrained.rpt", "flow_route.json"),
+    ("flow_timing_garbled.rpt", "flow_route.json"),
+    ("flow_timing.rpt", "flow_route_unfinished.json"),
+    ("missing.rpt", "flow_route.json"),
+    ("flow_timing.rpt", "missing.json"),
+    ("flow_timing.rpt", "flow_timing.rpt"),
+])
+def test_bad_reports_fail(timing, route):
+    with pytest.raises(ReportError):
+        flow_post.figures(case(timing), case(route))
+
+
+def test_main_fails_on_a_bad_report(capsys):
+    assert flow_post.main(["flow_post.py", case("flow_timing_garbled.rpt"), case("flow_route.json")]) == 1
+    assert "flow_post:" in capsys.readouterr().out
+
+
+def test_main_prints_the_figures(capsys):
+    assert flow_post.main(["flow_post.py", case("flow_timing.rpt"), case("flow_route.json")]) == 0
+    out = capsys.readouterr().out
+    assert "route_violations = 0\n" in out
+    assert "setup_slack_ns = 2.815\n" in out
+    assert "hold_slack_ns = 0.0933\n" in out

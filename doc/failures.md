@@ -81,3 +81,10 @@ Each entry is a failure met while building the design, with its cause and the fi
 ## Sign-off runs
 
 - **A clean CI run failed start-up at ff_cold, and the one before had passed.** Magic numbers devices and capacitors in an order that changes from one extraction of the same layout to the next, and the start-up run at ff_cold stopped with "timestep too small" at 0.40 us for one such order. The run follows the order of the matrix, so the same design gave different results. Fix: `layout/merge_fingers.py` sorts and renumbers the netlist, which is now the same for every build. The start-up bench also feeds the supply through 1 Ohm, as a regulator would, and with it the order that had failed runs through.
+
+## Controller bench, tap hold and flow
+
+- **The controller bench saw ref_en one falling edge late.** The bench read the outputs at the falling edge itself, before the logic's own falling-edge registers had updated. Fix: the bench reads 1 ns after each edge.
+- **The first tap hold bench took 30 s a run and 40 minutes a corner.** It swept the delay on the whole `dac`, amplifier included, with a 5 ps step limit. Fix: the taps, the bias and the comparator with the wire loads of `dac`, a 50 ps step limit (the requirement moved by 1 ps against 5 ps at ss_hot) and a bisection to 10 ps in 10 runs.
+- **The flow inserted 83 hold buffers among 61 flip-flops.** The clock uncertainty of 0.25 ns applied to hold as well as setup, although a hold check sees the same clock edge twice. Fix: 0.05 ns for hold, which left 13 hold buffers, where the worst endpoints are the d and cal ports that the tap latches constrain.
+- **The kit's cell models did not compile alone.** The flip-flops and muxes use the primitives of `sg13g2_udp.v`, and Icarus prints a "sorry" for every edge-sensitive specify path. Fix: the netlist's bench reads both files and keeps Icarus's messages in a log.
