@@ -1,0 +1,68 @@
+import os
+import re
+import shutil
+import subprocess
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+RTL = os.path.join(ROOT, "rtl", "dac_logic.sv")
+MODEL = os.path.join(ROOT, "model", "dac_model.sv")
+
+
+def run_bench(folder, top, rtl, *extra):
+    binary = os.path.join(folder, f"{top}.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, "-s", top, rtl, *extra,
+                    os.path.join(ROOT, "benches", f"{top}.sv")], check=True)
+    return subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True).stdout
+
+
+def figure(output, name):
+    values = re.findall(rf"^{name} = (\d+)$", output, re.M)
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return int(values[0])
+
+
+def changed_rtl(folder, old, new):
+    text = open(RTL).read()
+    assert text.count(old) == 1
+    path = os.path.join(folder, "dac_logic.sv")
+    open(path, "w").write(text.replace(old, new))
+    return path
+
+
+def test_controller_bench_passes_on_the_rtl(tmp_path):
+    output = run_bench(str(tmp_path), "logic_tb", RTL, MODEL)
+    assert figure(output, "failures") == 0
+    assert figure(output, "checks") > 30000
+
+
+def test_controller_bench_catches_an_inverted_comparison(tmp_path):
+    rtl = changed_rtl(str(tmp_path), "if (cmp) code[tap][bit_index]", "if (!cmp) code[tap][bit_index]")
+    assert figure(run_bench(str(tmp_path), "logic_tb", rtl, MODEL), "failures") > 0
+
+
+def test_controller_bench_catches_done_a_tap_early(tmp_path):
+    rtl = changed_rtl(str(tmp_path), "end else if (position != 3'd5) begin", "end else if (position != 3'd4) begin")
+    output = run_bench(str(tmp_path), "logic_tb", rtl, MODEL)
+    assert "done rose on edge 53 after release, expected 63" in output
+    assert figure(output, "failures") > 0
+
+
+def test_controller_bench_catches_the_planted_fault(tmp_path):
+    shutil.copytree(os.path.join(ROOT, "rtl"), tmp_path / "rtl")
+    with open(os.path.join(ROOT, "tests", "faults", "order_repeats_tap.patch")) as patch:
+        subprocess.run(["patch", "-s", "-p1"], stdin=patch, cwd=tmp_path, check=True)
+    output = run_bench(str(tmp_path), "logic_tb", str(tmp_path / "rtl" / "dac_logic.sv"), MODEL)
+    assert "tap 4 expected" in output
+    assert figure(output, "failures") > 0
+
+
+def test_reset_test_finds_no_unknown_on_the_rtl(tmp_path):
+    output = run_bench(str(tmp_path), "reset_tb", RTL)
+    assert figure(output, "unknown_outputs") == 0
+    assert figure(output, "samples") == 480
+
+
+def test_reset_test_counts_a_register_left_out_of_reset(tmp_path):
+    # ref_en keeps its unknown power-up value until the first falling clock edge
+    rtl = changed_rtl(str(tmp_path), "if (!rst_n) ref_en <= REF_PARK;", "if (!rst_n) ref_en <= ref_en;")
+    assert figure(run_bench(str(tmp_path), "reset_tb", rtl), "unknown_outputs") > 0
