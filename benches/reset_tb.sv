@@ -26,8 +26,8 @@ module reset_tb;
         for (int b = 0; b < $bits(outputs); b++)
             if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1) begin
                 unknown_outputs++;
-                $display("unknown output bit %0d (%s) = %b at %0t ns, %s", b, bit_name(b),
-                         outputs[b], $time, where);
+                $display("unknown output bit %0d (%s) = %b at %0.1f ns, %s", b, bit_name(b),
+                         outputs[b], $realtime, where);
             end
     endtask
 
