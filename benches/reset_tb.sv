@@ -15,7 +15,7 @@ module reset_tb;
 
     dac_logic dut (.clk, .rst_n, .din, .cmp, .d, .trim, .cal, .ref_en, .int_rst, .cmp_en, .done);
 
-    wire [48:0] outputs = {d, trim, cal, ref_en, int_rst, cmp_en, done};
+    wire [47:0] outputs = {d, trim, cal, ref_en, int_rst, cmp_en, done};
 
     int unknown_outputs = 0;
     int samples = 0;
@@ -32,12 +32,12 @@ module reset_tb;
     endtask
 
     function automatic string bit_name(input int b);
-        if (b >= 43) return $sformatf("d[%0d]", b - 43);
-        if (b >= 13) return $sformatf("trim[%0d]", b - 13);
-        if (b >= 7)  return $sformatf("cal[%0d]", b - 7);
-        if (b >= 4)  return $sformatf("ref_en[%0d]", b - 4);
-        if (b == 3)  return "int_rst";
-        if (b == 2)  return "cmp_en";
+        if (b >= 42) return $sformatf("d[%0d]", b - 42);
+        if (b >= 12) return $sformatf("trim[%0d]", b - 12);
+        if (b >= 6)  return $sformatf("cal[%0d]", b - 6);
+        if (b >= 3)  return $sformatf("ref_en[%0d]", b - 3);
+        if (b == 2)  return "int_rst";
+        if (b == 1)  return "cmp_en";
         return "done";
     endfunction
 

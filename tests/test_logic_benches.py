@@ -63,6 +63,10 @@ def test_reset_test_finds_no_unknown_on_the_rtl(tmp_path):
 
 
 def test_reset_test_counts_a_register_left_out_of_reset(tmp_path):
-    # ref_en keeps its unknown power-up value until the first falling clock edge
     rtl = changed_rtl(str(tmp_path), "if (!rst_n) ref_en <= REF_PARK;", "if (!rst_n) ref_en <= ref_en;")
-    assert figure(run_bench(str(tmp_path), "reset_tb", rtl), "unknown_outputs") > 0
+    output = run_bench(str(tmp_path), "reset_tb", rtl)
+    assert "(ref_en[0]) = x at 26.0 ns, reset held, clock X" in output
+    assert "(ref_en[2]) = x" in output and "(int_rst) = x" not in output
+    # The register holds its X while reset is held, so three bits are counted at
+    # each of the 82 samples up to the first falling edge after release.
+    assert figure(output, "unknown_outputs") == 3 * 82

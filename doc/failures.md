@@ -88,4 +88,5 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **The first tap hold bench took 30 s a run and 40 minutes a corner.** It swept the delay on the whole `dac`, amplifier included, with a 5 ps step limit. Fix: the taps, the bias and the comparator with the wire loads of `dac`, a 50 ps step limit (the requirement moved by 1 ps against 5 ps at ss_hot) and a bisection to 10 ps in 10 runs.
 - **The flow inserted 83 hold buffers among 61 flip-flops.** The clock uncertainty of 0.25 ns applied to hold as well as setup, although a hold check sees the same clock edge twice. Fix: 0.05 ns for hold, which left 13 hold buffers, where the worst endpoints are the d and cal ports that the tap latches constrain.
 - **The kit's cell models did not compile alone.** The flip-flops and muxes use the primitives of `sg13g2_udp.v`, and Icarus prints a "sorry" for every edge-sensitive specify path. Fix: the netlist's bench reads both files and keeps Icarus's messages in a log.
+- **The reset test named the wrong bits.** Its output vector was declared 49 bits wide for 48 outputs, so every name was one bit off and one zero bit was sampled for nothing. A test that plants a register without reset and checks the names found it. Fix: 48 bits.
 - **Synthesis mapped for a clock period of 0.** The platform reads the period for ABC from a line `set clk_period` or a literal `-period` in the SDC, and the SDC named its variable `period`. Fix: the SDC sets `clk_period`. The netlist came out the same at 50 ns, because nothing in the logic is near the period.
