@@ -174,8 +174,11 @@ whole-circuit runs simulate.
    * - cal[5:0] passes the tap latch like d[5:0] with no hold constraint
      - A missed hold would move cal half a period early unseen
      - minor
-     - The flow's constraints will name cal with d against the latch's hold
-     - the flow of the logic, not set up yet (``signoff/pending``)
+     - The flow's SDC makes d and cal reach the taps at least 0.5 ns after
+       the rising edge: the latch's requirement from ``tap_hold`` (at most
+       0.151 ns, at ss_hot), taken as 0.2 ns, and 0.3 ns of margin
+     - the flow's hold slack at its fast corner; the row ``tap_latch_hold``
+       at every corner
    * - A first-order step in the model uses most of the 2% agreement
      - The largest cycle-to-cycle step is 31% of full scale, and a first-order
        fit misses a near-critically damped step by up to 1.4% of full scale
