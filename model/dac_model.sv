@@ -1,0 +1,334 @@
+// Real-number model of the captap analog core: six trimmed taps, the
+// transimpedance amplifier and the calibration path. Each tap sources its
+// current at its trim code into sump, sumn or ical as its latched bit and cal
+// select. The differential output is the transimpedance times sump - sumn plus
+// an offset, reached through the amplifier's step response, and ical integrates
+// the cal taps against the steered reference branch for the comparator.
+//
+// The step response is a normalised table from a block simulation of the
+// amplifier with its taps and loads, applied by superposition at every change
+// of the final value. A fitted first-order step misses the near-critically
+// damped loop by several percent of the step, so no analytic shape is assumed.
+//
+// Parameters are plain variables with nominal values set at time 0. A bench
+// overwrites them hierarchically after time 0 or with load_parameters, which
+// reads lines of "name value", "name index value" or "name index index value"
+// in SI units (# starts a comment).
+
+`timescale 1ns / 1ps
+
+module dac_model (
+    input  logic        clk,
+    input  logic [5:0]  d,
+    input  logic [29:0] trim,
+    input  logic [5:0]  cal,
+    input  logic [2:0]  ref_en,
+    input  logic        int_rst,
+    input  logic        cmp_en,
+    output logic        cmp,
+    output real         vout
+);
+
+    localparam int TAPS = 6;
+    localparam int CODES = 32;
+    localparam int STEP_POINTS = 1024;
+    localparam int SETTLING_STEPS = 16;
+    localparam real UNIT_CURRENT = 0.5e-6;
+
+    // parameters
+    real tap_current [0:TAPS-1][0:CODES-1];
+    real branch_current [0:2];
+    real cint;
+    real comparator_offset;
+    real transimpedance;
+    real output_offset;
+    real output_common_mode;
+    real step_interval;
+    int  step_points;
+    real step_response [0:STEP_POINTS-1];
+    real output_resolution;
+
+    // state
+    logic [5:0] d_latched;
+    logic [5:0] cal_latched;
+    real        ical_voltage;
+    real        ical_current;
+    real        ical_time;
+    logic       integrating;
+    real        final_output;
+    real        settled_output;
+    real        step_time [0:SETTLING_STEPS-1];
+    real        step_size [0:SETTLING_STEPS-1];
+    int         settling;
+    bit         started;
+    bit         nominal_set;
+    event       step_added;
+
+    function automatic int units(input int tap);
+        case (tap)
+            0, 5:    return 16;
+            1, 4:    return 79;
+            default: return 156;
+        endcase
+    endfunction
+
+    // nominal values
+    task automatic set_nominal();
+        for (int k = 0; k < TAPS; k++)
+            for (int c = 0; c < CODES; c++)
+                tap_current[k][c] = units(k) * UNIT_CURRENT * (0.92 + 0.005 * c);
+        branch_current[0] = 16 * UNIT_CURRENT;
+        branch_current[1] = 79 * UNIT_CURRENT;
+        branch_current[2] = 156 * UNIT_CURRENT;
+        cint = 175e-15;
+        comparator_offset = 0.0;
+        transimpedance = 1600.0;
+        output_offset = 0.0;
+        output_common_mode = 0.6;
+        output_resolution = 0.1e-9;
+
+        // second order, damping 0.8 and 60 Mrad/s, settling to 1% in about 13 ns
+        step_interval = 0.1e-9;
+        step_points = 400;
+        for (int i = 0; i < step_points; i++)
+            step_response[i] = second_order_step(i * step_interval, 0.8, 6e8);
+    endtask
+
+    function automatic real second_order_step(input real t, input real damping, input real omega);
+        real decay, ringing;
+        decay = damping * omega;
+        ringing = omega * $sqrt(1.0 - damping * damping);
+        return 1.0 - $exp(-decay * t) * ($cos(ringing * t) + decay / ringing * $sin(ringing * t));
+    endfunction
+
+    initial begin
+        set_nominal();
+        nominal_set = 1;
+    end
+
+    function automatic real now();
+        return $realtime * 1e-9;
+    endfunction
+
+    // Icarus 13 calls a variable part select unknown in $isunknown, so the code
+    // is copied to a local first.
+    function automatic real current(input int tap);
+        logic [4:0] code;
+        code = trim[5 * tap +: 5];
+        if ($isunknown(code)) return 0.0;
+        return tap_current[tap][code];
+    endfunction
+
+    // output in V per unit step of tap k, from sumn to sump
+    function automatic real weight(input int tap);
+        return 2.0 * transimpedance * current(tap);
+    endfunction
+
+    // notch at fs/2 below DC from the weights at the present codes
+    function automatic real notch_db();
+        real dc, nyquist;
+        dc = 0.0;
+        nyquist = 0.0;
+        for (int k = 0; k < TAPS; k++) begin
+            dc += weight(k);
+            nyquist += (k % 2 ? -1.0 : 1.0) * weight(k);
+        end
+        // a perfect match reads as one part in 1e6, as in the Python measurement
+        if (dc <= 0.0) return 0.0;
+        if ($abs(nyquist) / dc < 1e-6) return 120.0;
+        return -20.0 * $log10($abs(nyquist) / dc);
+    endfunction
+
+    // output path
+    function automatic real target_output();
+        real sump, sumn;
+        sump = 0.0;
+        sumn = 0.0;
+        for (int k = 0; k < TAPS; k++)
+            if (cal_latched[k] !== 1'b1) begin
+                if (d_latched[k] === 1'b1) sump += current(k);
+                else sumn += current(k);
+            end
+        return output_offset + transimpedance * (sump - sumn);
+    endfunction
+
+    function automatic real normalised_step(input real age);
+        real position;
+        int index;
+        if (age <= 0.0) return 0.0;
+        position = age / step_interval;
+        if (position >= step_points - 1) return 1.0;
+        index = $rtoi(position);
+        return step_response[index] + (position - index) * (step_response[index + 1] - step_response[index]);
+    endfunction
+
+    function automatic real output_at(input real t);
+        real value;
+        value = settled_output;
+        for (int i = 0; i < settling; i++)
+            value += step_size[i] * normalised_step(t - step_time[i]);
+        return value;
+    endfunction
+
+    // steps older than the table are folded into the settled output
+    task automatic retire_steps(input real t);
+        int kept;
+        kept = 0;
+        for (int i = 0; i < settling; i++)
+            if (t - step_time[i] >= (step_points - 1) * step_interval)
+                settled_output += step_size[i];
+            else begin
+                step_time[kept] = step_time[i];
+                step_size[kept] = step_size[i];
+                kept++;
+            end
+        settling = kept;
+    endtask
+
+    task automatic update_output();
+        real target;
+        if (!nominal_set) return;
+        target = target_output();
+        if (!started) begin
+            settled_output = target;
+            final_output = target;
+            started = 1;
+            return;
+        end
+        if (target == final_output) return;
+        retire_steps(now());
+        if (settling == SETTLING_STEPS)
+            $fatal(1, "dac_model: more than %0d steps settle at once", SETTLING_STEPS);
+        step_time[settling] = now();
+        step_size[settling] = target - final_output;
+        settling++;
+        final_output = target;
+        ->step_added;
+    endtask
+
+    initial begin
+        settling = 0;
+        vout = 0.0;
+        wait (started);
+        forever begin
+            retire_steps(now());
+            vout = output_at(now());
+            if (settling == 0) @(step_added);
+            else #(output_resolution * 1e9);
+        end
+    end
+
+    // calibration path
+    function automatic real ical_net_current();
+        real total;
+        total = 0.0;
+        for (int k = 0; k < TAPS; k++)
+            if (cal_latched[k] === 1'b1) total += current(k);
+        if (ref_en != 3'b111)
+            for (int b = 0; b < 3; b++)
+                if (ref_en[b] === 1'b1) total -= branch_current[b];
+        return total;
+    endfunction
+
+    // brings ical up to now with the current of the last interval, then takes the new one
+    task automatic update_ical();
+        if (integrating) ical_voltage += ical_current * (now() - ical_time) / cint;
+        else ical_voltage = 0.0;
+        ical_time = now();
+        integrating = (int_rst === 1'b0);
+        ical_current = ical_net_current();
+    endtask
+
+    initial begin
+        ical_voltage = 0.0;
+        ical_current = 0.0;
+        ical_time = 0.0;
+        integrating = 0;
+        cmp = 1'b0;
+        d_latched = '0;
+        cal_latched = '0;
+    end
+
+    // taps and comparator on the falling edge
+    always @(negedge clk) begin
+        update_ical();
+        if (cmp_en === 1'b1) cmp <= (ical_voltage > comparator_offset);
+        d_latched = d;
+        cal_latched = cal;
+        update_ical();
+        update_output();
+    end
+
+    always @(trim, ref_en, int_rst) begin
+        update_ical();
+        update_output();
+    end
+
+    initial begin
+        wait (nominal_set);
+        #0 update_output();
+    end
+
+    // parameter file
+    task automatic load_parameters(input string path);
+        int file, count, line_number, first, second;
+        string line, name, field1, field2, field3;
+        real value;
+        wait (nominal_set);
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "dac_model: can't open %s", path);
+        line_number = 0;
+        while ($fgets(line, file)) begin
+            line_number++;
+            count = $sscanf(line, "%s %s %s %s", name, field1, field2, field3);
+            if (count <= 0 || name.substr(0, 0) == "#") continue;
+            first = -1;
+            second = -1;
+            case (count)
+                2: void'($sscanf(field1, "%g", value));
+                3: begin
+                    void'($sscanf(field1, "%d", first));
+                    void'($sscanf(field2, "%g", value));
+                end
+                4: begin
+                    void'($sscanf(field1, "%d", first));
+                    void'($sscanf(field2, "%d", second));
+                    void'($sscanf(field3, "%g", value));
+                end
+                default: $fatal(1, "dac_model: %s:%0d: %0d fields", path, line_number, count);
+            endcase
+            if (!set_parameter(name, first, second, value))
+                $fatal(1, "dac_model: %s:%0d: no parameter %s with %0d indices", path, line_number, name, count - 2);
+        end
+        $fclose(file);
+        if (step_points < 2 || step_points > STEP_POINTS)
+            $fatal(1, "dac_model: %s: step_points %0d outside 2 to %0d", path, step_points, STEP_POINTS);
+        update_output();
+        update_ical();
+    endtask
+
+    function automatic bit set_parameter(input string name, input int first, input int second, input real value);
+        if (second >= 0) begin
+            if (name == "tap_current" && first >= 0 && first < TAPS && second < CODES)
+                tap_current[first][second] = value;
+            else return 0;
+        end else if (first >= 0) begin
+            if (name == "branch_current" && first < 3) branch_current[first] = value;
+            else if (name == "step_response" && first < STEP_POINTS) step_response[first] = value;
+            else return 0;
+        end else
+            case (name)
+                "cint":               cint = value;
+                "comparator_offset":  comparator_offset = value;
+                "transimpedance":     transimpedance = value;
+                "output_offset":      output_offset = value;
+                "output_common_mode": output_common_mode = value;
+                "step_interval":      step_interval = value;
+                "step_points":        step_points = $rtoi(value);
+                "output_resolution":  output_resolution = value;
+                default:              return 0;
+            endcase
+        return 1;
+    endfunction
+
+endmodule
