@@ -7,8 +7,10 @@
 //
 // The step response is a normalised table from a block simulation of the
 // amplifier with its taps and loads, applied by superposition at every change
-// of the final value. A fitted first-order step misses the near-critically
-// damped loop by several percent of the step, so no analytic shape is assumed.
+// of the final value, and the sum is then limited to the amplifier's slew rate.
+// A fitted first-order step misses the near-critically damped loop by several
+// percent of the step, so no analytic shape is assumed. A small step gives the
+// table, because a full-scale step is mostly slewing.
 //
 // Parameters are plain variables with nominal values set at time 0. A bench
 // overwrites them hierarchically after time 0 or with load_parameters, which
@@ -46,6 +48,7 @@ module dac_model (
     real step_interval;
     int  step_points;
     real step_response [0:STEP_POINTS-1];
+    real slew_rate;
     real output_resolution;
 
     // state
@@ -57,6 +60,8 @@ module dac_model (
     logic       integrating;
     real        final_output;
     real        settled_output;
+    real        linear_output;
+    real        output_time;
     real        step_time [0:SETTLING_STEPS-1];
     real        step_size [0:SETTLING_STEPS-1];
     int         settling;
@@ -85,6 +90,7 @@ module dac_model (
         transimpedance = 1600.0;
         output_offset = 0.0;
         output_common_mode = 0.6;
+        slew_rate = 75e6;
         output_resolution = 0.1e-9;
 
         // second order, damping 0.8 and 60 Mrad/s, settling to 1% in about 13 ns
@@ -206,17 +212,31 @@ module dac_model (
         ->step_added;
     endtask
 
+    // The loop steps at output_resolution while a step settles or the output
+    // slews, and sleeps otherwise.
     initial begin
         settling = 0;
-        vout = 0.0;
         wait (started);
+        vout = settled_output;
+        output_time = now();
         forever begin
             retire_steps(now());
-            vout = output_at(now());
-            if (settling == 0) @(step_added);
+            linear_output = output_at(now());
+            vout = slewed(vout, linear_output, now() - output_time);
+            output_time = now();
+            if (settling == 0 && vout == linear_output) @(step_added);
             else #(output_resolution * 1e9);
         end
     end
+
+    function automatic real slewed(input real present, input real target, input real interval);
+        real largest;
+        if (slew_rate <= 0.0) return target;
+        largest = slew_rate * interval;
+        if (target - present > largest) return present + largest;
+        if (present - target > largest) return present - largest;
+        return target;
+    endfunction
 
     // calibration path
     function automatic real ical_net_current();
@@ -325,6 +345,7 @@ module dac_model (
                 "output_common_mode": output_common_mode = value;
                 "step_interval":      step_interval = value;
                 "step_points":        step_points = $rtoi(value);
+                "slew_rate":          slew_rate = value;
                 "output_resolution":  output_resolution = value;
                 default:              return 0;
             endcase
