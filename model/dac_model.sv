@@ -68,6 +68,7 @@ module dac_model (
     bit         started;
     bit         nominal_set;
     event       step_added;
+    event       output_updated;
 
     function automatic int units(input int tap);
         case (tap)
@@ -224,6 +225,7 @@ module dac_model (
             linear_output = output_at(now());
             vout = slewed(vout, linear_output, now() - output_time);
             output_time = now();
+            ->output_updated;
             if (settling == 0 && vout == linear_output) @(step_added);
             else #(output_resolution * 1e9);
         end
@@ -291,8 +293,8 @@ module dac_model (
 
     // parameter file
     task automatic load_parameters(input string path);
-        int file, count, line_number, first, second;
-        string line, name, field1, field2, field3;
+        int file, count, line_number, first, second, read;
+        string line, name, field1, field2, field3, extra;
         real value;
         wait (nominal_set);
         file = $fopen(path, "r");
@@ -300,23 +302,19 @@ module dac_model (
         line_number = 0;
         while ($fgets(line, file)) begin
             line_number++;
-            count = $sscanf(line, "%s %s %s %s", name, field1, field2, field3);
+            count = $sscanf(line, "%s %s %s %s %s", name, field1, field2, field3, extra);
             if (count <= 0 || name.substr(0, 0) == "#") continue;
             first = -1;
             second = -1;
             case (count)
-                2: void'($sscanf(field1, "%g", value));
-                3: begin
-                    void'($sscanf(field1, "%d", first));
-                    void'($sscanf(field2, "%g", value));
-                end
-                4: begin
-                    void'($sscanf(field1, "%d", first));
-                    void'($sscanf(field2, "%d", second));
-                    void'($sscanf(field3, "%g", value));
-                end
-                default: $fatal(1, "dac_model: %s:%0d: %0d fields", path, line_number, count);
+                2: read = $sscanf(field1, "%g", value);
+                3: read = $sscanf(field1, "%d", first) + $sscanf(field2, "%g", value);
+                4: read = $sscanf(field1, "%d", first) + $sscanf(field2, "%d", second)
+                          + $sscanf(field3, "%g", value);
+                default: read = -1;
             endcase
+            if (read != count - 1)
+                $fatal(1, "dac_model: %s:%0d: can't read %s", path, line_number, line);
             if (!set_parameter(name, first, second, value))
                 $fatal(1, "dac_model: %s:%0d: no parameter %s with %0d indices", path, line_number, name, count - 2);
         end
@@ -336,19 +334,16 @@ module dac_model (
             if (name == "branch_current" && first < 3) branch_current[first] = value;
             else if (name == "step_response" && first < STEP_POINTS) step_response[first] = value;
             else return 0;
-        end else
-            case (name)
-                "cint":               cint = value;
-                "comparator_offset":  comparator_offset = value;
-                "transimpedance":     transimpedance = value;
-                "output_offset":      output_offset = value;
-                "output_common_mode": output_common_mode = value;
-                "step_interval":      step_interval = value;
-                "step_points":        step_points = $rtoi(value);
-                "slew_rate":          slew_rate = value;
-                "output_resolution":  output_resolution = value;
-                default:              return 0;
-            endcase
+        end else if (name == "cint") cint = value;
+        else if (name == "comparator_offset") comparator_offset = value;
+        else if (name == "transimpedance") transimpedance = value;
+        else if (name == "output_offset") output_offset = value;
+        else if (name == "output_common_mode") output_common_mode = value;
+        else if (name == "step_interval") step_interval = value;
+        else if (name == "step_points") step_points = $rtoi(value);
+        else if (name == "slew_rate") slew_rate = value;
+        else if (name == "output_resolution") output_resolution = value;
+        else return 0;
         return 1;
     endfunction
 

@@ -1,0 +1,67 @@
+* captap model_taps: tap currents at trim codes 0 to 31, into summing nodes held at vr
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm bias
+
+* latches held open, every tap into sump
+vclk clk 0 0
+vcal cal 0 0
+vd d 0 {vdd}
+
+* trim lines through the bridge resistance
+vt0 tl0 0 0
+vt1 tl1 0 0
+vt2 tl2 0 0
+vt3 tl3 0 0
+vt4 tl4 0 0
+rt0 tl0 t0 2k
+rt1 tl1 t1 2k
+rt2 tl2 t2 2k
+rt3 tl3 t3 2k
+rt4 tl4 t4 2k
+
+* summing nodes and ical on copies of vr, one meter a tap
+esum sum 0 vr 0 1
+vm0 sum sp0 0
+vm1 sum sp1 0
+vm2 sum sp2 0
+vm3 sum sp3 0
+vm4 sum sp4 0
+vm5 sum sp5 0
+xtap0 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp0 sum sum tap units=16
+xtap1 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp1 sum sum tap units=79
+xtap2 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp2 sum sum tap units=156
+xtap3 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp3 sum sum tap units=156
+xtap4 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp4 sum sum tap units=79
+xtap5 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp5 sum sum tap units=16
+
+.control
+op
+let supply = v(vdd)
+set supply = "$&supply"
+setplot const
+let code = 0
+while code < 32
+  set index = "$&code"
+  let level = (code % 2) * $supply
+  alter vt0 dc = $&level
+  let level = (floor(code/2) % 2) * $supply
+  alter vt1 dc = $&level
+  let level = (floor(code/4) % 2) * $supply
+  alter vt2 dc = $&level
+  let level = (floor(code/8) % 2) * $supply
+  alter vt3 dc = $&level
+  let level = (floor(code/16) % 2) * $supply
+  alter vt4 dc = $&level
+  op
+  echo "tap_current 0 $index $&i(vm0)"
+  echo "tap_current 1 $index $&i(vm1)"
+  echo "tap_current 2 $index $&i(vm2)"
+  echo "tap_current 3 $index $&i(vm3)"
+  echo "tap_current 4 $index $&i(vm4)"
+  echo "tap_current 5 $index $&i(vm5)"
+  setplot const
+  let code = code + 1
+end
+.endc

@@ -1,0 +1,185 @@
+import numpy as np
+import pytest
+
+import model_compare
+from fir import ClockedRecord
+from model_cases import UNIT_CURRENT, tap_current_lines, tia_table
+from synthetic import PERIOD, UNITS, clocked
+from waveforms import MeasurementError
+
+
+# tap currents
+def test_tap_currents_known():
+    currents = model_compare.tap_currents(tap_current_lines())
+    assert currents.shape == (6, 32)
+    assert currents[2, 16] == pytest.approx(78e-6, rel=1e-5)
+    assert currents[0, 0] == pytest.approx(16 * UNIT_CURRENT * 0.92, rel=1e-5)
+    assert currents[5, 31] == pytest.approx(16 * UNIT_CURRENT * 1.075, rel=1e-5)
+
+
+def test_tap_currents_missing_line_fails():
+    text = tap_current_lines().replace("tap_current 3 17 ", "tap_current_x 3 17 ")
+    with pytest.raises(MeasurementError, match="missing"):
+        model_compare.tap_currents(text)
+
+
+def test_tap_currents_twice_fails():
+    text = tap_current_lines() + "tap_current 1 4 -1.0E-05\n"
+    with pytest.raises(MeasurementError, match="twice"):
+        model_compare.tap_currents(text)
+
+
+def test_tap_currents_garbled_fails():
+    text = tap_current_lines().replace("tap_current 4 9 -", "tap_current 4 9 x")
+    with pytest.raises(MeasurementError):
+        model_compare.tap_currents(text)
+
+
+def test_tap_currents_falling_with_code_fails():
+    lines = tap_current_lines().splitlines()
+    swapped = [line.replace("tap_current 2 7 ", "tap_current 2 X ") for line in lines]
+    swapped = [line.replace("tap_current 2 8 ", "tap_current 2 7 ") for line in swapped]
+    swapped = [line.replace("tap_current 2 X ", "tap_current 2 8 ") for line in swapped]
+    with pytest.raises(MeasurementError, match="rise"):
+        model_compare.tap_currents("\n".join(swapped))
+
+
+def test_parse_value():
+    assert model_compare.parse_value("x\ncint = 1.88E-13\n", "cint") == pytest.approx(1.88e-13)
+    assert model_compare.parse_value("comparator_offset -2.5e-4\n", "comparator_offset") == pytest.approx(-2.5e-4)
+    with pytest.raises(MeasurementError):
+        model_compare.parse_value("cint = \n", "cint")
+    with pytest.raises(MeasurementError):
+        model_compare.parse_value("cint = 1e-13\ncint = 2e-13\n", "cint")
+
+
+# tia parameters
+def code16():
+    return UNITS * UNIT_CURRENT
+
+
+def test_tia_parameters_known():
+    parameters = model_compare.tia_parameters(tia_table(), code16())
+    assert parameters["transimpedance"] == pytest.approx(1600.0, rel=1e-3)
+    assert parameters["output_offset"] == pytest.approx(-2e-3, abs=1e-5)
+    assert parameters["output_common_mode"] == pytest.approx(0.5)
+    # 0.8032 V in 10 ns
+    assert parameters["slew_rate"] == pytest.approx(0.8032 / 10e-9, rel=0.01)
+    step = parameters["step_response"]
+    assert len(step) == 401
+    assert step[0] == pytest.approx(0.0, abs=1e-9)
+    # the clock edge of the synthetic table is found within half a sample
+    assert step[20] == pytest.approx(1 - np.exp(-1), abs=6e-3)
+    assert step[-1] == pytest.approx(1.0)
+
+
+def test_tia_parameters_double_current_halves_transimpedance():
+    parameters = model_compare.tia_parameters(tia_table(), 2 * code16())
+    assert parameters["transimpedance"] == pytest.approx(800.0, rel=1e-3)
+
+
+def test_tia_parameters_slower_step_shows():
+    parameters = model_compare.tia_parameters(tia_table(tau=4e-9), code16())
+    assert parameters["step_response"][20] == pytest.approx(1 - np.exp(-0.5), abs=6e-3)
+
+
+def test_tia_parameters_inverted_output_fails():
+    table = tia_table()
+    table["vout"] = -table["vout"]
+    with pytest.raises(MeasurementError):
+        model_compare.tia_parameters(table, code16())
+
+
+def test_tia_parameters_without_small_step_fails():
+    table = tia_table()
+    table["vout"] = np.where(table["time"] > 1000e-9, table["vout"][0], table["vout"])
+    with pytest.raises(MeasurementError):
+        model_compare.tia_parameters(table, code16())
+
+
+def test_tia_parameters_short_record_fails():
+    table = {name: values[:20000] for name, values in tia_table().items()}
+    with pytest.raises(MeasurementError):
+        model_compare.tia_parameters(table, code16())
+
+
+# comparison
+def stream_record(offsets=None):
+    generator = np.random.default_rng(5)
+    bits = [0] * 8 + [0] * 8 + [1] * 8 + list(generator.integers(0, 2, size=30))
+    table = clocked(bits, 1.6e-3 * UNITS, low=-0.4, offsets=offsets)
+    return table, ClockedRecord(table)
+
+
+def test_full_scale_known():
+    _, record = stream_record()
+    assert model_compare.full_scale(record, range(8, 40)) == pytest.approx(0.8032, abs=1e-4)
+
+
+def test_full_scale_missing_ones_fails():
+    _, record = stream_record()
+    with pytest.raises(MeasurementError, match="at 1"):
+        model_compare.full_scale(record, range(8, 20))
+
+
+def test_settled_error_known_and_in_both_orders():
+    table, record = stream_record()
+    times = record.edges[1:] - 1e-9
+    transistor = (table["time"], table["vout"])
+    for first, second in ((0.004, 0.002), (0.002, 0.004)):
+        offsets = np.zeros(len(record.bits))
+        offsets[20], offsets[30] = first, second
+        shifted, _ = stream_record(offsets)
+        error, index = model_compare.settled_error_pct(transistor, (shifted["time"], shifted["vout"]), times, 0.8032)
+        assert error == pytest.approx(100 * 0.004 / 0.8032, rel=1e-3)
+        assert index == (20 if first > second else 30)
+
+
+def test_settled_error_of_a_period_late_model():
+    table, record = stream_record()
+    times = record.edges[1:] - 1e-9
+    late = (table["time"] + PERIOD, table["vout"])
+    error, _ = model_compare.settled_error_pct((table["time"], table["vout"]), late, times[2:], 0.8032)
+    assert error > 10
+
+
+def test_settled_error_of_an_inverted_model():
+    table, record = stream_record()
+    times = record.edges[1:] - 1e-9
+    error, _ = model_compare.settled_error_pct((table["time"], table["vout"]), (table["time"], -table["vout"]),
+                                               times, 0.8032)
+    # the worst sample is the all-ones level, 0.4032 V
+    assert error == pytest.approx(100 * 2 * 0.4032 / 0.8032, rel=1e-3)
+
+
+def test_settled_error_outside_the_model_fails():
+    table, record = stream_record()
+    model = (table["time"][:1000], table["vout"][:1000])
+    with pytest.raises(MeasurementError):
+        model_compare.settled_error_pct((table["time"], table["vout"]), model, record.edges[1:] - 1e-9, 0.8032)
+
+
+def test_waveform_error_peak_and_time():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    transistor = np.zeros_like(time)
+    model = np.zeros_like(time)
+    model[300] = 0.008
+    model[600] = -0.016
+    error, when = model_compare.waveform_error_pct((time, transistor), (time, model), 10e-9, 90e-9, 0.8)
+    assert error == pytest.approx(2.0)
+    assert when == pytest.approx(60e-9)
+    error, when = model_compare.waveform_error_pct((time, transistor), (time, model), 10e-9, 50e-9, 0.8)
+    assert error == pytest.approx(1.0)
+    assert when == pytest.approx(30e-9)
+    with pytest.raises(MeasurementError):
+        model_compare.waveform_error_pct((time, transistor), (time, model), 10e-9, 90e-9, -0.8)
+
+
+def test_parameter_lines():
+    text = model_compare.parameter_lines({"cint": 1.8e-13, "branch_current": [1e-6, 2e-6],
+                                          "tap_current": np.ones((2, 2)), "step_response": [0.0, 0.5, 1.0]})
+    lines = text.splitlines()
+    assert lines[0] == "cint 1.800000000e-13"
+    assert "branch_current 1 2.000000000e-06" in lines
+    assert "tap_current 1 0 1.000000000e+00" in lines
+    assert "step_points 3" in lines
