@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic lint test layout sim clean
+.PHONY: all logic lint test layout sim model-spectrum clean
 .DELETE_ON_ERROR:
 
 all: logic layout
@@ -38,6 +38,11 @@ CONFIG ?= signoff/dac.toml
 CORNER ?= tt
 sim: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# A long delta-sigma record on the real-number model, too long for the whole
+# circuit. The parameters and trim codes are those of the model bench at tt.
+model-spectrum:
+	python3 scripts/model_spectrum.py --parameters model/tt_parameters.txt --codes model/tt_codes.txt
 
 clean:
 	rm -rf $(BUILD)

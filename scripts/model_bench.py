@@ -123,21 +123,25 @@ def write_circuit_deck(folder, bits):
         handle.write(f".tran 0.05n {stop * 1e9:.0f}n 0 2n\n.include {ROOT}/benches/calibrate_record.inc\n.end\n")
 
 
+# ngspice's notes go to stderr, apart from the figures, so that no line of one splits the other
 def start(folder, name):
     log = open(os.path.join(folder, f"model_{name}.log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=folder, stdout=log,
-                               stderr=subprocess.STDOUT)
-    return process, log
+    notes = open(os.path.join(folder, f"model_{name}.err"), "w")
+    process = subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=folder, stdout=log, stderr=notes)
+    return process, log, notes
 
 
 def finish(folder, name, job):
-    process, log = job
+    process, log, notes = job
     code = process.wait()
     log.close()
+    notes.close()
     with open(os.path.join(folder, f"model_{name}.log")) as handle:
         text = handle.read()
-    failed = [line for line in text.splitlines()
-              if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line]
+    with open(os.path.join(folder, f"model_{name}.err")) as handle:
+        errors = handle.read()
+    failed = [line for line in (text + errors).splitlines()
+              if "Error" in line or "simulation(s) aborted" in line or "Timestep too small" in line]
     if code != 0 or failed:
         raise SimulationError(f"model_{name}.sp failed (exit {code}): {failed[:1]}")
     return text
@@ -175,8 +179,13 @@ def transistor_record(folder):
 
 
 def run_model(folder, record, first, codes, parameters):
+    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
     with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:
+        handle.write(f"# dac_model parameters from the block runs of scripts/model_bench.py at {corner}\n")
         handle.write(parameter_lines(parameters))
+    with open(os.path.join(folder, "model_codes.txt"), "w") as handle:
+        handle.write(f"# trim codes of the whole-circuit run of scripts/model_bench.py at {corner}\n")
+        handle.writelines(f"code {tap} {code}\n" for tap, code in enumerate(codes))
     with open(os.path.join(folder, "model_stimulus.txt"), "w") as handle:
         handle.write(f"period {record.period * 1e9:.6f}\n")
         handle.writelines(f"code {tap} {code}\n" for tap, code in enumerate(codes))

@@ -1,0 +1,201 @@
+"""Spectrum of a long delta-sigma record on the real-number model."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from fir import TAPS, UNITS  # noqa: E402
+from waveforms import MeasurementError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+CLOCK = 20e6
+TONE = 1e3
+# 140,000 clocks hold exactly seven periods of the tone, so it falls on one bin and
+# needs no window. One more period runs first, so that the modulator's start-up is
+# left out of the record.
+CLOCKS = 140_000
+SETTLE_CLOCKS = 20_000
+AMPLITUDE = 0.5
+BAND = 20e3
+
+
+def modulate(signal):
+    """Second-order error-feedback modulator, 1 for +1 and 0 for -1; noise shaped by (1 - 1/z)^2."""
+    bits = np.empty(len(signal), dtype=int)
+    previous, older = 0.0, 0.0
+    for index, value in enumerate(signal):
+        wanted = value - 2 * previous + older
+        output = 1.0 if wanted >= 0 else -1.0
+        older, previous = previous, output - wanted
+        if abs(previous) > 4:
+            raise MeasurementError(f"the modulator overloads at clock {index}")
+        bits[index] = output > 0
+    return bits
+
+
+def tone(clocks=SETTLE_CLOCKS + CLOCKS, amplitude=AMPLITUDE, frequency=TONE, clock=CLOCK):
+    return amplitude * np.sin(2 * np.pi * frequency * np.arange(clocks) / clock)
+
+
+def spectrum_dbfs(output, full_scale):
+    """Power spectrum of the settled outputs in dB below a full-scale sine, rectangular window."""
+    output = np.asarray(output, dtype=float)
+    if len(output) < 1024:
+        raise MeasurementError(f"only {len(output)} outputs")
+    if full_scale <= 0:
+        raise MeasurementError("the full scale is not positive")
+    amplitude = np.abs(np.fft.rfft(output - np.mean(output))) * 2 / len(output)
+    frequencies = np.fft.rfftfreq(len(output), 1 / CLOCK)
+    with np.errstate(divide="ignore"):
+        power = 20 * np.log10(np.maximum(amplitude, 1e-300) / (full_scale / 2))
+    return frequencies, power
+
+
+def figures(output, full_scale, frequency=TONE, band=BAND):
+    """Tone level in dBFS, in-band SNDR in dB and the mean noise floor near fs/2 in dBFS per bin."""
+    frequencies, power = spectrum_dbfs(output, full_scale)
+    resolution = frequencies[1]
+    tone_bin = int(round(frequency / resolution))
+    if abs(tone_bin * resolution - frequency) > 1e-6 * frequency:
+        raise MeasurementError("the tone does not fall on a bin; the record must hold whole periods")
+    linear = 10 ** (power / 10)
+    tone_power = linear[tone_bin]
+    in_band = (frequencies > 0) & (frequencies <= band)
+    in_band[tone_bin] = False
+    noise = np.sum(linear[in_band])
+    if tone_power <= 0 or noise <= 0:
+        raise MeasurementError("no tone or no noise in the band")
+    top = (frequencies > 0.45 * CLOCK)
+    return {
+        "tone_dbfs": float(10 * np.log10(tone_power)),
+        "sndr_db": float(10 * np.log10(tone_power / noise)),
+        "floor_near_nyquist_dbfs": float(10 * np.log10(np.mean(linear[top]))),
+    }
+
+
+def fir_response_db(weights, frequencies):
+    """|H(f)| of the six-tap FIR relative to DC, in dB."""
+    weights = np.asarray(weights, dtype=float)
+    phases = np.exp(-2j * np.pi * np.outer(frequencies / CLOCK, np.arange(len(weights))))
+    response = np.abs(phases @ weights) / np.sum(weights)
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.maximum(response, 1e-12))
+
+
+def read_parameters(path):
+    """Transimpedance and tap currents from a model parameter file; nominal where absent."""
+    currents = np.outer(UNITS * 0.5e-6, 0.92 + 0.005 * np.arange(32))
+    transimpedance = 1600.0
+    if path:
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split()
+                if not fields or fields[0].startswith("#"):
+                    continue
+                if fields[0] == "tap_current" and len(fields) == 4:
+                    currents[int(fields[1]), int(fields[2])] = float(fields[3])
+                elif fields[0] == "transimpedance" and len(fields) == 2:
+                    transimpedance = float(fields[1])
+    return transimpedance, currents
+
+
+def read_codes(path):
+    """Trim codes from "code tap value" lines, code 16 where absent."""
+    codes = [16] * TAPS
+    if path:
+        with open(path) as handle:
+            for line in handle:
+                match = re.fullmatch(r"code\s+(\d)\s+(\d+)\s*", line)
+                if match:
+                    codes[int(match.group(1))] = int(match.group(2))
+    return codes
+
+
+def run_model(folder, bits, codes, parameters):
+    stimulus, output = os.path.join(folder, "stimulus.txt"), os.path.join(folder, "output.txt")
+    with open(stimulus, "w") as handle:
+        handle.writelines(f"code {tap} {code}\n" for tap, code in enumerate(codes))
+        handle.writelines(f"{bit}\n" for bit in bits)
+    build = os.path.join(folder, "model_spectrum.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", build, "-s", "model_spectrum",
+                    os.path.join(ROOT, "model/dac_model.sv"), os.path.join(ROOT, "benches/model_spectrum.sv")],
+                   check=True)
+    command = ["vvp", "-n", build, f"+stimulus={stimulus}", f"+output={output}"]
+    if parameters:
+        command.append(f"+parameters={os.path.abspath(parameters)}")
+    result = subprocess.run(command, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"FATAL|ERROR|Error", text):
+        raise MeasurementError(f"the model run failed: {text.strip()[-300:]}")
+    notch = re.findall(r"^model_notch_db = (\S+)$", result.stdout, flags=re.MULTILINE)
+    if len(notch) != 1:
+        raise MeasurementError("the model printed no notch")
+    values = np.loadtxt(output)
+    if len(values) != len(bits):
+        raise MeasurementError(f"{len(values)} outputs for {len(bits)} clocks")
+    return float(notch[0]), values
+
+
+def draw(path, output, full_scale, weights, notch):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    frequencies, power = spectrum_dbfs(output, full_scale)
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.semilogx(frequencies[1:], power[1:], linewidth=0.5, color="tab:blue", label="model output")
+    axes.semilogx(frequencies[1:], fir_response_db(weights, frequencies[1:]), color="tab:orange",
+                  label="FIR response (dB re DC)")
+    axes.axvline(BAND, color="grey", linestyle=":", linewidth=1)
+    axes.annotate(f"fs/2 notch {notch:.0f} dB", xy=(CLOCK / 2, max(-notch, -175)), xytext=(3e5, -20),
+                  arrowprops={"arrowstyle": "->"}, fontsize=8)
+    axes.set_xlim(100, CLOCK / 2)
+    axes.set_ylim(-180, 10)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dBFS")
+    axes.legend(loc="lower left", fontsize=8)
+    axes.grid(True, which="major", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--parameters", help="model parameter file; nominal values without it")
+    parser.add_argument("--codes", help="file with 'code tap value' lines; code 16 without it")
+    parser.add_argument("--folder", default=os.path.join(ROOT, "build/model"))
+    parser.add_argument("--image", default=os.path.join(ROOT, "doc/img/model_spectrum.png"))
+    arguments = parser.parse_args()
+
+    os.makedirs(arguments.folder, exist_ok=True)
+    try:
+        bits = modulate(tone())
+        codes = read_codes(arguments.codes)
+        transimpedance, currents = read_parameters(arguments.parameters)
+        notch, output = run_model(arguments.folder, bits, codes, arguments.parameters)
+        tap_currents = np.array([currents[tap, code] for tap, code in enumerate(codes)])
+        full_scale = 2 * transimpedance * np.sum(tap_currents)
+        output = output[SETTLE_CLOCKS:]
+        results = figures(output, full_scale)
+    except (MeasurementError, OSError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"model_spectrum: {error}")
+        return 1
+    draw(arguments.image, output, full_scale, 2 * transimpedance * tap_currents, notch)
+    stream = 2.0 * bits[SETTLE_CLOCKS:] - 1.0
+    results["bitstream_floor_near_nyquist_dbfs"] = figures(stream, 2.0)["floor_near_nyquist_dbfs"]
+    results["model_notch_db"] = notch
+    results["clocks"] = len(output)
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
