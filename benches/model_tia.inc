@@ -16,15 +16,15 @@ rclk clkg clka 1k
 xbufclk clk clka vdd 0 sg13g2_buf_2
 
 * data changed 0.3 ns after a rising edge as the register does
-* every tap steps up at 225 ns and down at 425 ns, tap 2 alone at 625 ns and
-* 825 ns, taps 0 and 5 alone at 1025 ns and 1225 ns
-vdat datg 0 pwl(0 0 200.3n 0 200.45n {vdd} 400.3n {vdd} 400.45n 0)
+* every tap steps up at 125 ns and down at 225 ns, tap 2 alone at 325 ns and
+* 425 ns, taps 0 and 5 alone at 525 ns and 625 ns
+vdat datg 0 pwl(0 0 100.3n 0 100.45n {vdd} 200.3n {vdd} 200.45n 0)
 rdat datg data 1k
 xbufdat d data vdd 0 sg13g2_buf_2
-vdat2 datg2 0 pwl(0 0 200.3n 0 200.45n {vdd} 400.3n {vdd} 400.45n 0 600.3n 0 600.45n {vdd} 800.3n {vdd} 800.45n 0)
+vdat2 datg2 0 pwl(0 0 100.3n 0 100.45n {vdd} 200.3n {vdd} 200.45n 0 300.3n 0 300.45n {vdd} 400.3n {vdd} 400.45n 0)
 rdat2 datg2 data2 1k
 xbufdat2 d2 data2 vdd 0 sg13g2_buf_2
-vdat0 datg0 0 pwl(0 0 200.3n 0 200.45n {vdd} 400.3n {vdd} 400.45n 0 1000.3n 0 1000.45n {vdd} 1200.3n {vdd} 1200.45n 0)
+vdat0 datg0 0 pwl(0 0 100.3n 0 100.45n {vdd} 200.3n {vdd} 200.45n 0 500.3n 0 500.45n {vdd} 600.3n {vdd} 600.45n 0)
 rdat0 datg0 data0 1k
 xbufdat0 d0 data0 vdd 0 sg13g2_buf_2
 
@@ -47,7 +47,7 @@ xtap5 vdd 0 vbp vbpc clk d0 cal t0 t1 t2 t3 t4 sump sumn vr tap units=16
 
 .control
 save v(outp) v(outn) v(clk)
-tran 50p 1420n 0 100p
+tran 50p 700n 0 100p
 let vout = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 let clock = v(clk)

@@ -5,12 +5,12 @@
 // an offset, reached through the amplifier's step response, and ical integrates
 // the cal taps against the steered reference branch for the comparator.
 //
-// The step response is a normalised table from a block simulation of the
-// amplifier with its taps and loads, applied by superposition at every change
-// of the final value, and the sum is then limited to the amplifier's slew rate.
-// A fitted first-order step misses the near-critically damped loop by several
-// percent of the step, so no analytic shape is assumed. A small step gives the
-// table, because a full-scale step is mostly slewing.
+// The output moves by superposition of steps, one at every change of its final
+// value. Each step follows a normalised table from a block simulation of the
+// amplifier with its taps and loads. A fitted first-order step misses the
+// near-critically damped loop by several percent of the step, and a large step
+// slews where a small one does not, so we keep tables for three step sizes and
+// interpolate between them by the size of each step.
 //
 // Parameters are plain variables with nominal values set at time 0. A bench
 // overwrites them hierarchically after time 0 or with load_parameters, which
@@ -35,6 +35,7 @@ module dac_model (
     localparam int CODES = 32;
     localparam int STEP_POINTS = 1024;
     localparam int SETTLING_STEPS = 16;
+    localparam int STEP_SHAPES = 3;
     localparam real UNIT_CURRENT = 0.5e-6;
 
     // parameters
@@ -47,8 +48,8 @@ module dac_model (
     real output_common_mode;
     real step_interval;
     int  step_points;
-    real step_response [0:STEP_POINTS-1];
-    real slew_rate;
+    real step_amplitude [0:STEP_SHAPES-1];
+    real step_response [0:STEP_SHAPES-1][0:STEP_POINTS-1];
     real output_resolution;
 
     // state
@@ -60,10 +61,10 @@ module dac_model (
     logic       integrating;
     real        final_output;
     real        settled_output;
-    real        linear_output;
-    real        output_time;
     real        step_time [0:SETTLING_STEPS-1];
     real        step_size [0:SETTLING_STEPS-1];
+    int         step_shape [0:SETTLING_STEPS-1];
+    real        step_blend [0:SETTLING_STEPS-1];
     int         settling;
     bit         started;
     bit         nominal_set;
@@ -91,14 +92,17 @@ module dac_model (
         transimpedance = 1600.0;
         output_offset = 0.0;
         output_common_mode = 0.6;
-        slew_rate = 75e6;
         output_resolution = 0.1e-9;
 
         // second order, damping 0.8 and 60 Mrad/s, settling to 1% in about 13 ns
         step_interval = 0.1e-9;
         step_points = 400;
-        for (int i = 0; i < step_points; i++)
-            step_response[i] = second_order_step(i * step_interval, 0.8, 6e8);
+        step_amplitude[0] = 0.05;
+        step_amplitude[1] = 0.25;
+        step_amplitude[2] = 0.8;
+        for (int shape = 0; shape < STEP_SHAPES; shape++)
+            for (int i = 0; i < step_points; i++)
+                step_response[shape][i] = second_order_step(i * step_interval, 0.8, 6e8);
     endtask
 
     function automatic real second_order_step(input real t, input real damping, input real omega);
@@ -159,23 +163,41 @@ module dac_model (
         return output_offset + transimpedance * (sump - sumn);
     endfunction
 
-    function automatic real normalised_step(input real age);
+    function automatic real table_at(input int shape, input int index, input real fraction);
+        return step_response[shape][index]
+               + fraction * (step_response[shape][index + 1] - step_response[shape][index]);
+    endfunction
+
+    // step of the given age, blended between shape and shape + 1
+    function automatic real normalised_step(input real age, input int shape, input real blend);
         real position;
         int index;
         if (age <= 0.0) return 0.0;
         position = age / step_interval;
         if (position >= step_points - 1) return 1.0;
         index = $rtoi(position);
-        return step_response[index] + (position - index) * (step_response[index + 1] - step_response[index]);
+        return (1.0 - blend) * table_at(shape, index, position - index)
+               + blend * table_at(shape + 1, index, position - index);
     endfunction
 
     function automatic real output_at(input real t);
         real value;
         value = settled_output;
         for (int i = 0; i < settling; i++)
-            value += step_size[i] * normalised_step(t - step_time[i]);
+            value += step_size[i] * normalised_step(t - step_time[i], step_shape[i], step_blend[i]);
         return value;
     endfunction
+
+    // the pair of shapes around a step's size, and the weight of the larger
+    task automatic choose_shape(input real size, output int shape, output real blend);
+        real magnitude;
+        magnitude = size < 0.0 ? -size : size;
+        shape = 0;
+        while (shape < STEP_SHAPES - 2 && magnitude > step_amplitude[shape + 1]) shape++;
+        blend = (magnitude - step_amplitude[shape]) / (step_amplitude[shape + 1] - step_amplitude[shape]);
+        if (blend < 0.0) blend = 0.0;
+        if (blend > 1.0) blend = 1.0;
+    endtask
 
     // steps older than the table are folded into the settled output
     task automatic retire_steps(input real t);
@@ -187,6 +209,8 @@ module dac_model (
             else begin
                 step_time[kept] = step_time[i];
                 step_size[kept] = step_size[i];
+                step_shape[kept] = step_shape[i];
+                step_blend[kept] = step_blend[i];
                 kept++;
             end
         settling = kept;
@@ -208,37 +232,24 @@ module dac_model (
             $fatal(1, "dac_model: more than %0d steps settle at once", SETTLING_STEPS);
         step_time[settling] = now();
         step_size[settling] = target - final_output;
+        choose_shape(step_size[settling], step_shape[settling], step_blend[settling]);
         settling++;
         final_output = target;
         ->step_added;
     endtask
 
-    // The loop steps at output_resolution while a step settles or the output
-    // slews, and sleeps otherwise.
+    // The loop steps at output_resolution while a step settles and sleeps otherwise.
     initial begin
         settling = 0;
         wait (started);
-        vout = settled_output;
-        output_time = now();
         forever begin
             retire_steps(now());
-            linear_output = output_at(now());
-            vout = slewed(vout, linear_output, now() - output_time);
-            output_time = now();
+            vout = output_at(now());
             ->output_updated;
-            if (settling == 0 && vout == linear_output) @(step_added);
+            if (settling == 0) @(step_added);
             else #(output_resolution * 1e9);
         end
     end
-
-    function automatic real slewed(input real present, input real target, input real interval);
-        real largest;
-        if (slew_rate <= 0.0) return target;
-        largest = slew_rate * interval;
-        if (target - present > largest) return present + largest;
-        if (present - target > largest) return present - largest;
-        return target;
-    endfunction
 
     // calibration path
     function automatic real ical_net_current();
@@ -313,7 +324,7 @@ module dac_model (
                           + $sscanf(field3, "%g", value);
                 default: read = -1;
             endcase
-            if (read != count - 1)
+            if (read != count - 1 || (count >= 3 && first < 0) || (count == 4 && second < 0))
                 $fatal(1, "dac_model: %s:%0d: can't read %s", path, line_number, line);
             if (!set_parameter(name, first, second, value))
                 $fatal(1, "dac_model: %s:%0d: no parameter %s with %0d indices", path, line_number, name, count - 2);
@@ -327,12 +338,14 @@ module dac_model (
 
     function automatic bit set_parameter(input string name, input int first, input int second, input real value);
         if (second >= 0) begin
-            if (name == "tap_current" && first >= 0 && first < TAPS && second < CODES)
+            if (name == "tap_current" && first < TAPS && second < CODES)
                 tap_current[first][second] = value;
+            else if (name == "step_response" && first < STEP_SHAPES && second < STEP_POINTS)
+                step_response[first][second] = value;
             else return 0;
         end else if (first >= 0) begin
             if (name == "branch_current" && first < 3) branch_current[first] = value;
-            else if (name == "step_response" && first < STEP_POINTS) step_response[first] = value;
+            else if (name == "step_amplitude" && first < STEP_SHAPES) step_amplitude[first] = value;
             else return 0;
         end else if (name == "cint") cint = value;
         else if (name == "comparator_offset") comparator_offset = value;
@@ -341,7 +354,6 @@ module dac_model (
         else if (name == "output_common_mode") output_common_mode = value;
         else if (name == "step_interval") step_interval = value;
         else if (name == "step_points") step_points = $rtoi(value);
-        else if (name == "slew_rate") slew_rate = value;
         else if (name == "output_resolution") output_resolution = value;
         else return 0;
         return 1;

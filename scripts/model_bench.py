@@ -248,7 +248,6 @@ def measure(folder):
         "transimpedance_ohm": parameters["transimpedance"],
         "output_offset_mv": 1e3 * parameters["output_offset"],
         "output_common_mode_v": parameters["output_common_mode"],
-        "slew_rate_v_per_us": 1e-6 * parameters["slew_rate"],
         "cint_ff": 1e15 * parameters["cint"],
         "comparator_offset_mv": 1e3 * parameters["comparator_offset"],
         **{f"trim_code{tap}": code for tap, code in enumerate(codes)},

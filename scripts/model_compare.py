@@ -10,13 +10,9 @@ from waveforms import MeasurementError, crossings, midlevel, sample
 CODES = 32
 BRANCHES = 3
 
-# steps of the tia deck: falling clock edge times in s
-FULL_SCALE_UP = 225e-9
-FULL_SCALE_DOWN = 425e-9
-SMALL_UP = 1025e-9
-SMALL_DOWN = 1225e-9
-# taps driven by each data line of the deck at code 16
-FULL_SCALE_TAPS = range(TAPS)
+# steps of the tia deck, smallest first: falling clock edges in s at which the
+# output steps up and back down (taps 0 and 5, tap 2, all six)
+STEPS = [(525e-9, 625e-9), (325e-9, 425e-9), (125e-9, 225e-9)]
 
 # step table taken from the falling edge, 0.1 ns a point over 40 ns
 STEP_INTERVAL = 0.1e-9
@@ -92,26 +88,15 @@ def normalised_step(time, value, edge, length=STEP_LENGTH, interval=STEP_INTERVA
     return (levels - before) / size, size
 
 
-def slew_rate(time, value, edge, length=STEP_LENGTH):
-    """Mean slope between 20% and 80% of a step, in V/s."""
-    step, size = normalised_step(time, value, edge, length)
-    grid = edge + np.arange(len(step)) * STEP_INTERVAL
-    low = crossings(grid, step, 0.2, +1)
-    high = crossings(grid, step, 0.8, +1)
-    if len(low) == 0 or len(high) == 0 or high[0] <= low[0]:
-        raise MeasurementError(f"the step at {edge * 1e9:.1f} ns does not pass 20% and 80%")
-    return 0.6 * abs(size) / (high[0] - low[0])
-
-
 def tia_parameters(table, currents_code16):
-    """Transimpedance, offset, common mode, slew rate and step table from the tia deck.
+    """Transimpedance, offset, common mode and step tables from the tia deck.
 
     currents_code16 are the six tap currents at code 16, with which the deck runs.
+    Each step table is the mean of the normalised rising and falling steps.
     """
     time, vout = table["time"], table["vout"]
     edges = crossings(time, table["clock"], midlevel(table["clock"]), -1)
-    up, down = edge_near(edges, FULL_SCALE_UP), edge_near(edges, FULL_SCALE_DOWN)
-    small_up, small_down = edge_near(edges, SMALL_UP), edge_near(edges, SMALL_DOWN)
+    up, down = (edge_near(edges, when) for when in STEPS[-1])
 
     low = sample(time, vout, up - SETTLE_MARGIN)[0]
     high = sample(time, vout, down - SETTLE_MARGIN)[0]
@@ -120,14 +105,22 @@ def tia_parameters(table, currents_code16):
         raise MeasurementError("the all-ones output is not above the all-zeros output")
     common = sample(time, table["common"], [up - SETTLE_MARGIN, down - SETTLE_MARGIN])
 
-    rising, _ = normalised_step(time, vout, small_up)
-    falling, _ = normalised_step(time, vout, small_down)
+    shapes, amplitudes = [], []
+    for rise, fall in STEPS:
+        rising, rise_size = normalised_step(time, vout, edge_near(edges, rise))
+        falling, fall_size = normalised_step(time, vout, edge_near(edges, fall))
+        if rise_size <= 0 or fall_size >= 0:
+            raise MeasurementError(f"the output does not step up at {rise * 1e9:.0f} ns and down at {fall * 1e9:.0f} ns")
+        shapes.append((rising + falling) / 2)
+        amplitudes.append((rise_size - fall_size) / 2)
+    if np.any(np.diff(amplitudes) <= 0):
+        raise MeasurementError("the steps do not grow from the first to the last")
     return {
         "transimpedance": (high - low) / (2 * total),
         "output_offset": (high + low) / 2,
         "output_common_mode": float(np.mean(common)),
-        "slew_rate": (slew_rate(time, vout, up) + slew_rate(time, vout, down)) / 2,
-        "step_response": (rising + falling) / 2,
+        "step_amplitude": np.array(amplitudes),
+        "step_response": np.array(shapes),
     }
 
 
@@ -143,7 +136,8 @@ def parameter_lines(parameters):
         else:
             lines += [f"{name} {i} {j} {v:.9e}" for (i, j), v in np.ndenumerate(array)]
     if "step_response" in parameters:
-        lines += [f"step_interval {STEP_INTERVAL:.9e}", f"step_points {len(parameters['step_response'])}"]
+        points = np.shape(parameters["step_response"])[-1]
+        lines += [f"step_interval {STEP_INTERVAL:.9e}", f"step_points {points}"]
     return "\n".join(lines) + "\n"
 
 

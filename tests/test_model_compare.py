@@ -63,14 +63,15 @@ def test_tia_parameters_known():
     assert parameters["transimpedance"] == pytest.approx(1600.0, rel=1e-3)
     assert parameters["output_offset"] == pytest.approx(-2e-3, abs=1e-5)
     assert parameters["output_common_mode"] == pytest.approx(0.5)
-    # 0.8032 V in 10 ns
-    assert parameters["slew_rate"] == pytest.approx(0.8032 / 10e-9, rel=0.01)
-    step = parameters["step_response"]
-    assert len(step) == 401
-    assert step[0] == pytest.approx(0.0, abs=1e-9)
+    assert parameters["step_amplitude"] == pytest.approx([0.0512, 0.2496, 0.8032], rel=1e-3)
+    small, medium, full = parameters["step_response"]
+    assert len(small) == 401
+    assert small[0] == pytest.approx(0.0, abs=1e-9)
     # the clock edge of the synthetic table is found within half a sample
-    assert step[20] == pytest.approx(1 - np.exp(-1), abs=6e-3)
-    assert step[-1] == pytest.approx(1.0)
+    assert small[20] == pytest.approx(1 - np.exp(-1), abs=6e-3)
+    assert medium[20] == pytest.approx(0.5, abs=0.01)
+    assert full[50] == pytest.approx(0.5, abs=0.01)
+    assert full[-1] == pytest.approx(1.0)
 
 
 def test_tia_parameters_double_current_halves_transimpedance():
@@ -79,8 +80,17 @@ def test_tia_parameters_double_current_halves_transimpedance():
 
 
 def test_tia_parameters_slower_step_shows():
-    parameters = model_compare.tia_parameters(tia_table(tau=4e-9), code16())
-    assert parameters["step_response"][20] == pytest.approx(1 - np.exp(-0.5), abs=6e-3)
+    parameters = model_compare.tia_parameters(tia_table(tau=4e-9, full_ns=20e-9), code16())
+    assert parameters["step_response"][0][20] == pytest.approx(1 - np.exp(-0.5), abs=6e-3)
+    assert parameters["step_response"][2][50] == pytest.approx(0.25, abs=0.01)
+
+
+def test_tia_parameters_missing_medium_step_fails():
+    table = tia_table()
+    between = (table["time"] > 300e-9) & (table["time"] < 500e-9)
+    table["vout"] = np.where(between, table["vout"][0], table["vout"])
+    with pytest.raises(MeasurementError):
+        model_compare.tia_parameters(table, code16())
 
 
 def test_tia_parameters_inverted_output_fails():
@@ -92,13 +102,13 @@ def test_tia_parameters_inverted_output_fails():
 
 def test_tia_parameters_without_small_step_fails():
     table = tia_table()
-    table["vout"] = np.where(table["time"] > 1000e-9, table["vout"][0], table["vout"])
+    table["vout"] = np.where(table["time"] > 500e-9, table["vout"][0], table["vout"])
     with pytest.raises(MeasurementError):
         model_compare.tia_parameters(table, code16())
 
 
 def test_tia_parameters_short_record_fails():
-    table = {name: values[:20000] for name, values in tia_table().items()}
+    table = {name: values[:10000] for name, values in tia_table().items()}
     with pytest.raises(MeasurementError):
         model_compare.tia_parameters(table, code16())
 
@@ -177,9 +187,10 @@ def test_waveform_error_peak_and_time():
 
 def test_parameter_lines():
     text = model_compare.parameter_lines({"cint": 1.8e-13, "branch_current": [1e-6, 2e-6],
-                                          "tap_current": np.ones((2, 2)), "step_response": [0.0, 0.5, 1.0]})
+                                          "tap_current": np.ones((2, 2)), "step_response": [[0.0, 0.5, 1.0]]})
     lines = text.splitlines()
     assert lines[0] == "cint 1.800000000e-13"
     assert "branch_current 1 2.000000000e-06" in lines
     assert "tap_current 1 0 1.000000000e+00" in lines
+    assert "step_response 0 1 5.000000000e-01" in lines
     assert "step_points 3" in lines

@@ -25,17 +25,18 @@ def ramp(time, edge, duration):
     return np.clip((time - edge) / duration, 0.0, 1.0)
 
 
-def tia_table(transimpedance=1600.0, offset=-2e-3, common=0.5, tau=2e-9, slew_ns=10e-9, vdd=1.2):
-    """Output of the tia deck: a full-scale step up at 225 ns and down at 425 ns as a
-    linear ramp over slew_ns, then taps 0 and 5 up at 1025 ns and down at 1225 ns with
-    time constant tau. The taps sit at code 16."""
-    time = np.arange(0, 1420e-9, 0.05e-9)
+def tia_table(transimpedance=1600.0, offset=-2e-3, common=0.5, tau=2e-9, medium_ns=4e-9, full_ns=10e-9, vdd=1.2):
+    """Output of the tia deck with its taps at code 16: every tap up at 125 ns and down
+    at 225 ns as a ramp over full_ns, tap 2 alone at 325 ns and 425 ns as a ramp over
+    medium_ns, then taps 0 and 5 at 525 ns and 625 ns with time constant tau."""
+    time = np.arange(0, 700e-9, 0.05e-9)
     clock = np.where(((time / 50e-9) % 1.0) < 0.5, vdd, 0.0)
-    total = UNITS.sum() * UNIT_CURRENT
-    small = (UNITS[0] + UNITS[5]) * UNIT_CURRENT
-    swing = 2 * transimpedance * total
-    step = 2 * transimpedance * small
-    vout = (offset - transimpedance * total
-            + swing * (ramp(time, 225e-9, slew_ns) - ramp(time, 425e-9, slew_ns))
-            + step * (first_order(time, 1025e-9, tau) - first_order(time, 1225e-9, tau)))
+
+    def swing(units):
+        return 2 * transimpedance * units * UNIT_CURRENT
+
+    vout = (offset - swing(UNITS.sum()) / 2
+            + swing(UNITS.sum()) * (ramp(time, 125e-9, full_ns) - ramp(time, 225e-9, full_ns))
+            + swing(UNITS[2]) * (ramp(time, 325e-9, medium_ns) - ramp(time, 425e-9, medium_ns))
+            + swing(UNITS[0] + UNITS[5]) * (first_order(time, 525e-9, tau) - first_order(time, 625e-9, tau)))
     return {"time": time, "vout": vout, "common": np.full_like(time, common), "clock": clock}
