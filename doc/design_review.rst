@@ -180,9 +180,10 @@ whole-circuit runs simulate.
      - The largest cycle-to-cycle step is 31% of full scale, and a first-order
        fit misses a near-critically damped step by up to 1.4% of full scale
      - minor
-     - The model's step will come from the TIA's block simulation, and the
-       locked figure compares at the settled instants
-     - the model bench, not built yet (``signoff/pending``)
+     - The model's steps come from the TIA's block simulation, as tables for
+       three step sizes, and the locked figure compares at the settled instants
+     - the model bench at tt: 0.13% at the settled instants, 1.15% over the
+       whole waveform
    * - A whole-circuit run stops with another mismatch draw
      - ``calibrate`` at ff_cold with seed 7, sample 5: "timestep too small"
        at 6.726 us, on the falling edge of d3

@@ -153,6 +153,9 @@ def draw(path, output, full_scale, weights, notch):
     axes.semilogx(frequencies[1:], fir_response_db(weights, frequencies[1:]), color="tab:orange",
                   label="FIR response (dB re DC)")
     axes.axvline(BAND, color="grey", linestyle=":", linewidth=1)
+    axes.text(BAND * 1.1, -170, "20 kHz", fontsize=8, color="grey")
+    axes.set_title(f"model, {TONE / 1e3:g} kHz at {20 * np.log10(AMPLITUDE):.0f} dBFS, "
+                   f"{len(output):,} clocks at {CLOCK / 1e6:g} MHz", fontsize=9)
     axes.annotate(f"fs/2 notch {notch:.0f} dB", xy=(CLOCK / 2, max(-notch, -175)), xytext=(3e5, -20),
                   arrowprops={"arrowstyle": "->"}, fontsize=8)
     axes.set_xlim(100, CLOCK / 2)
@@ -162,7 +165,7 @@ def draw(path, output, full_scale, weights, notch):
     axes.legend(loc="lower left", fontsize=8)
     axes.grid(True, which="major", linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Software": "scripts/model_spectrum.py, make model-spectrum"})
     plt.close(figure)
 
 

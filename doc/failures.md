@@ -81,3 +81,11 @@ Each entry is a failure met while building the design, with its cause and the fi
 ## Sign-off runs
 
 - **A clean CI run failed start-up at ff_cold, and the one before had passed.** Magic numbers devices and capacitors in an order that changes from one extraction of the same layout to the next, and the start-up run at ff_cold stopped with "timestep too small" at 0.40 us for one such order. The run follows the order of the matrix, so the same design gave different results. Fix: `layout/merge_fingers.py` sorts and renumbers the netlist, which is now the same for every build. The start-up bench also feeds the supply through 1 Ohm, as a regulator would, and with it the order that had failed runs through.
+
+## Real-number model
+
+- **Every tap current read as zero in Icarus.** Icarus 13 reports a part select with a variable index, `trim[5 * tap +: 5]`, as unknown in `$isunknown`, so the model took each code for an unknown one. Fix: the code is copied into a local variable before the check.
+- **An unknown parameter name passed silently.** A `case` on a string inside a function made vvp print "VVP ERROR: %cmp/u operand width mismatch" at run time and still exit 0. Fix: an if-else chain of string compares, and the model bench and the spectrum script fail on any error line from vvp.
+- **The first model bench run could not read its tap currents.** ngspice wrote "Note: Starting dynamic gmin stepping" to stderr, which landed inside a `tap_current` line on stdout. Fix: each deck's stderr goes to a file of its own, and both files are searched for errors.
+- **The model's waveform missed by 4.7% of full scale, 2.9 ns after an edge.** The first model took one normalised step from the 32-unit step of the amplifier's block run, limited to 72 V/us, the mean slope of the full-scale step. That gave 0.131% at the settled instants, but a 156-unit step of the transistors rises at 113 V/us, so the large-signal response is not a linear one with a slew limit. Fix: step tables for three sizes (32 units, 156 units, all taps) from the same block run, interpolated by the size of each step. The waveform error fell to 1.15% at 3.5 ns after an edge, and the settled figure stayed at 0.131%.
+- **The spectrum's SNDR read 62 dB on an exact FIR output.** The record began with the modulator's start-up, which leaks across the band without a window. Fix: the modulator runs one period of the tone first, and the analysis takes the seven whole periods after it, so the tone falls on one bin. The SNDR is then 113.7 dB.
