@@ -1,21 +1,8 @@
-// Real-number model of the captap analog core: six trimmed taps, the
-// transimpedance amplifier and the calibration path. Each tap sources its
-// current at its trim code into sump, sumn or ical as its latched bit and cal
-// select. The differential output is the transimpedance times sump - sumn plus
-// an offset, reached through the amplifier's step response, and ical integrates
-// the cal taps against the steered reference branch for the comparator.
-//
-// The output moves by superposition of steps, one at every change of its final
-// value. Each step follows a normalised table from a block simulation of the
-// amplifier with its taps and loads. A fitted first-order step misses the
-// near-critically damped loop by several percent of the step, and a large step
-// slews where a small one does not, so we keep tables for three step sizes and
-// interpolate between them by the size of each step.
-//
-// Parameters are plain variables with nominal values set at time 0. A bench
-// overwrites them hierarchically after time 0 or with load_parameters, which
-// reads lines of "name value", "name index value" or "name index index value"
-// in SI units (# starts a comment).
+// Real-number model of the captap analog core. Each tap sources its current at
+// its trim code into sump, sumn or ical, as its latched bit and cal select, and
+// the differential output is the transimpedance times sump - sumn plus an
+// offset, reached through the amplifier's step response. ical integrates the cal
+// taps against the steered reference branch for the comparator.
 
 `timescale 1ns / 1ps
 
@@ -38,7 +25,10 @@ module dac_model (
     localparam int STEP_SHAPES = 3;
     localparam real UNIT_CURRENT = 0.5e-6;
 
-    // parameters
+    // parameters, nominal from time 0
+    // A bench overwrites them after time 0, hierarchically or with load_parameters,
+    // which reads lines of "name value", "name index value" or "name index index
+    // value" in SI units.
     real tap_current [0:TAPS-1][0:CODES-1];
     real branch_current [0:2];
     real cint;
@@ -91,7 +81,7 @@ module dac_model (
         comparator_offset = 0.0;
         transimpedance = 1600.0;
         output_offset = 0.0;
-        output_common_mode = 0.6;
+        output_common_mode = 0.5;
         output_resolution = 0.1e-9;
 
         // second order, damping 0.8 and 60 Mrad/s, settling to 1% in about 13 ns
@@ -163,6 +153,12 @@ module dac_model (
         return output_offset + transimpedance * (sump - sumn);
     endfunction
 
+    // output steps
+    // The output is a sum of steps, one at every change of its final value, each
+    // following tables from a block run of the amplifier with its taps and loads.
+    // A first-order fit misses the near-critically damped loop by several percent
+    // of the step, and a large step slews where a small one does not, so there are
+    // tables for three step sizes, blended by the size of each step.
     function automatic real table_at(input int shape, input int index, input real fraction);
         return step_response[shape][index]
                + fraction * (step_response[shape][index + 1] - step_response[shape][index]);
@@ -240,7 +236,6 @@ module dac_model (
 
     // The loop steps at output_resolution while a step settles and sleeps otherwise.
     initial begin
-        settling = 0;
         wait (started);
         forever begin
             retire_steps(now());
