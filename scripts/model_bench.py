@@ -1,5 +1,4 @@
-"""Model bench: block simulations for the model's parameters, a calibrated whole-circuit run
-on transistors, and the same stream replayed on the real-number model."""
+"""The real-number model against the calibrated transistors over a 100-cycle stream."""
 
 import os
 import re
@@ -20,7 +19,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 PERIOD = 50e-9
 CLOCK_START = 3025e-9
-DIN_DELAY = 3e-9
 CLOCKS = 172
 SEED = 1
 

@@ -181,6 +181,10 @@ def test_waveform_error_peak_and_time():
     error, when = model_compare.waveform_error_pct((time, transistor), (time, model), 10e-9, 50e-9, 0.8)
     assert error == pytest.approx(1.0)
     assert when == pytest.approx(30e-9)
+    model[300], model[600] = -0.016, 0.008
+    error, when = model_compare.waveform_error_pct((time, transistor), (time, model), 10e-9, 90e-9, 0.8)
+    assert error == pytest.approx(2.0)
+    assert when == pytest.approx(30e-9)
     with pytest.raises(MeasurementError):
         model_compare.waveform_error_pct((time, transistor), (time, model), 10e-9, 90e-9, -0.8)
 
