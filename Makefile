@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic lint test layout sim logic-bench reset-test flow plots area clean
+.PHONY: all logic lint test layout sim logic-bench reset-test flow model-spectrum plots area clean
 .DELETE_ON_ERROR:
 
 all: logic layout
@@ -56,6 +56,11 @@ plots: layout
 OTA_AREA_UM2 ?= 23651
 area:
 	python3 scripts/device_area.py --ota-layout-um2 $(OTA_AREA_UM2)
+
+# A long delta-sigma record on the real-number model, too long for the whole
+# circuit. The parameters and trim codes are those of the model bench at tt.
+model-spectrum:
+	python3 scripts/model_spectrum.py --parameters model/tt_parameters.txt --codes model/tt_codes.txt
 
 clean:
 	rm -rf $(BUILD)
