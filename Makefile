@@ -49,7 +49,7 @@ sim: logic layout
 
 # datasheet plots from the files of the last sign-off run
 RUN ?= $(BUILD)/signoff/dac/spec
-plots: layout
+plots: layout model-spectrum
 	python3 scripts/plots.py --run $(RUN)
 
 # block areas from device area, scaled by the drawn amplifier's ratio

@@ -10,9 +10,11 @@ captap is a self-calibrating semi-digital FIR reconstruction DAC for IHP SG13G2 
  iref --> bias (cascoded mirrors) --> vbp vbpc vbn vbnc, amplifier and comparator bias, vr, vcm
 ```
 
+The datasheet, with the pins, the operating conditions, every figure with its source, the tap errors before and after trim, power, area and plots, is [doc/datasheet.md](doc/datasheet.md).
+
 ## Results
 
-Every figure in this section names the run that made it and its view. In all of them the amplifier is its extracted layout (capacitance only, `build/layout/ota.spice`), and the other blocks are schematic netlists with estimated wire loads. Nothing here comes from the real-number model, which does not exist yet.
+Every figure in this section names the run that made it and its view. In the transistor figures the amplifier is its extracted layout (capacitance only, `build/layout/ota.spice`), and the other blocks are schematic netlists with estimated wire loads. The model's figures compare the real-number model with those transistors.
 
 The table below is the sign-off run `signoff run signoff/dac.toml` that `bash .ci/run` makes in a clean clone (its table is `build/signoff/dac/spec/table.md`). "Corners" is the worst over tt, ss_cold, ss_hot and ff_cold, and over 5 fixed-seed mismatch samples at each corner where the row has samples.
 
@@ -29,8 +31,11 @@ The table below is the sign-off run `signoff run signoff/dac.toml` that `bash .c
 | Full-scale settling to 1% | at most 25 ns | 12.7 ns | 18.4 ns | extracted amplifier | met |
 | Differential loop phase margin | at least 55 deg | 77.1 deg | 71.7 deg | extracted amplifier | met |
 | Common-mode loop phase margin | at least 55 deg | 74.7 deg | 69.5 deg | extracted amplifier | met |
-| Model against transistors | at most 2% of full scale | | | | open, no model |
-| Controller bench, reset test, flow | no failures, no unknowns, no violations or negative slack | | | | open, not built |
+| Model against transistors, 100 settled instants | at most 2% of full scale | 0.13% | tt only | model and transistors, extracted amplifier | met |
+| Controller bench around the model | no failed check | 0 of 35,600 | no corners | RTL and model | met |
+| Reset test in Icarus | no unknown output | 0 | no corners | RTL | met |
+| Routing violations of the logic | none | 0 | | stock OpenROAD flow | met |
+| Setup and hold slack, slow and fast, 5% derate | at least 0 | | 3.56 ns setup (slow), 0.092 ns hold (fast) | routed logic | met |
 
 The rows of the design review, in the same run:
 
@@ -47,6 +52,9 @@ The rows of the design review, in the same run:
 | Trim codes' distance from 0 and 31 | at least 1 | 15 | 15 |
 | Code difference inside a pair, no mismatch | at most 1 | 0 | 1 |
 | Tap error with reset released 5 us after the supply ramp | at most 2% | 0.06% | |
+| Tap against its branch at code 16, before trim | at most 6% | 0.55 to 0.93% | 1.25% |
+| Tap latch hold after the rising clock edge | at most 0.2 ns (the flow's constraint) | 0.120 ns | 0.151 ns |
+| Controller bench on the routed netlist | no failed check | 0 | |
 
 At ff_cold, where one mismatch draw used to stop the simulator, other draws run through too. `signoff sim signoff/dac.toml calibrate --seed 7 --corner ff_cold` ran all five draws (tap error 0.18 to 1.08%, notch 51.8 to 93.9 dB), and seeds 8, 9 and 10 with two draws each (`--samples 2`) gave tap errors of 0.60 to 1.30% and notches of 55.2 to 76.2 dB.
 
@@ -107,23 +115,35 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 | `tap_ratio` | each tap at code 16 against its reference branch | systematic ratio error |
 | `comparator_offset` | comparator with a slow input ramp | offset and the current on ical it stands for |
 | `ota_gain` | `tia` with six taps, bias and 2 pF (`signoff/ota.toml`) | open-loop DC gain at three codes |
+| `untrimmed` | six taps at code 16 and the three reference branches with the bias | tap error and notch before trim, distance from the branch |
+| `tap_hold` | one tap with the bias and the clock and data buffers, data moved after the rising edge | the latch's hold requirement |
+| `model` | block runs for the model's parameters, then a calibrated 100-cycle stream on the whole circuit and on the model | model error at the settled instants and over the waveform, both notches, CPU time |
+| `logic` | the controller's self-checking bench around the model, and the reset test, in Icarus | failed checks, unknown outputs |
+| `flow` | the stock OpenROAD flow on `dac_logic`, its timing at the slow and fast corners, the bench on the routed netlist | routing violations, setup and hold slack, gate-level failures, logic power and area |
 
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner.
 
 ## CI
 
-`bash .ci/run` in a clean clone with an empty HOME took 25 minutes on 8 cores (1518 s): 2 minutes for the crossed corners, 23 minutes for `signoff/dac.toml` and half a minute for the drawn amplifier. Most of it is the 24 `calibrate` runs, 280 to 340 s each with eight running side by side. The wall time follows the machine's speed. An earlier run of the same design took 39 minutes, with 390 to 450 s for each `calibrate` and the ramp's run started last, alone, which is why its row now comes first among our own rows. One `calibrate` at tt alone takes 4.7 CPU-minutes with the merged extraction of the amplifier and 4.7 on its schematic (282 s against 280 s).
+Before the model, the controller's bench and the flow were added, `bash .ci/run` in a clean clone with an empty HOME took 25 minutes on 8 cores (1518 s): 2 minutes for the crossed corners, 23 minutes for `signoff/dac.toml` and half a minute for the drawn amplifier. Most of it is the 24 `calibrate` runs, 280 to 340 s each with eight running side by side. The wall time follows the machine's speed, and an earlier run of the same design took 39 minutes with 390 to 450 s for each `calibrate`. One `calibrate` at tt alone takes 4.7 CPU-minutes with the merged extraction of the amplifier and 4.7 on its schematic (282 s against 280 s).
+
+The new benches add about 25 CPU-minutes to the sign-off: the `model` bench 10.4 (626 s at tt, two simulators side by side), the flow about 5 on two threads, `tap_hold` about 5 over the four corners, and `untrimmed` and `logic` well under a minute. The planted fault on the trim buses reruns the `model` bench once (797 CPU-seconds), after the rows, so it adds about 13 minutes of wall time at the end of the run.
 
 ## Running it
 
-The sign-off needs `signoff`, the project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog, Yosys with read_slang, Magic and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The sign-off needs `signoff`, the project's sign-off tool, on the PATH, with ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP SG13G2 PDK under `$PDK_ROOT`. The plots need matplotlib. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make test` | elaborates the logic as the flow's front end does (`make lint`), builds it for d_cosim and runs the scripts' tests |
 | `make layout` | draws the amplifier into `build/layout/ota.gds` and extracts it into `build/layout/ota.spice` |
 | `make sim BENCH=... CORNER=...` | one bench at one corner |
-| `signoff run signoff/dac.toml` | the sign-off: every bench at every corner, the mismatch samples and the planted fault |
+| `make logic-bench`, `make reset-test` | the controller's bench around the model and the reset test in Icarus |
+| `make flow` | the stock OpenROAD flow on the logic into `build/flow` |
+| `make model-spectrum` | a long delta-sigma record on the model and its spectrum (`doc/img/model_spectrum.png`) |
+| `make plots` | the datasheet's plots from the last sign-off run (`RUN=` another run's `spec` folder) |
+| `make area` | the blocks' areas from their device area |
+| `signoff run signoff/dac.toml` | the sign-off: every bench at every corner, the mismatch samples and the three planted faults (bias, logic and the trim buses that the model must see) |
 | `signoff run signoff/ota.toml` | the drawn amplifier: DRC, LVS, extraction, its gain at every corner and the planted layout fault |
 | `signoff run signoff/crossed.toml` | the short benches' rows at the crossed corners |
 
@@ -150,8 +170,10 @@ rst_n must stay low until at least 5 us after the supply and the reference curre
 | `circuits/` | one SPICE subcircuit a block: `bias`, `tap`, `ota`, `comparator`, `calpath`, and the levels `tia` and `dac` |
 | `layout/` | the amplifier's Magic script, the EXTBlock step for its GDS and the finger merge of its extraction |
 | `rtl/` | `dac_logic.sv`, the shift register and the calibration controller |
+| `model/` | `dac_model.sv`, the real-number model of the analog core, and the tt parameters that the model bench wrote |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the logic |
 | `benches/` | ngspice decks, the whole-circuit harness, shared includes and the d_cosim wrapper of the logic |
 | `scripts/` | measurements that the decks' post scripts run: impulse weights, tap error, notch, trim codes, full scale, stream error, first valid cycle, phase margins, settling and start-up |
-| `tests/` | pytest tests of the measurements and the finger merge, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurements, the model, the logic benches, the flow's report reading and the finger merge, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the three configurations and the list of open items |
-| `doc/` | the design review and the design failures met on the way |
+| `doc/` | the datasheet and its plots, the design review and the design failures met on the way |

@@ -1,0 +1,154 @@
+# captap datasheet
+
+captap is a self-calibrating semi-digital FIR reconstruction DAC for IHP SG13G2 at 1.2 V. It turns the 1-bit stream of a microcontroller's delta-sigma modulator at 20 MHz into a differential voltage of 0.8 V peak to peak. A six-stage shift register drives six PMOS current taps weighted 16:79:156:156:79:16 (502 units of 0.5 uA), which sum in the virtual grounds of a fully differential transimpedance amplifier. The taps form a six-tap FIR filter in the current domain, so most of the modulator's out-of-band noise is removed before any analog filter. Because the taps are symmetric and even in number, the response has a zero at fs/2 (10 MHz), and its depth depends only on the matching inside the pairs (0,5), (1,4) and (2,3). After reset a successive-approximation controller trims every tap against a reference branch of its nominal weight. Both taps of a pair meet the same branch and the same comparator, so the branch's error and the comparator's offset fall on both and leave the notch alone.
+
+## Block diagram
+
+```
+ din --> shift register (6) --d[5:0]--> tap0 tap1 tap2 tap3 tap4 tap5 --sump/sumn--> TIA (ota, Rf, Cf) --> outp/outn
+            cal controller --trim[29:0], cal[5:0]-->  |  (cal switch of each tap)
+                 ^     +--ref_en[2:0], int_rst--> calpath: Cint, reset, branches 16/79/156 <-- ical
+                 +------------ cmp <-- comparator (preamplifier + StrongARM) <-- ical, vr
+ iref --> bias (cascoded mirrors) --> vbp vbpc vbn vbnc, amplifier and comparator bias, vr, vcm
+```
+
+The logic (`dac_logic`) holds the shift register and the calibration controller. The analog core (`dac`) holds the bias, the six taps, the amplifier with its feedback (`tia`), the integrating calibration path and the comparator.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iref | input | 10 uA reference current |
+| clk | input | 20 MHz clock; the register moves on the rising edge, the taps on the falling edge |
+| rst_n | input | asynchronous reset, released on the clock |
+| din | input | 1-bit stream, sampled on the rising edge |
+| outp, outn | output | differential output around vcm (0.50 V), up to 2 pF each |
+| done | output | calibration finished; the output is valid from the next falling edge |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| Clock | | 20 | | MHz |
+| Reference current | | 10 | | uA |
+| Load on each output | | | 2 | pF |
+| Reset held after supply and reference are valid | 5 | | | us |
+
+## Operation
+
+While rst_n is low the logic holds every trim code at 16, the reference branches parked and the integrator in reset. Two clocks after release the controller trims the taps in the order 0, 5, 1, 4, 2, 3. Each of the five trim bits takes two clocks: in the first the trial bit is set and the integrator is held at vr, in the second the tap's current and its reference branch meet on Cint for half a period and the comparator is strobed on the falling edge. A tap that outran its branch loses the trial bit. Six taps take 60 clocks, then done rises, the reference branches and the comparator turn off, and the output follows din from the next falling edge. The trim law is I(code) = Inom (0.92 + 0.005 code) for codes 0 to 31.
+
+In operation every tap steers its current to `sump` for a one and to `sumn` for a zero, so the two summing nodes always share 502 units. The output is 2 Rf times the difference, 0.80 V peak to peak at tt, and the common mode of the inputs stays constant whatever the data.
+
+## Results
+
+Every figure names its view and the run that made it. "Extracted amplifier" means the amplifier as drawn and extracted (capacitance only) with the other blocks as schematic netlists with estimated wire loads. "Model" means the real-number SystemVerilog model. The sign-off run is `signoff run signoff/dac.toml`, made by `bash .ci/run` in a clean clone; its tables are `build/signoff/dac/spec/table.md` and `values.csv`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with 5 fixed-seed mismatch samples at each corner where a row has samples.
+
+| Figure | Limit | tt | Worst over corners | Source | Bench |
+|---|---|---|---|---|---|
+| Tap weight error after trim, 5 samples a corner | at most 2% | 0.26 to 0.95% | 1.01% (ff_cold) | transistors, extracted amplifier | `calibrate` |
+| fs/2 notch depth, 5 samples a corner | at least 32 dB (stretch 40) | 61.1 to 77.6 dB | 50.8 dB (ff_cold) | FIR equation on the transistors' weights | `calibrate` |
+| Calibration done and first valid output | at most 100 cycles | 62.8 | 62.8 | transistors with the logic, extracted amplifier | `calibrate` |
+| Full scale, differential peak to peak | 0.64 to 0.96 V | 0.802 V | 0.722 to 0.889 V | transistors, extracted amplifier | `stream` |
+| Stream error against the ideal FIR, settled | at most 1% (tt), 2% | 0.12% | 0.17% (ss_cold) | transistors, extracted amplifier | `stream` |
+| Supply power of the core after calibration | at most 2.4 mW | 1.99 mW | | transistors, extracted amplifier | `stream` |
+| Full-scale settling to 1% | at most 25 ns | 12.7 ns | 18.4 ns (ss_cold) | extracted amplifier | `settle` |
+| Differential loop phase margin | at least 55 deg | 77.1 deg | 71.7 deg (ff_cold) | extracted amplifier | `loop` |
+| Common-mode loop phase margin | at least 55 deg | 74.7 deg | 69.5 deg (ff_cold) | extracted amplifier | `loop` |
+| Start-up from a 1 us supply ramp | at most 5 us | 1.9 us | 2.2 us (ss_hot) | transistors, extracted amplifier | `startup` |
+| Model against transistors, settled, 100 cycles | at most 2% of full scale | 0.13% | tt only | model and transistors, extracted amplifier | `model` |
+| Model against transistors, whole waveform | | 1.16% | tt only | model and transistors, extracted amplifier | `model` |
+| Controller bench around the model, failed checks | 0 | 0 of 35,600 | no corners | RTL and model | `logic` |
+| Unknown outputs in the reset test | 0 | 0 | no corners | RTL | `logic` |
+| Controller bench on the routed netlist, failed checks | 0 | 0 | no corners | routed netlist, no delays | `flow` |
+| Routing violations of the logic | 0 | 0 | | routed layout | `flow` |
+| Setup slack, 5% derate | at least 0 | | 3.56 ns (slow) | routed layout | `flow` |
+| Hold slack, 5% derate | at least 0 | | 0.092 ns (fast) | routed layout | `flow` |
+| Tap latch hold requirement | at most 0.2 ns (the flow's constraint) | 0.120 ns | 0.151 ns (ss_hot) | schematic | `tap_hold` |
+| Tap against its branch at code 16, 5 samples a corner | at most 6% | 0.55 to 0.93% | 1.25% (ff_cold) | schematic | `untrimmed` |
+| Comparator offset, 5 samples a corner | at most 3.5 mV | 1.02 mV | 1.02 mV | schematic | `comparator_offset` |
+
+The model's row compares the model with the transistors at the 100 settled instants of the stream, 1 ns before each falling edge, after the same calibration. The model takes its tap currents at the codes that calibration left (15 on every tap at tt), its transimpedance, step response and offset from block runs at the same corner. Over the whole waveform it differs by up to 1.16% of full scale about 3.5 ns after an edge, where the transistors' switching glitch is not in the model. The model and the Python measurement give the same notch from the model's weights (120 dB at tt without mismatch, the measurement's floor of one part in a million, and 63.5 dB both at ss_hot in `signoff sim signoff/dac.toml model --corner ss_hot`). One run of the bench takes 626 CPU-seconds at tt.
+
+The design review rows (summing-node split, headroom, saturation margins, cal isolation, trim steps, trim range use, pair agreement and the tap error after a supply ramp) are in the README with their figures.
+
+## Tap errors before and after trim
+
+Before trim each tap sits at code 16. The `untrimmed` bench holds the six taps and the three reference branches with the bias and reads their currents, and the `calibrate` bench reads the weights from the whole circuit's impulse response after calibration. Both take the gain out, so a tap's error is its share of the sum against its share of 502 units. The ranges are over the 5 mismatch samples at each corner, from the same sign-off run.
+
+| Corner | Weight error, code 16 | Tap against its branch, code 16 | Notch, code 16 | Weight error, trimmed | Notch, trimmed |
+|---|---|---|---|---|---|
+| tt | 0.28 to 0.73% | 0.55 to 0.93% | 58.0 to 81.4 dB | 0.26 to 0.95% | 61.1 to 77.6 dB |
+| ss_cold | 0.31 to 0.78% | 0.38 to 0.76% | 57.4 to 91.2 dB | 0.20 to 0.76% | 57.6 to 74.9 dB |
+| ss_hot | 0.27 to 0.68% | 0.31 to 0.73% | 58.2 to 72.7 dB | 0.19 to 0.63% | 63.1 to 73.3 dB |
+| ff_cold | 0.30 to 0.79% | 0.85 to 1.25% | 57.9 to 81.1 dB | 0.34 to 1.01% | 50.8 to 78.6 dB |
+
+The figures at code 16 are from the schematic (`untrimmed`), the trimmed ones from the whole circuit with the extracted amplifier (`calibrate`). The notch at code 16 uses the six tap currents in the same FIR equation as the trimmed notch. The two benches are different netlists, so their mismatch draws are not the same devices' draws, and the comparison holds between the ranges, not sample by sample.
+
+The kit's mismatch on taps of this size is small. Before trim no tap is more than 1.3% from its branch, well inside the trim range of -8 to +7.5%. The trim's 0.5% step is coarser than that spread, so calibration does not improve the weights in these draws. The worst trimmed figures (1.01% and 50.8 dB) are a little worse than the worst untrimmed ones (0.79% and 57.4 dB), because every trimmed weight carries up to half a step of quantization besides the comparator's and the branch's errors. The trim is there for what the mismatch model does not hold, such as gradients along the tap row, and for the systematic offset between the PMOS taps and the NMOS branches, which is at most 0.65% on the corners run so far (ff at 1.32 V and 105 C, `signoff/crossed.toml`).
+
+## Notch
+
+The notch depth is the FIR equation evaluated on the calibrated transistor weights. The `calibrate` bench reads the six weights from the impulse response of the whole circuit at the end of the run, and the notch is |w0 - w1 + w2 - w3 + w4 - w5| against w0 + ... + w5, in dB. It is a model figure in that sense, but its weights come from transistors.
+
+## Long records on the model
+
+Records too long for the whole circuit run on the model. `make model-spectrum` drives it in Icarus with a second-order delta-sigma modulator (Python, no dither) playing a 1 kHz sine at -6 dBFS, and analyses 140,000 clocks after 20,000 clocks of start-up, seven whole periods, so the tone falls on one bin. The model's parameters and trim codes are those that the `model` bench wrote at tt (`model/tt_parameters.txt`, `model/tt_codes.txt`), so the weights carry no mismatch.
+
+| Figure | Value |
+|---|---|
+| Tone | -6.02 dBFS |
+| SNDR from DC to 20 kHz | 113.7 dB |
+| Noise floor near fs/2 | -113.0 dBFS a bin, against -44.2 dBFS for the bit stream itself |
+| fs/2 notch of the weights | 120 dB (the floor of the measurement; the pairs match exactly without mismatch) |
+
+With mismatch the notch follows the calibrated weights, 50.8 dB in the worst of the 20 sign-off samples, and the noise near fs/2 rises with it.
+
+## Power
+
+| Part | Power at tt | Source |
+|---|---|---|
+| Core: bias, taps, amplifier, interface buffers | 1.99 mW | transistors, extracted amplifier (`stream`, supply current after calibration) |
+| Reference current | 12 uW | 10 uA at 1.2 V, drawn from its own supply |
+| Logic | 91 uW | the flow's power report at the typical corner (1.2 V, 25 C) after calibration, din with half a transition a clock |
+| All | 2.09 mW | |
+
+The comparator and the reference branches are off after calibration. The logic's figure counts the clock tree and its 61 flip-flops, which toggle every clock.
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| Amplifier (`ota`) | 23,651 um2 (163 x 145 um) | drawn layout |
+| Feedback resistors and capacitors (`tia` without `ota`) | 600 um2 | estimate |
+| Bias | 18,100 um2 | estimate |
+| Taps (all six) | 43,100 um2 | estimate |
+| Calibration path | 20,200 um2 | estimate |
+| Comparator | 700 um2 | estimate |
+| Analog core | 106,400 um2 | layout and estimates |
+| Logic | 13,100 um2 | the flow's core area (6,200 um2 of cells) |
+
+The estimates are each block's device area times the ratio that the drawn amplifier shows between its layout and its device area (2.81). A MOS device counts its gate with 0.3 um on every side for the contacts and the diffusion, resistors and capacitors their drawn size. `make area` (`scripts/device_area.py`) prints the table from the netlists. The bias is large for its current because of the 40 x 40 um capacitor on vr, and the calibration path because its reference branches are long NMOS devices.
+
+## Plots
+
+`scripts/plots.py` (`make plots`) draws the plots from the files of the sign-off run (tt, or the four corners where the plot shows them) and the amplifier's GDS, and `make model-spectrum` (`scripts/model_spectrum.py`) draws the model's spectrum.
+
+![Impulse response before and after trim](img/impulse.png)
+
+![Step and stream against the ideal FIR](img/stream.png)
+
+![Loop gain](img/loop_gain.png)
+
+![Full-scale step](img/step.png)
+
+![Model spectrum](img/model_spectrum.png)
+
+![Amplifier layout](img/ota_layout.png)
+
+## Not covered
+
+Noise is not given. ngspice has no periodic noise analysis and its devices are silent in transient, so the audio-band noise would be an estimate from `.noise`, which has not been run. Only the amplifier is drawn. The other blocks are schematic netlists with estimated wire loads, and their areas are estimates.
