@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fir import TAPS, UNITS, ClockedRecord, errors_pct, impulse_weights  # noqa: E402
-from stream_post import last_run  # noqa: E402
+from stream_post import step_edges  # noqa: E402
 from waveforms import MeasurementError, read_table  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -88,8 +88,7 @@ def stream(run, target):
     plt = pyplot()
     table = read_table(os.path.join(run, "stream", "tt", "stream.dat"), ["vout", "clock", "data", "reset"])
     record = ClockedRecord(table)
-    high_index = last_run(record, 1)
-    low_index = max(index for index in range(high_index) if np.all(record.window(index) == 0))
+    low_index, high_index = step_edges(record)
     low, high = record.output[low_index], record.output[high_index]
     indices, errors = errors_pct(record, low, high - low, first=low_index)
     ideal = record.output[indices] - errors / 100 * (high - low)

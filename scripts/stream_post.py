@@ -18,13 +18,19 @@ def last_run(record, value):
     raise MeasurementError(f"no edge with all six taps at {value}")
 
 
+def step_edges(record):
+    """Edges of the full-scale step's settled levels: six zeros, then six ones, before the stream."""
+    high_index = last_run(record, 1)
+    lows = [index for index in range(high_index) if np.all(record.window(index) == 0)]
+    if not lows:
+        raise MeasurementError("no edge with all six taps at 0 before the all-ones run")
+    return lows[-1], high_index
+
+
 def measure(path):
     table = read_table(path, ["vout", "clock", "data", "reset"])
     record = ClockedRecord(table)
-
-    # the full-scale step: six zeros, then six ones, before the stream
-    high_index = last_run(record, 1)
-    low_index = max(index for index in range(high_index) if np.all(record.window(index) == 0))
+    low_index, high_index = step_edges(record)
     low, high = record.output[low_index], record.output[high_index]
     full_scale = high - low
     if full_scale <= 0:
