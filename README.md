@@ -125,9 +125,7 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 
 ## CI
 
-Before the model, the controller's bench and the flow were added, `bash .ci/run` in a clean clone with an empty HOME took 25 minutes on 8 cores (1518 s): 2 minutes for the crossed corners, 23 minutes for `signoff/dac.toml` and half a minute for the drawn amplifier. Most of it is the 24 `calibrate` runs, 280 to 340 s each with eight running side by side. The wall time follows the machine's speed, and an earlier run of the same design took 39 minutes with 390 to 450 s for each `calibrate`. One `calibrate` at tt alone takes 4.7 CPU-minutes with the merged extraction of the amplifier and 4.7 on its schematic (282 s against 280 s).
-
-The new benches add about 25 CPU-minutes to the sign-off: the `model` bench 10.4 (626 s at tt, two simulators side by side), the flow about 5 on two threads, `tap_hold` about 5 over the four corners, and `untrimmed` and `logic` well under a minute. The planted fault on the trim buses reruns the `model` bench once (797 CPU-seconds), after the rows, so it adds about 13 minutes of wall time at the end of the run.
+`bash .ci/run` in a clean clone with an empty HOME took 38 minutes on 8 cores (2289 s), with the verdict SIGNOFF PASS on all three configurations: under 2 minutes for the crossed corners (106 s of rows), 36 minutes for `signoff/dac.toml` (1599 s of rows, then 531 s for the three planted faults) and under a minute for the drawn amplifier. Most of the rows' time is the 24 `calibrate` runs, 280 to 340 s each with eight running side by side. The planted fault on the trim buses reruns the `model` bench once after the rows, which is most of the faults' 9 minutes. The wall time follows the machine's speed. One `calibrate` at tt alone takes 4.7 CPU-minutes with the merged extraction of the amplifier and 4.7 on its schematic (282 s against 280 s). The `model` bench took 663 CPU-seconds at tt in that run (two simulators side by side), and the flow 250 s of wall time on two threads.
 
 ## Running it
 

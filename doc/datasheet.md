@@ -71,7 +71,7 @@ Every figure names its view and the run that made it. "Extracted amplifier" mean
 | Tap against its branch at code 16, 5 samples a corner | at most 6% | 0.55 to 0.93% | 1.25% (ff_cold) | schematic | `untrimmed` |
 | Comparator offset, 5 samples a corner | at most 3.5 mV | 1.02 mV | 1.02 mV | schematic | `comparator_offset` |
 
-The model's row compares the model with the transistors at the 100 settled instants of the stream, 1 ns before each falling edge, after the same calibration. The model takes its tap currents at the codes that calibration left (15 on every tap at tt), its transimpedance, step response and offset from block runs at the same corner. Over the whole waveform it differs by up to 1.16% of full scale about 3.5 ns after an edge, where the transistors' switching glitch is not in the model. The model and the Python measurement give the same notch from the model's weights (120 dB at tt without mismatch, the measurement's floor of one part in a million, and 63.5 dB both at ss_hot in `signoff sim signoff/dac.toml model --corner ss_hot`). One run of the bench takes 626 CPU-seconds at tt.
+The model's row compares the model with the transistors at the 100 settled instants of the stream, 1 ns before each falling edge, after the same calibration. The model takes its tap currents at the codes that calibration left (15 on every tap at tt), its transimpedance, step response and offset from block runs at the same corner. Over the whole waveform it differs by up to 1.16% of full scale about 3.5 ns after an edge, where the transistors' switching glitch is not in the model. The model and the Python measurement give the same notch from the model's weights (120 dB at tt without mismatch, the measurement's floor of one part in a million, and 63.5 dB both at ss_hot in `signoff sim signoff/dac.toml model --corner ss_hot`). The bench took 663 CPU-seconds at tt in the sign-off run of `bash .ci/run`, and 626 run alone (`signoff sim signoff/dac.toml model --corner tt`).
 
 The design review rows (summing-node split, headroom, saturation margins, cal isolation, trim steps, trim range use, pair agreement and the tap error after a supply ramp) are in the README with their figures.
 
