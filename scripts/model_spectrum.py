@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fir import TAPS, UNITS  # noqa: E402
+from model_compare import CODES, parse_indexed, parse_value  # noqa: E402
 from waveforms import MeasurementError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -89,32 +90,23 @@ def fir_response_db(weights, frequencies):
 
 
 def read_parameters(path):
-    """Transimpedance and tap currents from a model parameter file; nominal where absent."""
-    currents = np.outer(UNITS * 0.5e-6, 0.92 + 0.005 * np.arange(32))
-    transimpedance = 1600.0
-    if path:
-        with open(path) as handle:
-            for line in handle:
-                fields = line.split()
-                if not fields or fields[0].startswith("#"):
-                    continue
-                if fields[0] == "tap_current" and len(fields) == 4:
-                    currents[int(fields[1]), int(fields[2])] = float(fields[3])
-                elif fields[0] == "transimpedance" and len(fields) == 2:
-                    transimpedance = float(fields[1])
-    return transimpedance, currents
+    """Transimpedance and tap currents from a model parameter file; nominal without one."""
+    if not path:
+        return 1600.0, np.outer(UNITS * 0.5e-6, 0.92 + 0.005 * np.arange(CODES))
+    with open(path) as handle:
+        text = handle.read()
+    return parse_value(text, "transimpedance"), parse_indexed(text, "tap_current", (TAPS, CODES))
 
 
 def read_codes(path):
-    """Trim codes from "code tap value" lines, code 16 where absent."""
-    codes = [16] * TAPS
-    if path:
-        with open(path) as handle:
-            for line in handle:
-                match = re.fullmatch(r"code\s+(\d)\s+(\d+)\s*", line)
-                if match:
-                    codes[int(match.group(1))] = int(match.group(2))
-    return codes
+    """Trim codes from "code tap value" lines, one for every tap; code 16 without a file."""
+    if not path:
+        return [16] * TAPS
+    with open(path) as handle:
+        codes = parse_indexed(handle.read(), "code", (TAPS,))
+    if np.any((codes < 0) | (codes >= CODES) | (codes != np.round(codes))):
+        raise MeasurementError(f"{path}: a trim code is not a whole number from 0 to {CODES - 1}")
+    return [int(code) for code in codes]
 
 
 def run_model(folder, bits, codes, parameters):

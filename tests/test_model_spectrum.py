@@ -1,9 +1,13 @@
+import os
+
 import numpy as np
 import pytest
 
 import model_spectrum
 from fir import UNITS, notch_db
 from waveforms import MeasurementError
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 
 def test_modulator_follows_a_dc_input():
@@ -59,5 +63,23 @@ def test_fir_response():
 
 def test_read_codes(tmp_path):
     path = tmp_path / "codes.txt"
-    path.write_text("# from a run\ncode 0 15\ncode 3 17\n")
-    assert model_spectrum.read_codes(str(path)) == [15, 16, 16, 17, 16, 16]
+    path.write_text("# from a run\ncode 0 15\ncode 1 16\ncode 2 16\ncode 3 17\ncode 4 16\ncode 5 14\n")
+    assert model_spectrum.read_codes(str(path)) == [15, 16, 16, 17, 16, 14]
+
+
+@pytest.mark.parametrize("text", ["code 0 15\ncode 3 17\n",
+                                  "code 0 15\ncode 1 16\ncode 2 16\ncode 3 32\ncode 4 16\ncode 5 14\n",
+                                  "code 0 15\ncode 1 x\n"])
+def test_incomplete_or_garbled_codes_fail(tmp_path, text):
+    path = tmp_path / "codes.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        model_spectrum.read_codes(str(path))
+
+
+def test_read_parameters_of_the_tt_run():
+    transimpedance, currents = model_spectrum.read_parameters(os.path.join(ROOT, "model", "tt_parameters.txt"))
+    assert transimpedance == pytest.approx(1600, rel=0.01)
+    # tap 2 at code 16 is 156 units of about 0.5 uA
+    assert currents[2, 16] == pytest.approx(78e-6, rel=0.03)
+    assert currents[0, 16] < currents[1, 16] < currents[2, 16]
