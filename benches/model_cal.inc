@@ -2,7 +2,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm bias
+xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm bias
 
 * clock and controls through kit buffers, as the logic drives them
 vclkin clkin 0 pulse(0 {vdd} 25n 0.15n 0.15n 24.85n 50n)

@@ -2,7 +2,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm bias
+xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm bias
 
 vclk clks 0 pulse(0 {vdd} 10n 150p 150p 24.85n 50n)
 xbclk clk clks vdd 0 sg13g2_buf_2

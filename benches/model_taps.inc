@@ -2,7 +2,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm bias
+xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm bias
 
 * latches held open, every tap into sump
 vclk clk 0 0

@@ -2,11 +2,11 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm bias
+xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm bias
 
 * amplifier, both loops closed as in dac
 .include circuits/tia.sp
-xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbn vbnc vcm tia
+xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbload vbn vbnc vcm tia
 cloadp outp 0 2p
 cloadn outn 0 2p
 

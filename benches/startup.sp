@@ -1,6 +1,7 @@
 * captap start-up: supply and reference ramped from zero in 1 us
 
 .include circuits/dac.sp
+.include circuits/wires.sp
 .include circuits/tia.sp
 
 * the supply through 1 Ohm of source resistance, as a regulator and its wiring give it

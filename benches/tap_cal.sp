@@ -2,7 +2,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm bias
+xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm bias
 
 * clock, cal and data from kit buffers
 * cal rises 0.3 ns after the first rising edge and takes over at the falling edge

@@ -3,7 +3,7 @@
 vdd vdd 0 {vdd}
 vref ref_supply 0 {vdd}
 iref ref_supply iref 10u
-xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm bias
+xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm bias
 
 * clock into the core through a kit buffer, as the logic's clock pin sees it,
 * then along the taps and the comparator with the wire load of dac

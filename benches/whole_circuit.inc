@@ -3,6 +3,7 @@
 * change on the clock's rising edges.
 
 .include circuits/dac.sp
+.include circuits/wires.sp
 .include circuits/tia.sp
 
 * clock: 150 ps edges through 100 Ohm into a kit buffer, first rising edge at clock_start

@@ -1,5 +1,5 @@
 * captap bias: cascoded mirrors from the 10 uA reference, vr and vcm
-.subckt bias vdd vss iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm
+.subckt bias vdd vss iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm
 
 * NMOS reference, 20 units
 * iref drops 0.14 V in the resistor before the diode, which sets the unit's
@@ -50,6 +50,11 @@ xmtailn tsink vbn vss vss sg13_lv_nmos w=2u l=8u m=10
 xmout vbout vbout vss vss sg13_lv_nmos w=4u l=1u
 xmoutc vbout vbpc osrc vdd sg13_lv_pmos w=2u l=1u m=10
 xmoutp osrc vbp vdd vdd sg13_lv_pmos w=2u l=4u m=10
+* The output loads get a diode of their own. On vbout the outputs' common
+* mode would reach the folding sinks through the loads' gate-drain capacitance.
+xmload vbload vbload vss vss sg13_lv_nmos w=4u l=1u
+xmloadc vbload vbpc lsrc vdd sg13_lv_pmos w=2u l=1u m=10
+xmloadp lsrc vbp vdd vdd sg13_lv_pmos w=2u l=4u m=10
 
 * cascode gates from stacked replicas, so they track the devices they bias
 xmcasn1 vbcasn vbcasn cnm vss sg13_lv_nmos w=1.5u l=0.5u

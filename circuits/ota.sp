@@ -1,5 +1,5 @@
 * captap ota: folded cascode, class-A output stage, resistive CMFB
-.subckt ota vdd vss inp inn outp outn cms cmi vbtail vbcasp vbcasn vbout vbn vbnc vcm
+.subckt ota vdd vss inp inn outp outn senp senn cms cmi vbtail vbcasp vbcasn vbout vbload vbn vbnc vcm
 
 * tail, 30 units of the vbtail reference (150 uA)
 * wide for a low Vdsat: the pair sits at vr + |Vgs| at ss_cold
@@ -38,8 +38,8 @@ xmon outn on vdd vdd sg13_lv_pmos w=5u l=0.25u m=20
 
 * output loads (350 uA)
 * sized for the falling slew into 2 pF, not for the 70 uA DC sink
-xmlp outp vbout vss vss sg13_lv_nmos w=4u l=1u m=70
-xmln outn vbout vss vss sg13_lv_nmos w=4u l=1u m=70
+xmlp outp vbload vss vss sg13_lv_nmos w=4u l=1u m=70
+xmln outn vbload vss vss sg13_lv_nmos w=4u l=1u m=70
 
 * Miller compensation, 1.5 pF with a 1.2 kOhm nulling resistor
 * The resistor is a compromise between corners. Longer, its zero falls below
@@ -53,10 +53,12 @@ xrzn zn outn vss rppd w=1u l=4.5u
 
 * CM sense, 100 kOhm each to keep the output stage gain, with lead
 * capacitors for the CM loop
-xrsp outp cms vss rppd w=0.5u l=190u
-xrsn outn cms vss rppd w=0.5u l=190u
-xcsp outp cms cap_cmim w=8u l=8u
-xcsn outn cms cap_cmim w=8u l=8u
+* The outer ends are ports, joined to the outputs in tia, so that the loop
+* bench can break the common-mode loop at the outputs, where every path passes.
+xrsp senp cms vss rppd w=0.5u l=190u
+xrsn senn cms vss rppd w=0.5u l=190u
+xcsp senp cms cap_cmim w=8u l=8u
+xcsn senn cms cap_cmim w=8u l=8u
 
 * CMFB amplifier
 * an NMOS pair, because a PMOS pair at vcm has no headroom at ss_cold

@@ -1,7 +1,8 @@
 * captap tia: ota with rppd feedback and wire loads
-.subckt tia vdd vss inp inn outp outn fbp fbn cms cmi vbtail vbcasp vbcasn vbout vbn vbnc vcm
-* fbp, fbn, cms and cmi are joined in dac and opened by the loop bench
-xota vdd vss inp inn outp outn cms cmi vbtail vbcasp vbcasn vbout vbn vbnc vcm ota
+.subckt tia vdd vss inp inn outp outn fbp fbn cms cmi vbtail vbcasp vbcasn vbout vbload vbn vbnc vcm
+* fbp and fbn carry Rf, Cf and the CM sense; joined to the outputs in dac and
+* opened by the loop bench
+xota vdd vss inp inn outp outn fbp fbn cms cmi vbtail vbcasp vbcasn vbout vbload vbn vbnc vcm ota
 
 * Rf crosses over (fbn to inp, fbp to inn), so current pushed into inp raises outp - outn
 * Rf 1.6 kOhm, Cf 0.15 pF for phase margin

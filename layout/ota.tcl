@@ -460,14 +460,14 @@ spread C {vdd vbtail fp inp kp cmd cmi ct vbout vss vbn vcm cmn cmx kn inn fn ta
     [expr {-$centre_half + 0.6}] [expr {$centre_half - 0.6}]
 foreach side {p n} column {L R} {
     set nets {}
-    foreach net {outp op vdd tp cmd vbcasp vbcasn fp cmn vss vbout} {
+    foreach net {outp op vdd tp cmd vbcasp vbcasn fp cmn vss vbout vbload} {
         lappend nets [rename $net $side]
     }
     spread $column $nets [mx $side [expr {$x_inner - $side_width + 0.6}]] [mx $side [expr {$x_inner - 0.6}]]
 }
 foreach side {p n} column {PL PR} {
     set nets {}
-    foreach net {zp op outp cms} { lappend nets [rename $net $side] }
+    foreach net {zp op outp senp cms} { lappend nets [rename $net $side] }
     spread $column $nets [mx $side [expr {$x_channel - 4.2}]] [mx $side [expr {$x_channel - 0.6}]]
 }
 
@@ -553,7 +553,7 @@ foreach side {p n} column {L R} tie {left right} {
     }
     for {set k 0} {$k < $load_rows} {incr k} {
         set nf [dict get $dev xml$side$k nf]
-        wire_row $column vss $tie [list [list xml$side$k [alternate [expr {$nf + 1}] vss $out] [repeat $nf vbout]]]
+        wire_row $column vss $tie [list [list xml$side$k [alternate [expr {$nf + 1}] vss $out] [repeat $nf vbload]]]
     }
 }
 
@@ -596,7 +596,7 @@ foreach side {p n} column {PL PR} {
     set zero [rename zp $side]
     set first [rename op $side]
     set out [rename outp $side]
-    set sense [rename cms $side]
+    set sense [rename senp $side]
 
     # Miller capacitor units, stacked
     set y 0
@@ -607,11 +607,11 @@ foreach side {p n} column {PL PR} {
         set y [expr {$y - $cap_h - 1.0}]
     }
 
-    # sense resistor in straight segments, from the output to cms
+    # sense resistor in straight segments, from its port to cms
     set sign [expr {$side eq "p" ? 1 : -1}]
     lassign [resistor_chain xrs$side $sense_w $sense_seg_l $sense_segments \
         [side_x $side $chain_x $sense_w] [expr {-$sense_seg_l - 1.0}] [expr {$sign * $chain_pitch}]] start end
-    wire_head $column $out $start
+    wire_head $column $sense $start
     wire_head $column cms $end
     set y [expr {-$sense_seg_l - 4.0}]
 
@@ -630,18 +630,18 @@ foreach side {p n} column {PL PR} {
     wire_head $column $out [label_at xrz$side/R2]
     set y [expr {$y - $h - 3.0}]
 
-    # lead capacitor from the output to cms
+    # lead capacitor from the sense port to cms
     mim xcs$side $lead_w $lead_l
     lassign [size xcs$side] w h
     put xcs$side [side_x $side [expr {$x_channel - 8.0 - $w}] $w] [expr {$y - $h}]
-    wire_cap xcs$side $column $out cms $side
+    wire_cap xcs$side $column $sense cms $side
 }
 
 # ---------------------------------------------------------------- links
 
 set y [expr {-$cap_h + 6.0}]
 foreach {net columns} {
-    vdd {L C R} vss {L C R} vbout {L C R} cmd {L C R} cmn {L C R}
+    vdd {L C R} vss {L C R} vbout {L C R} vbload {L R} cmd {L C R} cmn {L C R}
     vbcasp {L R} vbcasn {L R}
     fp {L C} fn {C R} op {PL L} on {R PR} outp {PL L} outn {R PR} cms {PL PR}
 } {
@@ -665,8 +665,8 @@ dict for {key ys} $trunk_y {
 
 set index 1
 foreach {net column} {
-    vdd C vss C inp C inn C outp L outn R cms PL cmi C
-    vbtail C vbcasp L vbcasn L vbout C vbn C vbnc C vcm C
+    vdd C vss C inp C inn C outp L outn R senp PL senn PR cms PL cmi C
+    vbtail C vbcasp L vbcasn L vbout C vbload L vbn C vbnc C vcm C
 } {
     set x [dict get $trunk_x $column $net]
     set ys [dict get $trunk_y "$column $net"]
