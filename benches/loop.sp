@@ -1,22 +1,28 @@
-* captap loop: differential and common-mode loop gain by Tian's method
+* captap loop: differential and common-mode return ratios by Tian's method
 
 * supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm bias
 
-* the tia of dac, with both loops opened at its ports
+* The tia of dac, opened at fbp/fbn. Rf, Cf and the CM sense all hang on
+* fbp/fbn, so every path from the outputs back to them passes the probes.
 .include circuits/tia.sp
-xtia vdd 0 sump sumn outp outn fbp fbn cms cmi vbtail vbcasp vbcasn vbout vbload vbn vbnc vcm tia
+.include circuits/wires.sp
+xtia vdd 0 sump sumn outp outn fbp fbn cm cm vbtail vbcasp vbcasn vbout vbload vbn vbnc vcm tia
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* probes, in anti-phase on the two feedback paths and alone at cms/cmi
+* wire loads of dac; cal and the comparator lines are static here
+xwires 0 clk clkt d0 d1 d2 d3 d4 d5 cal cal cal cal cal cal 0 0
++ sump sumn vr vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp wires
+
+* probes on the two feedback paths, driven in anti-phase (differential)
+* or in phase (common mode)
 vprbp outp fbp dc 0 ac 0
 vprbn outn fbn dc 0 ac 0
 iprbp 0 fbp dc 0 ac 0
 iprbn 0 fbn dc 0 ac 0
-vprbc cms cmi dc 0 ac 0
 
 * bits, set by the control block
 vd0 d0s 0 0
@@ -35,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 
 * codes 101010 (mid-scale, 251 units a side), 000000 and 111111
-* the loop counter is a shell variable, because every analysis opens a new plot
+* every analysis opens a new plot, so the runs are named by shell variables
 foreach name 101010 000000 111111
   if $name = 101010
     alter vd1 dc=$vsup
@@ -56,36 +62,41 @@ foreach name 101010 000000 111111
     alter vd5 dc=$vsup
   end
 
-  * differential, voltage injection then current injection
-  alter vprbp acmag=1
-  alter vprbn acmag=-1
-  ac dec 40 100 2g
-  set plotv = $curplot
-  alter vprbp acmag=0
-  alter vprbn acmag=0
-  alter iprbp acmag=1
-  alter iprbn acmag=-1
-  ac dec 40 100 2g
-  set ploti = $curplot
-  alter iprbp acmag=0
-  alter iprbn acmag=0
+  * voltage injection, then current injection, in each mode
+  foreach other -1 1
+    if $other < 0
+      set mode = dm
+    else
+      set mode = cm
+    end
+    alter vprbp acmag=1
+    alter vprbn acmag=$other
+    ac dec 40 100 2g
+    set plotv = $curplot
+    alter vprbp acmag=0
+    alter vprbn acmag=0
+    alter iprbp acmag=1
+    alter iprbn acmag=$other
+    ac dec 40 100 2g
+    alter iprbp acmag=0
+    alter iprbn acmag=0
 
-  * common mode, voltage injection (cmi is a gate, so current injection adds nothing)
-  alter vprbc acmag=1
-  ac dec 40 100 2g
-  alter vprbc acmag=0
-
-  * Tian's return ratio of each loop
-  let tv = -({$plotv}.v(outp) - {$plotv}.v(outn)) / ({$plotv}.v(fbp) - {$plotv}.v(fbn))
-  let di = {$ploti}.i(vprbp) - {$ploti}.i(vprbn)
-  let ti = -di / (2 + di)
-  let tdm = (tv * ti - 1) / (tv + ti + 2)
-  let tcm = -v(cms) / v(cmi)
-  let tdm_re = real(tdm)
-  let tdm_im = imag(tdm)
-  let tcm_re = real(tcm)
-  let tcm_im = imag(tcm)
-  wrdata loop_{$name}.dat tdm_re tdm_im tcm_re tcm_im
+    * node voltages of the first run and probe currents of the second
+    let outp_re = real({$plotv}.v(outp))
+    let outp_im = imag({$plotv}.v(outp))
+    let outn_re = real({$plotv}.v(outn))
+    let outn_im = imag({$plotv}.v(outn))
+    let fbp_re = real({$plotv}.v(fbp))
+    let fbp_im = imag({$plotv}.v(fbp))
+    let fbn_re = real({$plotv}.v(fbn))
+    let fbn_im = imag({$plotv}.v(fbn))
+    let iprbp_re = real(i(vprbp))
+    let iprbp_im = imag(i(vprbp))
+    let iprbn_re = real(i(vprbn))
+    let iprbn_im = imag(i(vprbn))
+    wrdata loop_{$name}_{$mode}.dat outp_re outp_im outn_re outn_im fbp_re fbp_im fbn_re fbn_im
++ iprbp_re iprbp_im iprbn_re iprbn_im
+  end
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Phase margins, crossover and DC gain of a loop run."""
+"""Return ratios by Tian's method, phase margins, crossover and DC gain of a loop run."""
 
 import os
 import sys
@@ -11,17 +11,53 @@ from waveforms import MeasurementError, read_table, signoff_dir  # noqa: E402
 
 # mid-scale first: the crossover and DC gain are given there
 CODES = ["101010", "000000", "111111"]
+# sign of the n-side probe against the p side
+MODES = {"dm": -1, "cm": 1}
+QUANTITIES = ["outp", "outn", "fbp", "fbn", "iprbp", "iprbn"]
 
 
-def read_loop(path):
-    """Frequency and the complex differential and common-mode return ratios."""
-    table = read_table(path, ["tdm_re", "tdm_im", "tcm_re", "tcm_im"], min_rows=20, scale="frequency")
+def read_probes(path):
+    """Frequency and the complex probe quantities of one mode's two runs."""
+    names = [f"{quantity}_{part}" for quantity in QUANTITIES for part in ("re", "im")]
+    table = read_table(path, names, min_rows=20, scale="frequency")
     frequency = table["frequency"]
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise MeasurementError(f"{path}: the frequency does not rise")
-    return (frequency,
-            table["tdm_re"] + 1j * table["tdm_im"],
-            table["tcm_re"] + 1j * table["tcm_im"])
+    probes = {quantity: table[f"{quantity}_re"] + 1j * table[f"{quantity}_im"] for quantity in QUANTITIES}
+    return frequency, probes
+
+
+def return_ratio(probes, sign):
+    """Tian's return ratio of the mode whose n-side probes carry sign times the p side.
+
+    The voltage run gives Tv = -v(out) / v(fb) across the probes; the current run,
+    one unit into each fb node, gives Ti from the share that flows back through the
+    probes into the drivers. T = (Tv Ti - 1) / (Tv + Ti + 2).
+    """
+    outputs = probes["outp"] + sign * probes["outn"]
+    feedback = probes["fbp"] + sign * probes["fbn"]
+    if np.any(feedback == 0):
+        raise MeasurementError("a probe's far side does not move in the voltage run")
+    voltage_ratio = -outputs / feedback
+    current = probes["iprbp"] + sign * probes["iprbn"]
+    current_ratio = -current / (2 + current)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def check_nyquist(gain):
+    """Refuse a return ratio whose Bode margin is not a margin.
+
+    Negative feedback needs T near the positive real axis at the lowest frequency,
+    and 1 + T must not circle the origin over the record (with its mirror image),
+    which it does once for each open-loop right-half-plane pole of a stable loop.
+    """
+    if abs(np.degrees(np.angle(gain[0]))) > 45:
+        raise MeasurementError(f"the loop is not negative at the lowest frequency (T = {gain[0]:.3g})")
+    turns = np.unwrap(np.angle(1 + gain))
+    circles = 2 * (turns[-1] - turns[0]) / (2 * np.pi)
+    if abs(circles) > 0.5:
+        raise MeasurementError(f"1 + T circles the origin {circles:+.2f} times: the loop has an open-loop "
+                               "right-half-plane pole and its phase margin is not a margin")
 
 
 def crossover(frequency, gain):
@@ -45,6 +81,7 @@ def crossover(frequency, gain):
 
 def phase_margin(frequency, gain):
     """180 degrees plus the phase at the crossing, taken in (-360, 0]."""
+    check_nyquist(gain)
     _, phase = crossover(frequency, gain)
     wrapped = phase - 360 * np.ceil(phase / 360)
     return 180 + wrapped
@@ -52,16 +89,22 @@ def phase_margin(frequency, gain):
 
 def measure(folder):
     figures = {}
-    differential, common = [], []
+    margins = {mode: [] for mode in MODES}
     for code in CODES:
-        frequency, tdm, tcm = read_loop(os.path.join(folder, f"loop_{code}.dat"))
-        differential.append(phase_margin(frequency, tdm))
-        common.append(phase_margin(frequency, tcm))
-        if code == CODES[0]:
-            figures["ugf_mhz"] = crossover(frequency, tdm)[0] / 1e6
-            figures["dc_gain_db"] = 20 * np.log10(np.abs(tdm[0]))
-    figures["pm_deg"] = min(differential)
-    figures["cmfb_pm_deg"] = min(common)
+        for mode, sign in MODES.items():
+            frequency, probes = read_probes(os.path.join(folder, f"loop_{code}_{mode}.dat"))
+            gain = return_ratio(probes, sign)
+            try:
+                margins[mode].append(phase_margin(frequency, gain))
+            except MeasurementError as error:
+                raise MeasurementError(f"code {code}, {mode}: {error}") from None
+            if code == CODES[0] and mode == "dm":
+                figures["ugf_mhz"] = crossover(frequency, gain)[0] / 1e6
+                figures["dc_gain_db"] = 20 * np.log10(np.abs(gain[0]))
+            if code == CODES[0] and mode == "cm":
+                figures["cm_dc_gain_db"] = 20 * np.log10(np.abs(gain[0]))
+    figures["pm_deg"] = min(margins["dm"])
+    figures["cmfb_pm_deg"] = min(margins["cm"])
     return figures
 
 
@@ -76,7 +119,7 @@ def main():
     if schematic:
         print(refusal({name: f"{value:.4g}" for name, value in figures.items()}))
         return 1
-    for name in ["pm_deg", "cmfb_pm_deg", "ugf_mhz", "dc_gain_db"]:
+    for name in ["pm_deg", "cmfb_pm_deg", "ugf_mhz", "dc_gain_db", "cm_dc_gain_db"]:
         print(f"{name} = {figures[name]:.4g}")
     return 0
 

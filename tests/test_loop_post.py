@@ -26,9 +26,58 @@ def exact_margin(gain, first, second):
     return 180 - np.degrees(np.arctan(low / first) + np.arctan(low / second)), low
 
 
-def write_loop(path, tdm, tcm, frequency=FREQUENCY):
-    write_table(path, {"frequency": frequency, "tdm_re": tdm.real, "tdm_im": tdm.imag,
-                       "tcm_re": tcm.real, "tcm_im": tcm.imag})
+# a driver of output impedance OUTPUT into the feedback side's load LOAD, both
+# finite, so that neither injection alone gives the return ratio
+OUTPUT = 1e3
+
+
+def load(frequency=FREQUENCY):
+    return 1 / (1 / 1.6e3 + 2j * np.pi * frequency * 0.5e-12)
+
+
+def probes(loop, frequency=FREQUENCY):
+    """One side's probe quantities for a driver -A v(fb) behind OUTPUT into the load.
+
+    A is chosen so that the true return ratio A Z / (Z + OUTPUT) equals loop.
+    """
+    impedance = load(frequency)
+    gain = loop * (impedance + OUTPUT) / impedance
+    fb = 1 / (-gain - OUTPUT / impedance - 1)
+    out = fb + 1
+    current = -(1 + gain) * impedance / (OUTPUT + impedance * (1 + gain))
+    return out, fb, current
+
+
+def write_loop(folder, code, tdm, tcm, frequency=FREQUENCY):
+    for mode, loop, sign in [("dm", tdm, -1), ("cm", tcm, 1)]:
+        out, fb, current = probes(loop, frequency)
+        columns = {"frequency": frequency}
+        for name, value in [("outp", out), ("outn", sign * out), ("fbp", fb), ("fbn", sign * fb),
+                            ("iprbp", current), ("iprbn", sign * current)]:
+            columns[f"{name}_re"] = value.real
+            columns[f"{name}_im"] = value.imag
+        write_table(folder / f"loop_{code}_{mode}.dat", columns)
+
+
+def test_return_ratio_of_a_bilateral_loop(tmp_path):
+    # each injection alone is off by the driver's output impedance
+    loop = two_pole(1e4, 5e3, 60e6)
+    write_loop(tmp_path, "101010", loop, 0.5 * loop)
+    for mode, sign, expected in [("dm", -1, loop), ("cm", 1, 0.5 * loop)]:
+        frequency, measured = loop_post.read_probes(tmp_path / f"loop_101010_{mode}.dat")
+        ratio = loop_post.return_ratio(measured, sign)
+        assert np.allclose(ratio, expected, rtol=1e-6)
+        out, fb, _ = probes(expected)
+        assert not np.allclose(-out / fb, expected, rtol=0.1)
+
+
+def test_modes_are_not_mixed(tmp_path):
+    # the common-mode file read as differential gives nonsense, not the same loop
+    loop = two_pole(1e4, 5e3, 60e6)
+    write_loop(tmp_path, "101010", loop, loop)
+    _, measured = loop_post.read_probes(tmp_path / "loop_101010_cm.dat")
+    with pytest.raises(loop_post.MeasurementError):
+        loop_post.return_ratio(measured, -1)
 
 
 def test_two_pole_margin_within_one_degree():
@@ -47,12 +96,30 @@ def test_known_margins_are_far_apart():
     assert wide - narrow > 20
 
 
-def test_sign_flip_reads_unstable():
-    loop = two_pole(1e4, 5e3, 60e6)
-    expected, _ = exact_margin(1e4, 5e3, 60e6)
-    flipped = loop_post.phase_margin(FREQUENCY, -loop)
-    assert flipped == pytest.approx(expected - 180, abs=1.0)
-    assert flipped < 0
+def test_sign_flip_fails():
+    # positive feedback at low frequency has no phase margin
+    with pytest.raises(MeasurementError):
+        loop_post.phase_margin(FREQUENCY, -two_pole(1e4, 5e3, 60e6))
+
+
+def test_open_loop_right_half_plane_pole_fails():
+    # the common-mode loop read at cms/cmi with the summing-node path closed:
+    # about -146 at DC and a right-half-plane pole near 1 MHz; the closed loop is
+    # stable, and the crossing alone reads like a healthy margin
+    s = 2j * np.pi * FREQUENCY
+    loop = 146 / ((s / (2 * np.pi * 1.1e6) - 1) * (1 + s / (2 * np.pi * 300e6)))
+    assert abs(loop[0] + 146) < 1
+    with pytest.raises(MeasurementError, match="not negative"):
+        loop_post.phase_margin(FREQUENCY, loop)
+
+
+def test_loop_whose_one_plus_t_circles_the_origin_fails():
+    # positive at DC, but a right-half-plane zero carries the loop round -1
+    # while its gain is still above 0 dB, so the closed loop is unstable
+    s = 2j * np.pi * FREQUENCY
+    loop = 1e3 * (1 - s / (2 * np.pi * 1e5)) / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e7)))
+    with pytest.raises(MeasurementError, match="circles"):
+        loop_post.phase_margin(FREQUENCY, loop)
 
 
 def test_gain_below_0db_fails():
@@ -70,7 +137,7 @@ def measured(tmp_path, seconds):
     """Figures of a run whose three codes have second poles seconds[code]."""
     for code, second in zip(loop_post.CODES, seconds):
         loop = two_pole(1e4, 5e3, second)
-        write_loop(tmp_path / f"loop_{code}.dat", loop, two_pole(300, 1e5, second / 2))
+        write_loop(tmp_path, code, loop, two_pole(300, 1e5, second / 2))
     return loop_post.measure(str(tmp_path))
 
 
@@ -85,12 +152,13 @@ def test_worst_code_in_both_orders(tmp_path):
 def test_crossover_and_gain_from_mid_scale(tmp_path):
     figures = measured(tmp_path, (60e6, 150e6, 150e6))
     assert figures["dc_gain_db"] == pytest.approx(80, abs=0.01)
+    assert figures["cm_dc_gain_db"] == pytest.approx(20 * np.log10(300), abs=0.01)
     assert figures["ugf_mhz"] == pytest.approx(exact_margin(1e4, 5e3, 60e6)[1] / 1e6, rel=0.02)
 
 
 def test_truncated_file_fails(tmp_path):
     measured(tmp_path, (60e6, 60e6, 60e6))
-    path = tmp_path / "loop_111111.dat"
+    path = tmp_path / "loop_111111_dm.dat"
     text = path.read_text()
     path.write_text(text[:len(text) // 2])
     with pytest.raises(MeasurementError):
@@ -101,14 +169,14 @@ def test_record_cut_before_the_crossing_fails(tmp_path):
     measured(tmp_path, (60e6, 60e6, 60e6))
     keep = FREQUENCY < 1e6
     loop = two_pole(1e4, 5e3, 60e6)
-    write_loop(tmp_path / "loop_000000.dat", loop[keep], loop[keep], FREQUENCY[keep])
+    write_loop(tmp_path, "000000", loop[keep], loop[keep], FREQUENCY[keep])
     with pytest.raises(MeasurementError):
         loop_post.measure(str(tmp_path))
 
 
 def test_missing_code_fails(tmp_path):
     measured(tmp_path, (60e6, 60e6, 60e6))
-    (tmp_path / "loop_101010.dat").unlink()
+    (tmp_path / "loop_101010_cm.dat").unlink()
     with pytest.raises(MeasurementError):
         loop_post.measure(str(tmp_path))
 
