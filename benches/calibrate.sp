@@ -3,8 +3,7 @@
 .include benches/whole_circuit.inc
 
 * The whole circuit runs at reltol 1e-3. At tt it gave the same trim codes and
-* the same weights within 0.01 mV as 1e-4, in 60% of the time. A 5 ns step
-* limit, against 2 ns, moved the settled outputs by less than 1 uV.
+* the same weights within 0.01 mV as 1e-4, in 60% of the time.
 .option reltol=1e-3
 
 vdd vdd 0 {vdd}
@@ -27,6 +26,6 @@ vdin din_source 0 pwl(0 0 3025n 0 3025.15n {vdd} 3075n {vdd} 3075.15n 0 3175n 0 
 + 5375.15n 0 5525n 0 5525.15n {vdd} 5575n {vdd} 5575.15n 0 5775n 0 5775.15n {vdd} 5825n {vdd}
 + 5825.15n 0 6525n 0 6525.15n {vdd} 6575n {vdd} 6575.15n 0) td={din_delay}
 
-.tran 0.05n 6.96u 0 5n
+.tran 0.05n 6.96u 0 2n
 .include benches/calibrate_record.inc
 .end

@@ -23,6 +23,6 @@ vdin din_source 0 pwl(0 0 5925n 0 5925.15n {vdd} 5975n {vdd} 5975.15n 0 6075n 0 
 + 8275.15n 0 8425n 0 8425.15n {vdd} 8475n {vdd} 8475.15n 0 8675n 0 8675.15n {vdd} 8725n {vdd}
 + 8725.15n 0 9425n 0 9425.15n {vdd} 9475n {vdd} 9475.15n 0) td={din_delay}
 
-.tran 0.05n 9.86u 5.5u 5n
+.tran 0.05n 9.86u 5.5u 2n
 .include benches/calibrate_record.inc
 .end
