@@ -9,14 +9,15 @@ xrnc iref vbnc vss rppd w=0.5u l=4u
 xmnc vbn iref nref vss sg13_lv_nmos w=2u l=1u m=20
 xmn nref vbn vss vss sg13_lv_nmos w=2u l=8u m=20
 
-* PMOS unit replica, 40 units
-* 20 uA, because vbp carries about 30 pF of tap gates and must slew 0.5 V at
-* power-up well inside the start-up time
-xmp pref vbp vdd vdd sg13_lv_pmos w=2u l=4u m=40
-xmpc vbp vbpc pref vdd sg13_lv_pmos w=2u l=1u m=40
-xrp vbp vbpc vss rppd w=0.5u l=24u
-xmps vbpc vbnc psink vss sg13_lv_nmos w=2u l=1u m=40
-xmpn psink vbn vss vss sg13_lv_nmos w=2u l=8u m=40
+* PMOS unit replica, 80 units
+* 40 uA. vbp carries about 30 pF of tap gates and must slew 0.5 V at power-up
+* well inside the start-up time. The taps copy the replica's flicker noise
+* into the output at the full-scale codes, and twice the area halves it.
+xmp pref vbp vdd vdd sg13_lv_pmos w=2u l=4u m=80
+xmpc vbp vbpc pref vdd sg13_lv_pmos w=2u l=1u m=80
+xrp vbp vbpc vss rppd w=0.5u l=12u
+xmps vbpc vbnc psink vss sg13_lv_nmos w=2u l=1u m=80
+xmpn psink vbn vss vss sg13_lv_nmos w=2u l=8u m=80
 
 * vr = VDD/3
 xrv1 vdd vtop vss rppd w=1u l=100u
