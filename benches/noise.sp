@@ -60,6 +60,7 @@ foreach name 101010 000000 111111
   end
 
   * one summary point per frequency keeps every device's contribution
+  * KLU gives wrong .noise results, so the post script checks the log for SPARSE
   noise v(outp,outn) iref dec 20 10 10meg 1
   setplot previous
   write noise_{$name}.raw

@@ -219,6 +219,17 @@ def group_by_nets(nodes, model):
     return "folding and CMFB"
 
 
+def table_groups(table):
+    """Instance to group from a table of groups; an instance may stand in one group only."""
+    groups = {}
+    for group, names in table.items():
+        for name in names.split():
+            if name in groups:
+                raise MeasurementError(f"{name} stands in {groups[name]} and in {group}")
+            groups[name] = group
+    return groups
+
+
 def amplifier_groups(cells_path, schematic_path):
     """Group of every amplifier instance: by name on the schematic, by nets on the extracted netlist."""
     if not os.path.isfile(cells_path):
@@ -226,7 +237,7 @@ def amplifier_groups(cells_path, schematic_path):
     with open(cells_path) as handle:
         instances = read_subcircuit(handle.read(), "ota")
     if is_schematic(cells_path, schematic_path):
-        groups = {name: group for group, names in AMPLIFIER.items() for name in names.split()}
+        groups = table_groups(AMPLIFIER)
         if set(groups) != set(instances):
             missing = sorted(set(instances) ^ set(groups))
             raise MeasurementError(f"the amplifier's instances and the group table differ: {', '.join(missing)}")
@@ -240,6 +251,7 @@ def amplifier_groups(cells_path, schematic_path):
 
 def group_of(path, amplifier):
     """The group of a device's instance path in the noise bench."""
+    table_groups(OUTSIDE)
     tokens = path.split(".")
     if tokens[:2] == ["xtia", "xota"] and len(tokens) > 2:
         if tokens[2] not in amplifier:
@@ -323,9 +335,20 @@ def contributor_table(code, total, groups, each, count=12):
     return "\n".join(lines)
 
 
+def check_solver(log_path):
+    """KLU gives wrong .noise results, so the run's log must name the SPARSE solver and no other."""
+    if not os.path.isfile(log_path):
+        raise MeasurementError(f"no simulator log {log_path}")
+    with open(log_path, errors="replace") as handle:
+        solvers = set(re.findall(r"^Using (\S+)", handle.read(), flags=re.M))
+    if solvers != {"SPARSE"}:
+        raise MeasurementError(f"the run used {', '.join(sorted(solvers)) or 'no named'} solver, not SPARSE alone")
+
+
 def main():
     try:
         folder = signoff_dir()
+        check_solver(os.path.join(folder, "run.log"))
         amplifier, view = amplifier_groups(os.path.join(folder, "cells.spice"), os.path.join(ROOT, "circuits", "ota.sp"))
         results, tables = {}, []
         for code in CODES:

@@ -153,8 +153,12 @@ def test_groups_of_paths():
 def test_net_rules_agree_with_the_schematic_table():
     with open(os.path.join(ROOT, "circuits", "ota.sp")) as handle:
         instances = noise_post.read_subcircuit(handle.read(), "ota")
-    table = {name: group for group, names in noise_post.AMPLIFIER.items() for name in names.split()}
+    table = noise_post.table_groups(noise_post.AMPLIFIER)
     assert set(table) == set(instances)
+    assert table["xmsp"] == table["xmgn"] == table["xmcd"] == "folding and CMFB"
+    assert table["xm1"] == table["xmt"] == "input pair and tail"
+    assert table["xmop"] == table["xmln"] == "output stage"
+    assert table["xmkp"] == table["xmkcn"] == "input common-mode sinks"
     for name, (nodes, model) in instances.items():
         assert noise_post.group_by_nets(nodes, model) == table[name], name
 
@@ -210,6 +214,7 @@ def test_whole_run_folder(tmp_path, monkeypatch, capsys):
     for code, vbp in [("101010", 0.0), ("000000", 3 * white), ("111111", 4 * white)]:
         write_raw(tmp_path / f"noise_{code}.raw", frequency,
                   {"n.xtia.xota.xm1.nsg13_lv_pmos": 10 * white, "n.xbias.xmp.nsg13_lv_pmos": vbp})
+    (tmp_path / "run.log").write_text("Using SPARSE 1.3 as Direct Linear Solver\n" * 4)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise_post.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -231,3 +236,22 @@ def test_idle_mean_square_ratio():
     assert idle_stream.mean_square_ratio(output, 0.8) == pytest.approx(0.125)
     with pytest.raises(MeasurementError):
         idle_stream.mean_square_ratio(output[:100], 0.4)
+
+
+def test_solver_from_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27\nUsing SPARSE 1.3 as Direct Linear Solver\n")
+    noise_post.check_solver(str(log))
+    log.write_text("Using SPARSE 1.3 as Direct Linear Solver\nUsing KLU as Direct Linear Solver\n")
+    with pytest.raises(MeasurementError):
+        noise_post.check_solver(str(log))
+    log.write_text("Doing analysis at TEMP = 27\n")
+    with pytest.raises(MeasurementError):
+        noise_post.check_solver(str(log))
+    with pytest.raises(MeasurementError):
+        noise_post.check_solver(str(tmp_path / "none.log"))
+
+
+def test_an_instance_in_two_groups_fails():
+    with pytest.raises(MeasurementError):
+        noise_post.table_groups({"Rf": "xtia.xrfp", "iref": "xbias.xmn xtia.xrfp"})
