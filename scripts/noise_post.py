@@ -4,6 +4,9 @@ The figures are estimates from .noise at static codes. ngspice has no periodic
 noise analysis and its devices are silent in transient, so the idle stream's
 noise is built from the static runs: the bias lines' terms at the full-scale
 codes are weighted by the model's mean square output over an idle stream.
+That weighting treats their noise as white up to the stream's out-of-band
+output (mostly near 5 MHz), so it is an upper bound: vbp's own pole near
+0.7 MHz filters most of what the stream mixes into the band.
 """
 
 import os
