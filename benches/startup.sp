@@ -40,7 +40,7 @@ ccmp cmp 0 5f
 
 .control
 save v(vdd) v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn)
-+ v(xdut.vbnc) v(xdut.vbtail) v(xdut.vbcasp) v(xdut.vbcasn) v(xdut.vbout) v(xdut.vbcmp)
++ v(xdut.vbnc) v(xdut.vbtail) v(xdut.vbcasp) v(xdut.vbcasn) v(xdut.vbout) v(xdut.vbload) v(xdut.vbcmp)
 + v(xdut.vr) v(xdut.vcm)
 tran 1n 10u 0 2n uic
 
@@ -53,6 +53,7 @@ let vbtail = v(xdut.vbtail)
 let vbcasp = v(xdut.vbcasp)
 let vbcasn = v(xdut.vbcasn)
 let vbout = v(xdut.vbout)
+let vbload = v(xdut.vbload)
 let vbcmp = v(xdut.vbcmp)
 let vr = v(xdut.vr)
 let vcm = v(xdut.vcm)
@@ -60,6 +61,6 @@ let outcm = (v(outp) + v(outn)) / 2
 let sumcm = (v(xdut.sump) + v(xdut.sumn)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat supply vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbcmp vr vcm outcm sumcm
+wrdata startup.dat supply vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm outcm sumcm
 .endc
 .end

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fir import TAPS, UNITS, ClockedRecord, errors_pct, impulse_weights  # noqa: E402
-from stream_post import step_edges  # noqa: E402
+from stream_post import read_stream  # noqa: E402
 from waveforms import MeasurementError, read_table  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -86,11 +86,10 @@ def impulse(run, target):
 # stream against the ideal FIR
 def stream(run, target):
     plt = pyplot()
-    table = read_table(os.path.join(run, "stream", "tt", "stream.dat"), ["vout", "clock", "data", "reset"])
-    record = ClockedRecord(table)
-    low_index, high_index = step_edges(record)
+    table, record, _, low_index, high_index, end = read_stream(os.path.join(run, "stream", "tt", "stream.dat"))
     low, high = record.output[low_index], record.output[high_index]
     indices, errors = errors_pct(record, low, high - low, first=low_index)
+    indices, errors = indices[:end - low_index], errors[:end - low_index]
     ideal = record.output[indices] - errors / 100 * (high - low)
 
     start = record.edges[low_index] - 100e-9

@@ -12,18 +12,50 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveforms import MeasurementError, crossings, last_exit, read_table, signoff_dir  # noqa: E402
 
-LINES = ["vbp", "vbpc", "vbn", "vbnc", "vbtail", "vbcasp", "vbcasn", "vbout", "vbcmp", "vr", "vcm",
-         "outcm", "sumcm"]
+GATES = ["vbp", "vbpc", "vbn", "vbnc", "vbtail", "vbcasp", "vbcasn", "vbout", "vbload", "vbcmp"]
+LINES = GATES + ["vr", "vcm", "outcm", "sumcm"]
 BAND = 0.01
 FINAL_WINDOW = 200e-9
 # a line counts as settled only if it moves less than half its band over this last stretch
 DRIFT_WINDOW = 1e-6
+# the deck runs 10 us; a shorter record was cut
+RECORD = 9.9e-6
+
+# windows of the final levels
+RAIL_MARGIN = 0.2
+COMMON_MODE_WINDOW = 0.02
+
+
+def final_level(table, name):
+    time = table["time"]
+    return float(np.mean(table[name][time > time[-1] - FINAL_WINDOW]))
+
+
+def check_levels(table, gates=GATES):
+    """Refuse a record whose final levels are not an operating point.
+
+    Every gate line and reference must sit clear of both rails, the output
+    common mode on vcm and the summing nodes on vr. A dead bias leaves every
+    line still, so only the levels tell it from a quick start.
+    """
+    supply = final_level(table, "supply")
+    misses = []
+    for name in list(gates) + ["vr", "vcm"]:
+        level = final_level(table, name)
+        if level < RAIL_MARGIN or level > supply - RAIL_MARGIN:
+            misses.append(f"{name} ends at {level:.3f} V, within {RAIL_MARGIN} V of a rail")
+    for name, reference in [("outcm", "vcm"), ("sumcm", "vr")]:
+        offset = final_level(table, name) - final_level(table, reference)
+        if abs(offset) > COMMON_MODE_WINDOW:
+            misses.append(f"{name} ends {1e3 * offset:.1f} mV from {reference}")
+    if misses:
+        raise MeasurementError("no operating point: " + "; ".join(misses))
 
 
 def startup_time(table, lines=LINES):
     time = table["time"]
     supply = table["supply"]
-    final_supply = float(np.mean(supply[time > time[-1] - FINAL_WINDOW]))
+    final_supply = final_level(table, "supply")
     ninety = crossings(time, supply, 0.9 * final_supply, +1)
     if len(ninety) == 0:
         raise MeasurementError("the supply never reaches 90%")
@@ -32,7 +64,7 @@ def startup_time(table, lines=LINES):
     worst, slowest = 0.0, None
     for name in lines:
         value = table[name]
-        final = float(np.mean(value[time > time[-1] - FINAL_WINDOW]))
+        final = final_level(table, name)
         earlier = float(np.mean(value[(time > time[-1] - DRIFT_WINDOW - FINAL_WINDOW) & (time <= time[-1] - DRIFT_WINDOW)]))
         if abs(final - earlier) > 0.5 * BAND * abs(final):
             settled = time[-1]
@@ -43,10 +75,17 @@ def startup_time(table, lines=LINES):
     return worst, slowest
 
 
+def measure(path):
+    table = read_table(path, ["supply"] + LINES)
+    if table["time"][-1] < RECORD:
+        raise MeasurementError(f"the record ends at {1e6 * table['time'][-1]:.3g} us, before {1e6 * RECORD:.3g} us")
+    check_levels(table)
+    return startup_time(table)
+
+
 def main():
     try:
-        table = read_table(os.path.join(signoff_dir(), "startup.dat"), ["supply"] + LINES)
-        worst, slowest = startup_time(table)
+        worst, slowest = measure(os.path.join(signoff_dir(), "startup.dat"))
     except MeasurementError as error:
         print(f"startup_post: {error}")
         return 1

@@ -1,4 +1,4 @@
-"""Full scale and stream error of a stream run."""
+"""Full scale, stream error and supply power of a stream run."""
 
 import os
 import sys
@@ -9,36 +9,86 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fir import TAPS, ClockedRecord, errors_pct  # noqa: E402
 from waveforms import MeasurementError, read_table, report  # noqa: E402
 
-
-def last_run(record, value):
-    """Index of the last edge whose six taps all hold value."""
-    for index in range(len(record.output) - 1, TAPS - 2, -1):
-        if np.all(record.window(index) == value):
-            return index
-    raise MeasurementError(f"no edge with all six taps at {value}")
+SIGNALS = ["vout", "clock", "data", "reset", "supply", "supply_current"]
+STIMULUS = ["step_at", "step_length", "stream_length"]
+# clock edges from the stimulus's step to its first bit at tap 0, through the logic
+LATENCY = 2
 
 
-def step_edges(record):
-    """Edges of the full-scale step's settled levels: six zeros, then six ones, before the stream."""
-    high_index = last_run(record, 1)
-    lows = [index for index in range(high_index) if np.all(record.window(index) == 0)]
-    if not lows:
-        raise MeasurementError("no edge with all six taps at 0 before the all-ones run")
-    return lows[-1], high_index
+def stimulus(table):
+    """The step's start time, and the step's and the stream's lengths in bits, from the deck's own parameters."""
+    values = {}
+    for name in STIMULUS:
+        column = table[name]
+        if np.ptp(column) != 0:
+            raise MeasurementError(f"the stimulus parameter {name} is not constant")
+        values[name] = float(column[0])
+    for name in ["step_length", "stream_length"]:
+        if values[name] != round(values[name]) or values[name] < 1:
+            raise MeasurementError(f"{name} is not a whole number of bits")
+        values[name] = int(values[name])
+    if values["step_length"] < TAPS:
+        raise MeasurementError("the step is shorter than the six taps")
+    return values
+
+
+def step_edges(record, times):
+    """Edges of the step's settled zero and full-scale levels, and the edge after the stream's last bit."""
+    first = int(np.searchsorted(record.edges, times["step_at"]))
+    arrivals = [index for index in range(first, min(first + LATENCY + 1, len(record.bits))) if record.bits[index]]
+    if not arrivals:
+        raise MeasurementError("the step's first one does not reach tap 0 within two clocks of the step's start")
+    start = arrivals[0]
+    if start < TAPS or np.any(record.bits[start - TAPS:start]):
+        raise MeasurementError("six zeros do not precede the step")
+    ones = record.bits[start:start + times["step_length"]]
+    if len(ones) < times["step_length"] or not np.all(ones):
+        raise MeasurementError("the step's ones are not all at tap 0")
+
+    stream_start = start + times["step_length"]
+    end = stream_start + times["stream_length"]
+    if end > len(record.output):
+        settled = max(0, len(record.output) - stream_start)
+        raise MeasurementError(f"the record ends after {settled} of the stream's {times['stream_length']} bits")
+    return start - 1, stream_start - 1, end
+
+
+def read_stream(path):
+    table = read_table(path, SIGNALS + STIMULUS)
+    record = ClockedRecord(table)
+    times = stimulus(table)
+    low_index, high_index, end = step_edges(record, times)
+    return table, record, times, low_index, high_index, end
+
+
+def supply_power(table, start, stop):
+    """Mean power drawn from the supply between two times, by the trapezoid rule."""
+    time = table["time"]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError("the power window lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    power = -np.interp(points, time, table["supply_current"]) * np.interp(points, time, table["supply"])
+    mean = float(np.sum(np.diff(points) * (power[1:] + power[:-1]) / 2) / (stop - start))
+    if mean <= 0:
+        raise MeasurementError("the supply takes in power")
+    return mean
 
 
 def measure(path):
-    table = read_table(path, ["vout", "clock", "data", "reset"])
-    record = ClockedRecord(table)
-    low_index, high_index = step_edges(record)
+    table, record, times, low_index, high_index, end = read_stream(path)
     low, high = record.output[low_index], record.output[high_index]
     full_scale = high - low
     if full_scale <= 0:
         raise MeasurementError("the all-ones output is not above the all-zeros output")
-
     _, errors = errors_pct(record, low, full_scale, first=low_index)
+    errors = errors[:end - low_index]
+
+    # power over the step and the stream, after calibration
+    stop = times["step_at"] + (times["step_length"] + times["stream_length"]) * record.period
+    power = supply_power(table, times["step_at"], stop)
     return {"fs_vpp": full_scale, "stream_error_pct": float(np.max(np.abs(errors))),
-            "stream_cycles": len(errors)}
+            "stream_cycles": len(errors), "power_mw": 1e3 * power}
 
 
 def main():

@@ -77,3 +77,10 @@ def test_drifting_baseline_stays_out_of_the_weights():
     table = clocked(bits, weights, low=-0.4, offsets=offsets)
     _, measured = impulse_weights(ClockedRecord(table))
     assert np.allclose(measured, weights, atol=1e-6)
+
+
+def test_tap_three_percent_low_in_both_orders():
+    # tap 2 three percent low: the others read 0.94% high, tap 2 2.087% low
+    weights = UNITS * np.array([1, 1, 0.97, 1, 1, 1])
+    assert tap_error_pct(weights) == pytest.approx(2.087, abs=0.001)
+    assert tap_error_pct(weights[::-1]) == pytest.approx(2.087, abs=0.001)

@@ -74,3 +74,31 @@ def test_step_that_misses_its_level_fails():
     table["vout"][late] += 0.04
     with pytest.raises(MeasurementError):
         settle_post.settling_times(table)
+
+
+def write_run(folder, table, monkeypatch):
+    from synthetic import write_table
+    write_table(folder / "settle.dat", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+
+
+def test_missing_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle_post.main() == 1
+    assert "no waveform file" in capsys.readouterr().out
+
+
+def test_record_cut_in_a_line_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, steps(3e-9, 3e-9), monkeypatch)
+    path = tmp_path / "settle.dat"
+    text = path.read_text()
+    path.write_text(text[:len(text) - 30])
+    assert settle_post.main() == 1
+
+
+@pytest.mark.parametrize("stop", [5.5 * PERIOD, 6.5 * PERIOD + 2e-9])
+def test_record_cut_before_the_falling_step_ends_fails(tmp_path, monkeypatch, stop):
+    table = steps(3e-9, 3e-9)
+    keep = table["time"] < stop
+    write_run(tmp_path, {name: value[keep] for name, value in table.items()}, monkeypatch)
+    assert settle_post.main() == 1

@@ -1,8 +1,17 @@
 import numpy as np
 import pytest
 
-from startup_post import startup_time
+import startup_post
+from startup_post import check_levels, startup_time
+from synthetic import write_table
 from waveforms import MeasurementError
+
+# final levels of a tt run
+LEVELS = {"vbp": 0.715, "vbpc": 0.468, "vbn": 0.299, "vbnc": 0.432, "vbtail": 0.717, "vbcasp": 0.336,
+          "vbcasn": 0.538, "vbout": 0.307, "vbload": 0.31, "vbcmp": 0.738, "vr": 0.4, "vcm": 0.5,
+          "outcm": 0.5, "sumcm": 0.4}
+PMOS_GATES = ["vbp", "vbpc", "vbtail", "vbcasp", "vbcmp"]
+NMOS_GATES = ["vbn", "vbnc", "vbcasn", "vbout", "vbload"]
 
 
 def ramp(taus, finals, length=10e-6):
@@ -12,6 +21,28 @@ def ramp(taus, finals, length=10e-6):
     for name, tau in taus.items():
         table[name] = finals[name] * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / tau))
     return table
+
+
+def healthy(tau=0.3e-6):
+    return ramp({name: tau for name in LEVELS}, LEVELS)
+
+
+def dead_bias():
+    """PMOS gates and the output common mode on the supply, NMOS gates at 0 V."""
+    table = healthy()
+    for name in PMOS_GATES + ["outcm"]:
+        table[name] = table["supply"].copy()
+    for name in NMOS_GATES:
+        table[name] = np.zeros_like(table["time"])
+    # the divider still gives vr, and vcm and the summing nodes sit on it
+    for name in ["vr", "vcm", "sumcm"]:
+        table[name] = table["supply"] / 3
+    return table
+
+
+def run_main(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return startup_post.main()
 
 
 def test_slowest_line_in_both_orders():
@@ -35,3 +66,64 @@ def test_supply_that_never_rises_fails():
     table["supply"] = np.zeros_like(table["supply"])
     with pytest.raises(MeasurementError):
         startup_time(table, lines=["a"])
+
+
+def test_healthy_record_from_file(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "startup.dat", healthy(tau=0.4e-6))
+    assert run_main(tmp_path, monkeypatch) == 0
+    figure = float(capsys.readouterr().out.split("startup_us =")[1])
+    assert figure == pytest.approx(0.1 + 0.4 * np.log(100), rel=0.01)
+
+
+def test_dead_bias_fails(tmp_path, monkeypatch):
+    table = dead_bias()
+    # every line stops moving with the supply, so the time alone would pass
+    assert startup_time(table)[0] == pytest.approx(0.09e-6, abs=0.01e-6)
+    with pytest.raises(MeasurementError, match="vbn ends at 0.000 V"):
+        check_levels(table)
+    write_table(tmp_path / "startup.dat", table)
+    assert run_main(tmp_path, monkeypatch) == 1
+
+
+@pytest.mark.parametrize("name", ["vbn", "vbload", "vbp", "vr"])
+def test_line_near_a_rail_fails(name):
+    for level in [0.15, 1.05]:
+        table = healthy()
+        table[name] = np.full_like(table["time"], level)
+        with pytest.raises(MeasurementError, match=name):
+            check_levels(table)
+
+
+@pytest.mark.parametrize("name, reference", [("outcm", "vcm"), ("sumcm", "vr")])
+def test_common_mode_window(name, reference):
+    for offset in [0.015, -0.015]:
+        table = healthy()
+        table[name] = table[name] + offset
+        check_levels(table)
+    for offset in [0.025, -0.025]:
+        table = healthy()
+        table[name] = table[name] + offset
+        with pytest.raises(MeasurementError, match=f"{name} ends {1e3 * offset:.1f} mV from {reference}"):
+            check_levels(table)
+
+
+def test_missing_file_fails(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch) == 1
+    assert "no waveform file" in capsys.readouterr().out
+
+
+def test_record_cut_in_a_line_fails(tmp_path, monkeypatch):
+    path = tmp_path / "startup.dat"
+    write_table(path, healthy())
+    text = path.read_text()
+    path.write_text(text[:len(text) - 40])
+    assert run_main(tmp_path, monkeypatch) == 1
+
+
+def test_record_cut_short_fails(tmp_path, monkeypatch, capsys):
+    # settled by 3 us, but the run stopped at 4 us
+    table = healthy()
+    keep = table["time"] < 4e-6
+    write_table(tmp_path / "startup.dat", {name: value[keep] for name, value in table.items()})
+    assert run_main(tmp_path, monkeypatch) == 1
+    assert "record ends" in capsys.readouterr().out

@@ -2,43 +2,139 @@ import numpy as np
 import pytest
 
 import stream_post
-from synthetic import UNITS, clocked, write_table
+from synthetic import PERIOD, UNITS, clocked, write_table
 from waveforms import MeasurementError
 
+STEP = 78
+STEP_BITS = 8
+STREAM = STEP + STEP_BITS
+STREAM_BITS = 40
+# full scale of 1.6 mV a unit
+FULL_SCALE = 1.6e-3 * UNITS.sum()
 
-def stream_bits():
+
+def stream_bits(stream=None):
     generator = np.random.default_rng(7)
-    return np.array([0] * 70 + [0] * 8 + [1] * 8 + list(generator.integers(0, 2, size=40)))
+    if stream is None:
+        stream = generator.integers(0, 2, size=STREAM_BITS)
+    # two more clocks, as the deck runs past the stream
+    return np.array([0] * 70 + [0] * 8 + [1] * STEP_BITS + list(stream) + [0, 0])
+
+
+def stream_table(bits, weights=1.6e-3 * UNITS, low=-0.4, current=-1.5e-3, **options):
+    table = clocked(bits, weights, low=low, **options)
+    ones = np.ones_like(table["time"])
+    table["supply"] = 1.2 * ones
+    table["supply_current"] = current * ones
+    # the stimulus sends the step one clock before tap 0 sees it, as the logic's register does
+    table["step_at"] = (STEP - 1) * PERIOD * ones
+    table["step_length"] = STEP_BITS * ones
+    table["stream_length"] = STREAM_BITS * ones
+    return table
+
+
+def measure(tmp_path, table):
+    path = tmp_path / "stream.dat"
+    write_table(path, table)
+    return stream_post.measure(str(path))
 
 
 def test_full_scale_and_error(tmp_path):
     bits = stream_bits()
     offsets = np.zeros(len(bits))
     offsets[100] = 0.004
-    path = tmp_path / "stream.dat"
-    write_table(path, clocked(bits, 1.6e-3 * UNITS, low=-0.4, offsets=offsets))
-    figures = stream_post.measure(str(path))
-    assert figures["fs_vpp"] == pytest.approx(0.8032, abs=1e-4)
-    assert figures["stream_error_pct"] == pytest.approx(100 * 0.004 / 0.8032, abs=0.01)
+    figures = measure(tmp_path, stream_table(bits, offsets=offsets))
+    assert figures["fs_vpp"] == pytest.approx(FULL_SCALE, abs=1e-4)
+    assert figures["stream_error_pct"] == pytest.approx(100 * 0.004 / FULL_SCALE, abs=0.01)
+    # the step's settled zero level, the full-scale edge, then the 40 bits
+    assert figures["stream_cycles"] == STEP_BITS + STREAM_BITS + 1
+
+
+@pytest.mark.parametrize("positive, negative", [(95, 110), (110, 95)])
+def test_larger_negative_error_in_both_orders(tmp_path, positive, negative):
+    bits = stream_bits()
+    offsets = np.zeros(len(bits))
+    offsets[positive] = 0.004
+    offsets[negative] = -0.006
+    figures = measure(tmp_path, stream_table(bits, offsets=offsets))
+    assert figures["stream_error_pct"] == pytest.approx(100 * 0.006 / FULL_SCALE, abs=0.01)
+
+
+def test_step_found_by_its_time_when_the_stream_holds_six_ones(tmp_path):
+    stream = np.zeros(STREAM_BITS, dtype=int)
+    stream[[1, 4, 5]] = 1
+    stream[20:27] = 1
+    bits = stream_bits(stream)
+    offsets = np.zeros(len(bits))
+    # an error early in the stream, before its run of ones
+    offsets[STREAM + 6] = -0.005
+    figures = measure(tmp_path, stream_table(bits, offsets=offsets))
+    assert figures["fs_vpp"] == pytest.approx(FULL_SCALE, abs=1e-4)
+    assert figures["stream_error_pct"] == pytest.approx(100 * 0.005 / FULL_SCALE, abs=0.01)
+
+
+def test_cut_stream_fails(tmp_path):
+    table = stream_table(stream_bits())
+    keep = table["time"] < (STREAM + 4.9) * PERIOD
+    with pytest.raises(MeasurementError, match="after 4 of the stream's 40 bits"):
+        measure(tmp_path, {name: value[keep] for name, value in table.items()})
+
+
+def test_step_away_from_its_stimulus_time_fails(tmp_path):
+    table = stream_table(stream_bits())
+    table["step_at"] = table["step_at"] - 10 * PERIOD
+    with pytest.raises(MeasurementError):
+        measure(tmp_path, table)
+
+
+def test_stimulus_must_be_a_constant_whole_count(tmp_path):
+    table = stream_table(stream_bits())
+    table["stream_length"] = table["stream_length"] + 0.5
+    with pytest.raises(MeasurementError, match="whole number"):
+        measure(tmp_path, table)
+    table = stream_table(stream_bits())
+    table["step_at"] = table["step_at"] + 1e-9 * np.arange(len(table["time"])) / len(table["time"])
+    with pytest.raises(MeasurementError, match="not constant"):
+        measure(tmp_path, table)
+
+
+def test_record_without_stimulus_fails(tmp_path):
+    table = stream_table(stream_bits())
+    del table["step_at"]
+    with pytest.raises(MeasurementError, match="no column step_at"):
+        measure(tmp_path, table)
 
 
 def test_double_gain_doubles_full_scale(tmp_path):
-    path = tmp_path / "stream.dat"
-    write_table(path, clocked(stream_bits(), 3.2e-3 * UNITS, low=-0.8))
-    figures = stream_post.measure(str(path))
-    assert figures["fs_vpp"] == pytest.approx(1.6064, abs=1e-4)
+    figures = measure(tmp_path, stream_table(stream_bits(), 3.2e-3 * UNITS, low=-0.8))
+    assert figures["fs_vpp"] == pytest.approx(2 * FULL_SCALE, abs=1e-4)
     assert figures["stream_error_pct"] < 0.05
 
 
 def test_inverted_output_fails(tmp_path):
-    path = tmp_path / "stream.dat"
-    write_table(path, clocked(stream_bits(), -1.6e-3 * UNITS, low=0.4))
     with pytest.raises(MeasurementError):
-        stream_post.measure(str(path))
+        measure(tmp_path, stream_table(stream_bits(), -1.6e-3 * UNITS, low=0.4))
 
 
 def test_slow_output_shows_as_error(tmp_path):
-    path = tmp_path / "stream.dat"
     # a 15 ns time constant leaves e^-3.3 of each step at the sample
-    write_table(path, clocked(stream_bits(), 1.6e-3 * UNITS, low=-0.4, tau=15e-9))
-    assert stream_post.measure(str(path))["stream_error_pct"] > 1.0
+    assert measure(tmp_path, stream_table(stream_bits(), tau=15e-9))["stream_error_pct"] > 1.0
+
+
+def test_power_over_the_step_and_the_stream(tmp_path):
+    table = stream_table(stream_bits())
+    # 1.5 mA from 1.2 V over the step and the stream, three times that before
+    step_at = (STEP - 1) * PERIOD
+    table["supply_current"] = np.where(table["time"] < step_at, -4.5e-3, -1.5e-3)
+    assert measure(tmp_path, table)["power_mw"] == pytest.approx(1.8, rel=1e-3)
+
+
+def test_supply_taking_in_power_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="takes in power"):
+        measure(tmp_path, stream_table(stream_bits(), current=1.5e-3))
+
+
+def test_missing_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stream_post.main() == 1
+    assert "no waveform file" in capsys.readouterr().out
