@@ -23,23 +23,14 @@ cinpg inp 0 20f
 xdut vdd 0 inp inn clk en vbcmp out comparator
 cout out 0 5f
 
-.tran 0.5n 2500n
-
 .control
-run
-let half = v(vdd)[0]/2
-meas tran tfirst when v(clk)=$&half fall=1
-meas tran tflip when v(out)=$&half rise=1 td=40n
-let tstrobe = tfirst + 50e-9*floor((tflip - tfirst)/50e-9)
-let tbefore = tstrobe - 1e-9
-let tprev = tstrobe - 51e-9
+tran 0.5n 2500n
+let clock = v(clk)
+let out = v(out)
 let vdiff = v(inp) - v(inn)
-meas tran vnow find vdiff at=$&tbefore
-meas tran vprev find vdiff at=$&tprev
-* one LSB of tap 0 is counted on 160 fF over 25 ns
-let offset_mv = 1e3*abs((vnow + vprev)/2)
-let offset_na = offset_mv*1e-3*160e-15/25e-9*1e9
-print offset_mv offset_na
+set wr_singlescale
+set wr_vecnames
+wrdata comparator_offset.dat clock out vdiff
 .endc
 
 .end

@@ -35,10 +35,12 @@ vrdt rdt 0 0
 xreptail rdt rgt rsrc rsrc sg13_lv_pmos w=6u l=1u m=30
 
 .control
-* results are kept in shell variables, because every op opens a new plot
-set outmin = 10
-set satmin = 10
-set tailmin = 10
+* levels are kept in shell variables, because every op opens a new plot;
+* each code appends one row to oppoint.dat
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+set code = 0
 repeat 2
   op
   let x = v(vdd)
@@ -57,8 +59,6 @@ repeat 2
   set vo1 = "$&x"
   let x = v(outn)
   set vo2 = "$&x"
-  let x = min($outmin, min(min($vo1, $vsup - $vo1), min($vo2, $vsup - $vo2)))
-  set outmin = "$&x"
 
   * outp side driver and load, then the tail
   alter vrs dc=$vsup
@@ -69,20 +69,32 @@ repeat 2
   alter vrgt dc=$vbt
   alter vrdt dc=$vtl
   op
-  let x = min($satmin, min($vsup - $vo1 - abs(@n.xrepdrv.nsg13_lv_pmos[vdss]), $vo1 - abs(@n.xrepload.nsg13_lv_nmos[vdss])))
-  set satmin = "$&x"
-  let x = min($tailmin, $vsup - $vtl - abs(@n.xreptail.nsg13_lv_pmos[vdss]))
-  set tailmin = "$&x"
+  let x = @n.xrepdrv.nsg13_lv_pmos[vdss]
+  set drvp = "$&x"
+  let x = @n.xrepload.nsg13_lv_nmos[vdss]
+  set loadp = "$&x"
+  let x = @n.xreptail.nsg13_lv_pmos[vdss]
+  set tailsat = "$&x"
 
   * outn side
   alter vrgp dc=$von
   alter vrdp dc=$vo2
   alter vrdn dc=$vo2
   op
-  let x = min($satmin, min($vsup - $vo2 - abs(@n.xrepdrv.nsg13_lv_pmos[vdss]), $vo2 - abs(@n.xrepload.nsg13_lv_nmos[vdss])))
-  set satmin = "$&x"
+  let code = $code
+  let supply = $vsup
+  let out_p = $vo1
+  let out_n = $vo2
+  let tail = $vtl
+  let drive_vdsat_p = $drvp
+  let load_vdsat_p = $loadp
+  let drive_vdsat_n = @n.xrepdrv.nsg13_lv_pmos[vdss]
+  let load_vdsat_n = @n.xrepload.nsg13_lv_nmos[vdss]
+  let tail_vdsat = $tailsat
+  wrdata oppoint.dat code supply out_p out_n tail drive_vdsat_p load_vdsat_p drive_vdsat_n load_vdsat_n tail_vdsat
 
   * second pass at 111111
+  set code = 63
   alter vd0 dc=$vsup
   alter vd1 dc=$vsup
   alter vd2 dc=$vsup
@@ -90,10 +102,5 @@ repeat 2
   alter vd4 dc=$vsup
   alter vd5 dc=$vsup
 end
-let satmv = 1000 * $satmin
-let tailmv = 1000 * $tailmin
-echo "out_margin_v = $outmin"
-echo "sat_margin_mv = $&satmv"
-echo "tail_margin_mv = $&tailmv"
 .endc
 .end

@@ -27,8 +27,11 @@ vd5 d5s 0 0
 .include benches/static_taps.inc
 
 .control
-* output difference over summing-node difference at 10 Hz, with the loop
-* closed through Rf; each code prints its own figure
+* output and summing-node differences at 10 Hz, with the loop closed through
+* Rf; each code appends its row to ota_gain.dat
+set wr_singlescale
+set wr_vecnames
+set appendwrite
 op
 let x = v(vdd)
 set vsup = "$&x"
@@ -37,11 +40,13 @@ foreach name 101010 000000 111111
     alter vd1 dc=$vsup
     alter vd3 dc=$vsup
     alter vd5 dc=$vsup
+    set code = 42
   end
   if $name = 0
     alter vd1 dc=0
     alter vd3 dc=0
     alter vd5 dc=0
+    set code = 0
   end
   if $name = 111111
     alter vd0 dc=$vsup
@@ -50,12 +55,15 @@ foreach name 101010 000000 111111
     alter vd3 dc=$vsup
     alter vd4 dc=$vsup
     alter vd5 dc=$vsup
+    set code = 63
   end
   ac lin 2 10 20
-  let gain = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
-  let x = mean(real(gain))
-  echo "code $name"
-  echo "dc_gain_db = $&x"
+  let out_re = real(v(outp) - v(outn))
+  let out_im = imag(v(outp) - v(outn))
+  let sum_re = real(v(sump) - v(sumn))
+  let sum_im = imag(v(sump) - v(sumn))
+  let code = $code + 0 * out_re
+  wrdata ota_gain.dat code out_re out_im sum_re sum_im
 end
 .endc
 .end

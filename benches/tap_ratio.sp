@@ -4,39 +4,51 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm bias
 
+* amplifier, both loops closed as in dac
+.include circuits/tia.sp
+xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbload vbn vbnc vcm tia
+cloadp outp 0 2p
+cloadn outn 0 2p
+
 * taps at code 16, latch open, current through the cal switch
 vclk clk 0 0
 vd d 0 0
 vcal cal 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
-vsum sum 0 {vdd/3}
-vtap16 itap16 0 {vdd/3}
-vtap79 itap79 0 {vdd/3}
-vtap156 itap156 0 {vdd/3}
-xtap16 vdd 0 vbp vbpc clk d cal low low low low high sum sum itap16 tap units=16
-xtap79 vdd 0 vbp vbpc clk d cal low low low low high sum sum itap79 tap units=79
-xtap156 vdd 0 vbp vbpc clk d cal low low low low high sum sum itap156 tap units=156
 
-* one calibration path for each branch, integrator released, ical held at vr
-vbranch16 ibranch16 0 {vdd/3}
-vbranch79 ibranch79 0 {vdd/3}
-vbranch156 ibranch156 0 {vdd/3}
-xpath16 vdd 0 ibranch16 vr low high low low vbn vbnc calpath
-xpath79 vdd 0 ibranch79 vr low low high low vbn vbnc calpath
-xpath156 vdd 0 ibranch156 vr low low low high vbn vbnc calpath
+* wire loads of dac
+.include circuits/wires.sp
+xwires 0 clk clkt d d d d d d cal cal cal cal cal cal high low
++ sump sumn ical16 vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp
+
+xtap16 vdd 0 vbp vbpc clkt d cal low low low low high sump sumn itap16 tap units=16
+xtap79 vdd 0 vbp vbpc clkt d cal low low low low high sump sumn itap79 tap units=79
+xtap156 vdd 0 vbp vbpc clkt d cal low low low low high sump sumn itap156 tap units=156
+
+* Each tap meets its branch in a calibration path held in reset, as in a
+* trial. The tap is read in its ical line and the difference in the path's vr
+* line, where the reset switch returns it.
+vtap16 itap16 ical16 0
+vtap79 itap79 ical79 0
+vtap156 itap156 ical156 0
+vvr16 vr vr16 0
+vvr79 vr vr79 0
+vvr156 vr vr156 0
+xpath16 vdd 0 ical16 vr16 high high low low vbn vbnc calpath
+xpath79 vdd 0 ical79 vr79 high low high low vbn vbnc calpath
+xpath156 vdd 0 ical156 vr156 high low low high vbn vbnc calpath
 
 .control
-* each tap prints its own figure
 op
-let error16 = 100 * abs(abs(i(vtap16)) / abs(i(vbranch16)) - 1)
-let error79 = 100 * abs(abs(i(vtap79)) / abs(i(vbranch79)) - 1)
-let error156 = 100 * abs(abs(i(vtap156)) / abs(i(vbranch156)) - 1)
-echo "units 16"
-echo "ratio_error_pct = $&error16"
-echo "units 79"
-echo "ratio_error_pct = $&error79"
-echo "units 156"
-echo "ratio_error_pct = $&error156"
+let tap16 = i(vtap16)
+let tap79 = i(vtap79)
+let tap156 = i(vtap156)
+let vr16 = i(vvr16)
+let vr79 = i(vvr79)
+let vr156 = i(vvr156)
+set wr_singlescale
+set wr_vecnames
+wrdata tap_ratio.dat tap16 tap79 tap156 vr16 vr79 vr156
 .endc
 .end

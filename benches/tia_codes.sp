@@ -34,29 +34,21 @@ xrep1 rd1 rg1 rsrc rsrc sg13_lv_pmos w=14u l=0.25u m=4
 xrep2 rd2 rg2 rsrc rsrc sg13_lv_pmos w=14u l=0.25u m=4
 
 .control
-save v(sump) v(sumn) v(vr) i(vmeas1) i(vmeas2)
+save v(sump) v(sumn) v(vr) i(vmeas1) i(vmeas2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 tran 1n 6.4u 0 2n
-linearize
-
-* sample each code 95 ns after it was set
-let split = 1000 * abs(v(sump) - v(sumn))
-let current1 = abs(i(vmeas1))
-let current2 = abs(i(vmeas2))
-let share = 100 * min(current1, current2) / (current1 + current2 + 1e-12)
-let shift = 1000 * abs((v(sump) + v(sumn)) / 2 - v(vr))
-let splitmax = 0
-let shiftmax = 0
-let sharemin = 100
-let code = 0
-while code < 64
-  let k = 100 * code + 95
-  let splitmax = max(splitmax, split[k])
-  let sharemin = min(sharemin, share[k])
-  let shiftmax = max(shiftmax, shift[k])
-  let code = code + 1
-end
-echo "sum_diff_mv = $&splitmax"
-echo "pair_min_pct = $&sharemin"
-echo "sum_shift_mv = $&shiftmax"
+let sump = v(sump)
+let sumn = v(sumn)
+let vr = v(vr)
+let pair1 = i(vmeas1)
+let pair2 = i(vmeas2)
+let d0 = v(d0)
+let d1 = v(d1)
+let d2 = v(d2)
+let d3 = v(d3)
+let d4 = v(d4)
+let d5 = v(d5)
+set wr_singlescale
+set wr_vecnames
+wrdata tia_codes.dat sump sumn vr pair1 pair2 d0 d1 d2 d3 d4 d5
 .endc
 .end

@@ -4,6 +4,12 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm bias
 
+* amplifier, both loops closed as in dac
+.include circuits/tia.sp
+xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbload vbn vbnc vcm tia
+cloadp outp 0 2p
+cloadn outn 0 2p
+
 * controls at their reset values, latch open, code 16
 vclk clk 0 0
 vd d 0 {vdd}
@@ -11,65 +17,48 @@ vcal cal 0 0
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* each tap into its own summing node at vr's level
-vsum0 sum0 0 {vdd/3}
-vsum1 sum1 0 {vdd/3}
-vsum2 sum2 0 {vdd/3}
-vsum3 sum3 0 {vdd/3}
-vsum4 sum4 0 {vdd/3}
-vsum5 sum5 0 {vdd/3}
-xtap0 vdd 0 vbp vbpc clk d cal low low low low high sum0 sum0 vr tap units=16
-xtap1 vdd 0 vbp vbpc clk d cal low low low low high sum1 sum1 vr tap units=79
-xtap2 vdd 0 vbp vbpc clk d cal low low low low high sum2 sum2 vr tap units=156
-xtap3 vdd 0 vbp vbpc clk d cal low low low low high sum3 sum3 vr tap units=156
-xtap4 vdd 0 vbp vbpc clk d cal low low low low high sum4 sum4 vr tap units=79
-xtap5 vdd 0 vbp vbpc clk d cal low low low low high sum5 sum5 vr tap units=16
+* wire loads of dac
+.include circuits/wires.sp
+xwires 0 clk clkt d d d d d d cal cal cal cal cal cal high low
++ sump sumn ical vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp
 
-* the three reference branches, each steered into a node held at vr's level
-vbranch16 ibranch16 0 {vdd/3}
-vbranch79 ibranch79 0 {vdd/3}
-vbranch156 ibranch156 0 {vdd/3}
-xpath16 vdd 0 ibranch16 vr low high low low vbn vbnc calpath
-xpath79 vdd 0 ibranch79 vr low low high low vbn vbnc calpath
-xpath156 vdd 0 ibranch156 vr low low low high vbn vbnc calpath
+* every tap into sump, each through its own zero-volt source
+xtap0 vdd 0 vbp vbpc clkt d cal low low low low high s0 sumn ical tap units=16
+xtap1 vdd 0 vbp vbpc clkt d cal low low low low high s1 sumn ical tap units=79
+xtap2 vdd 0 vbp vbpc clkt d cal low low low low high s2 sumn ical tap units=156
+xtap3 vdd 0 vbp vbpc clkt d cal low low low low high s3 sumn ical tap units=156
+xtap4 vdd 0 vbp vbpc clkt d cal low low low low high s4 sumn ical tap units=79
+xtap5 vdd 0 vbp vbpc clkt d cal low low low low high s5 sumn ical tap units=16
+vtap0 s0 sump 0
+vtap1 s1 sump 0
+vtap2 s2 sump 0
+vtap3 s3 sump 0
+vtap4 s4 sump 0
+vtap5 s5 sump 0
+
+* The three reference branches, each in a calibration path held in reset. A
+* branch draws its current from vr through the reset switch, so it is read in
+* the path's vr line. The taps' ical lines join the 16-unit path, as in dac.
+vvr16 vr vr16 0
+vvr79 vr vr79 0
+vvr156 vr vr156 0
+xpath16 vdd 0 ical vr16 high high low low vbn vbnc calpath
+xpath79 vdd 0 ical79 vr79 high low high low vbn vbnc calpath
+xpath156 vdd 0 ical156 vr156 high low low high vbn vbnc calpath
 
 .control
 op
-
-* tap currents and the branch each pair meets in calibration
-let tap = vector(6)
-let tap[0] = abs(i(vsum0))
-let tap[1] = abs(i(vsum1))
-let tap[2] = abs(i(vsum2))
-let tap[3] = abs(i(vsum3))
-let tap[4] = abs(i(vsum4))
-let tap[5] = abs(i(vsum5))
-let branch = vector(6)
-let branch[0] = abs(i(vbranch16))
-let branch[1] = abs(i(vbranch79))
-let branch[2] = abs(i(vbranch156))
-let branch[3] = branch[2]
-let branch[4] = branch[1]
-let branch[5] = branch[0]
-let units = vector(6)
-let units[0] = 16
-let units[1] = 79
-let units[2] = 156
-let units[3] = 156
-let units[4] = 79
-let units[5] = 16
-
-* weight error with the gain taken out, as after trim, and distance from the branch
-let weight_error = 100 * abs(tap / (6 * mean(tap)) * 502 / units - 1)
-let ratio_error = 100 * abs(tap / branch - 1)
-let tap_error_pct = vecmax(weight_error)
-let ratio_error_pct = vecmax(ratio_error)
-let nyquist = tap[0] - tap[1] + tap[2] - tap[3] + tap[4] - tap[5]
-let notch_db = -20 * log10(abs(nyquist) / (6 * mean(tap)))
-let tap_ua = 1e6 * tap
-print tap_ua weight_error ratio_error
-echo "tap_error_pct = $&tap_error_pct"
-echo "ratio_error_pct = $&ratio_error_pct"
-echo "notch_db = $&notch_db"
+let tap0 = i(vtap0)
+let tap1 = i(vtap1)
+let tap2 = i(vtap2)
+let tap3 = i(vtap3)
+let tap4 = i(vtap4)
+let tap5 = i(vtap5)
+let branch16 = i(vvr16)
+let branch79 = i(vvr79)
+let branch156 = i(vvr156)
+set wr_singlescale
+set wr_vecnames
+wrdata untrimmed.dat tap0 tap1 tap2 tap3 tap4 tap5 branch16 branch79 branch156
 .endc
 .end

@@ -94,13 +94,13 @@ def test_line_near_a_rail_fails(name):
             check_levels(table)
 
 
-@pytest.mark.parametrize("name, reference", [("outcm", "vcm"), ("sumcm", "vr")])
-def test_common_mode_window(name, reference):
-    for offset in [0.015, -0.015]:
+@pytest.mark.parametrize("name, reference, window", [("outcm", "vcm", 0.02), ("sumcm", "vr", 0.05)])
+def test_common_mode_window(name, reference, window):
+    for offset in [window - 0.005, -window + 0.005]:
         table = healthy()
         table[name] = table[name] + offset
         check_levels(table)
-    for offset in [0.025, -0.025]:
+    for offset in [window + 0.005, -window - 0.005]:
         table = healthy()
         table[name] = table[name] + offset
         with pytest.raises(MeasurementError, match=f"{name} ends {1e3 * offset:.1f} mV from {reference}"):

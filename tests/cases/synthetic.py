@@ -59,3 +59,11 @@ def calibrate_bits(valid_from=64, count=90, seed=3):
     bits = list(generator.integers(0, 2, size=72))
     bits += [0] * 8 + [1] + [0] * (count - 81)
     return np.array(bits[:count])
+
+
+def write_points(path, rows, scale="v(vdd)"):
+    """Rows as a deck appends them with wrdata after each operating point: a header before every row."""
+    with open(path, "w") as handle:
+        for row in rows:
+            handle.write(" ".join([scale] + list(row)) + "\n")
+            handle.write(" ".join(f"{value:.9e}" for value in [1.2] + list(row.values())) + "\n")
