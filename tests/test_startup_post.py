@@ -79,19 +79,28 @@ def test_dead_bias_fails(tmp_path, monkeypatch):
     table = dead_bias()
     # every line stops moving with the supply, so the time alone would pass
     assert startup_time(table)[0] == pytest.approx(0.09e-6, abs=0.01e-6)
-    with pytest.raises(MeasurementError, match="vbn ends at 0.000 V"):
+    with pytest.raises(MeasurementError, match="vbn ends at 0.000 V, within 0.2 V of ground"):
         check_levels(table)
     write_table(tmp_path / "startup.dat", table)
     assert run_main(tmp_path, monkeypatch) == 1
 
 
-@pytest.mark.parametrize("name", ["vbn", "vbload", "vbp", "vr"])
-def test_line_near_a_rail_fails(name):
-    for level in [0.15, 1.05]:
+@pytest.mark.parametrize("name, low, high", [("vbn", 0.15, 1.15), ("vbload", 0.15, 1.15), ("vbp", 0.05, 1.05),
+                                             ("vbcasp", 0.05, 1.05), ("vbcasn", 0.15, 1.15), ("vr", 0.15, 1.05)])
+def test_line_near_a_rail_fails(name, low, high):
+    for level in [low, high]:
         table = healthy()
         table[name] = np.full_like(table["time"], level)
         with pytest.raises(MeasurementError, match=name):
             check_levels(table)
+
+
+def test_cascode_gates_near_their_on_rail_pass():
+    # the PMOS cascode gate at 0.16 V, as at ss_hot, and an NMOS gate 0.15 V below the supply
+    table = healthy()
+    table["vbcasp"] = np.full_like(table["time"], 0.16)
+    table["vbcasn"] = np.full_like(table["time"], 1.05)
+    check_levels(table)
 
 
 @pytest.mark.parametrize("name, reference, window", [("outcm", "vcm", 0.02), ("sumcm", "vr", 0.05)])
