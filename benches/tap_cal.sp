@@ -11,9 +11,10 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * clock, cal and data from kit buffers
-* cal rises 0.3 ns after the first rising edge and takes over at the falling edge
+* cal is high from the start, so that the operating point already has every
+* tap in ical against its branch; otherwise the branches pull vr to ground
 vclkin clkin 0 pulse(0 {vdd} 25n 0.15n 0.15n 24.85n 50n)
-vcalin calin 0 pwl(0 0 25.3n 0 25.45n {vdd})
+vcalin calin 0 {vdd}
 vlow dlow 0 0
 vhigh dhigh 0 {vdd}
 xbclk clk clkin vdd 0 sg13g2_buf_2
@@ -24,7 +25,7 @@ xbd1 d1 dhigh vdd 0 sg13g2_buf_2
 * wire loads of dac; each data line runs to three taps here
 .include circuits/wires.sp
 xwires 0 clk clkt d0 d1 d0 d1 d0 d1 cal cal cal cal cal cal dhigh dlow
-+ sump sumn ical16d0 vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp
++ sump sumn ical16d0 vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp wires
 
 * trim at code 16 through the bridge resistance
 rt0 t0 0 2k
@@ -32,6 +33,15 @@ rt1 t1 0 2k
 rt2 t2 0 2k
 rt3 t3 0 2k
 rt4 t4 dhigh 2k
+
+* the tap row at mid-scale into the amplifier, so the summing nodes sit where
+* the other taps hold them during calibration
+xrow0 vdd 0 vbp vbpc clkt dhigh dlow dlow dlow dlow dlow dhigh sump sumn ical16d0 tap units=16
+xrow1 vdd 0 vbp vbpc clkt dlow dlow dlow dlow dlow dlow dhigh sump sumn ical16d0 tap units=79
+xrow2 vdd 0 vbp vbpc clkt dhigh dlow dlow dlow dlow dlow dhigh sump sumn ical16d0 tap units=156
+xrow3 vdd 0 vbp vbpc clkt dlow dlow dlow dlow dlow dlow dhigh sump sumn ical16d0 tap units=156
+xrow4 vdd 0 vbp vbpc clkt dhigh dlow dlow dlow dlow dlow dhigh sump sumn ical16d0 tap units=79
+xrow5 vdd 0 vbp vbpc clkt dlow dlow dlow dlow dlow dlow dhigh sump sumn ical16d0 tap units=16
 
 * taps, each read through its own zero-volt sources
 xtap16d0 vdd 0 vbp vbpc clkt d0 cal t0 t1 t2 t3 t4 sp16d0 sn16d0 ic16d0 tap units=16

@@ -33,7 +33,7 @@ xbc5 cal5 data_in vdd 0 sg13g2_buf_2
 * wire loads of dac
 .include circuits/wires.sp
 xwires 0 clk clkt d0 d1 d2 d3 d4 d5 cal0 cal1 cal2 cal3 cal4 cal5 high low
-+ sump sumn ical vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp
++ sump sumn ical vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp wires
 
 * taps at code 16 into the amplifier, both loops closed as in dac, and ical
 * into the calibration path, held in reset with its branches parked
@@ -100,7 +100,7 @@ while late - early gt 10e-12
     let cq$tap = v(xtap{$tap}.cq)
     set columns = "$columns d$tap cal$tap dq$tap cq$tap"
   end
-  wrdata tap_hold_$run.dat $columns
+  wrdata tap_hold_{$run}.dat $columns
 
   * the next delay: every latch still shows the old bit 4 ns after each edge
   let held = 1

@@ -20,7 +20,16 @@ vhigh high 0 {vdd}
 * wire loads of dac
 .include circuits/wires.sp
 xwires 0 clk clkt d d d d d d cal cal cal cal cal cal high low
-+ sump sumn ical16 vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp
++ sump sumn ical16 vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp wires
+
+* the tap row at mid-scale into the amplifier, so the summing nodes sit where
+* the other taps hold them during calibration
+xrow0 vdd 0 vbp vbpc clkt high low low low low low high sump sumn ical16 tap units=16
+xrow1 vdd 0 vbp vbpc clkt low low low low low low high sump sumn ical16 tap units=79
+xrow2 vdd 0 vbp vbpc clkt high low low low low low high sump sumn ical16 tap units=156
+xrow3 vdd 0 vbp vbpc clkt low low low low low low high sump sumn ical16 tap units=156
+xrow4 vdd 0 vbp vbpc clkt high low low low low low high sump sumn ical16 tap units=79
+xrow5 vdd 0 vbp vbpc clkt low low low low low low high sump sumn ical16 tap units=16
 
 xtap16 vdd 0 vbp vbpc clkt d cal low low low low high sump sumn itap16 tap units=16
 xtap79 vdd 0 vbp vbpc clkt d cal low low low low high sump sumn itap79 tap units=79

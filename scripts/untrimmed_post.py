@@ -10,15 +10,21 @@ from fir import UNITS, notch_db, tap_error_pct  # noqa: E402
 from points import read_points, report_all  # noqa: E402
 from waveforms import MeasurementError  # noqa: E402
 
-# the branch each tap meets in calibration
-BRANCHES = ["branch16", "branch79", "branch156", "branch156", "branch79", "branch16"]
+# the branch each tap meets in calibration, and the row in which it is in calibration
+BRANCHES = ["vr16", "vr79", "vr156", "vr156", "vr79", "vr16"]
+HALVES = [0, 0, 0, 1, 1, 1]
 
 
 def measure(path):
     names = [f"tap{index}" for index in range(len(UNITS))]
-    rows = read_points(path, names + sorted(set(BRANCHES)), count=1)
-    taps = np.array([float(rows[name][0]) for name in names])
-    branches = np.array([float(rows[name][0]) for name in BRANCHES])
+    rows = read_points(path, ["second"] + names + sorted(set(BRANCHES)), count=2)
+    if list(rows["second"]) != [0, 1]:
+        raise MeasurementError(f"halves {list(rows['second'])} instead of 0 then 1")
+    taps, branches = np.zeros(len(UNITS)), np.zeros(len(UNITS))
+    for index, (branch, half) in enumerate(zip(BRANCHES, HALVES)):
+        taps[index] = rows[f"tap{index}"][half]
+        # the vr line returns the branch's current less the tap's
+        branches[index] = taps[index] + rows[branch][half]
     if np.any(taps <= 0) or np.any(branches <= 0):
         raise MeasurementError("a tap or a branch carries no current")
     return {"tap_error_pct": tap_error_pct(taps),

@@ -7,12 +7,19 @@ from waveforms import MeasurementError
 
 
 def measure(tmp_path, factors, branch_factors=(1, 1, 1)):
+    """Taps 0 to 2 in calibration in the first row, taps 3 to 5 in the second."""
     taps = 0.5e-6 * UNITS * np.asarray(factors)
-    row = {f"tap{index}": taps[index] for index in range(6)}
-    for units, factor in zip([16, 79, 156], branch_factors):
-        row[f"branch{units}"] = 0.5e-6 * units * factor
+    branches = {units: 0.5e-6 * units * factor for units, factor in zip([16, 79, 156], branch_factors)}
+    rows = []
+    for half, indices in [(0, [0, 1, 2]), (1, [5, 4, 3])]:
+        row = {"second": half}
+        # out of calibration a tap's ical line carries nothing
+        row.update({f"tap{index}": 0.0 for index in range(6)})
+        row.update({f"tap{index}": taps[index] for index in indices})
+        row.update({f"vr{units}": branches[units] - taps[index] for units, index in zip([16, 79, 156], indices)})
+        rows.append(row)
     path = tmp_path / "untrimmed.dat"
-    write_points(path, [row])
+    write_points(path, rows)
     return untrimmed_post.measure(str(path))
 
 
@@ -41,3 +48,12 @@ def test_each_pair_meets_its_own_branch(tmp_path):
 def test_dead_tap_fails(tmp_path):
     with pytest.raises(MeasurementError):
         measure(tmp_path, [1, 1, 0, 1, 1, 1])
+
+
+def test_halves_out_of_order_fail(tmp_path):
+    measure(tmp_path, np.ones(6))
+    path = tmp_path / "untrimmed.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[2:] + lines[:2]) + "\n")
+    with pytest.raises(MeasurementError, match="halves"):
+        untrimmed_post.measure(str(path))
