@@ -10,26 +10,26 @@ xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbload
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* latch held open, current through the cal switch
+* latch held open, every tested tap into sump
 vclk clk 0 0
-vd d 0 0
-vcal cal 0 {vdd}
+vd d 0 {vdd}
+vcal cal 0 0
 vlow low 0 0
 vhigh high 0 {vdd}
 
 * wire loads of dac
 .include circuits/wires.sp
 xwires 0 clk clkt d d d d d d cal cal cal cal cal cal high low
-+ sump sumn ical16 vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp wires
++ sump sumn ical vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp wires
 
-* the tap row at mid-scale into the amplifier, so the summing nodes sit where
-* the other taps hold them during calibration
-xrow0 vdd 0 vbp vbpc clkt high low low low low low high sump sumn ical16 tap units=16
-xrow1 vdd 0 vbp vbpc clkt low low low low low low high sump sumn ical16 tap units=79
-xrow2 vdd 0 vbp vbpc clkt high low low low low low high sump sumn ical16 tap units=156
-xrow3 vdd 0 vbp vbpc clkt low low low low low low high sump sumn ical16 tap units=156
-xrow4 vdd 0 vbp vbpc clkt high low low low low low high sump sumn ical16 tap units=79
-xrow5 vdd 0 vbp vbpc clkt low low low low low low high sump sumn ical16 tap units=16
+* The taps are read in sump rather than ical. A sweep of operating points
+* would send the difference between a tap and its branch into vr through the
+* calibration path's reset switch; at ss_cold the 8% excess of the 156-unit
+* tap at code 31 lifted vr until the tap ran out of headroom.
+* Three more taps into sumn balance the amplifier's inputs, as a mid-scale code does.
+xrow0 vdd 0 vbp vbpc clkt low low low low low low high sump sumn ical tap units=16
+xrow1 vdd 0 vbp vbpc clkt low low low low low low high sump sumn ical tap units=79
+xrow2 vdd 0 vbp vbpc clkt low low low low low low high sump sumn ical tap units=156
 
 * trim lines through the bridge resistance
 vt0 tl0 0 0
@@ -43,18 +43,16 @@ rt2 tl2 t2 2k
 rt3 tl3 t3 2k
 rt4 tl4 t4 2k
 
-* each tap's ical read through a zero-volt source
-xtap16 vdd 0 vbp vbpc clkt d cal t0 t1 t2 t3 t4 sump sumn itap16 tap units=16
-xtap79 vdd 0 vbp vbpc clkt d cal t0 t1 t2 t3 t4 sump sumn itap79 tap units=79
-xtap156 vdd 0 vbp vbpc clkt d cal t0 t1 t2 t3 t4 sump sumn itap156 tap units=156
-vtap16 itap16 ical16 0
-vtap79 itap79 ical79 0
-vtap156 itap156 ical156 0
+* each tap's sump line read through a zero-volt source
+xtap16 vdd 0 vbp vbpc clkt d cal t0 t1 t2 t3 t4 itap16 sumn ical tap units=16
+xtap79 vdd 0 vbp vbpc clkt d cal t0 t1 t2 t3 t4 itap79 sumn ical tap units=79
+xtap156 vdd 0 vbp vbpc clkt d cal t0 t1 t2 t3 t4 itap156 sumn ical tap units=156
+vtap16 itap16 sump 0
+vtap79 itap79 sump 0
+vtap156 itap156 sump 0
 
-* a calibration path for each tap, in reset with the branch of the tap's weight on
-xpath16 vdd 0 ical16 vr high high low low vbn vbnc calpath
-xpath79 vdd 0 ical79 vr high low high low vbn vbnc calpath
-xpath156 vdd 0 ical156 vr high low low high vbn vbnc calpath
+* ical on the calibration path, held in reset with its branches parked
+xcalpath vdd 0 ical vr high high high high vbn vbnc calpath
 
 .control
 * each code appends its row to trim_sweep.dat
