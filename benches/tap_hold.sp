@@ -102,12 +102,14 @@ while late - early gt 10e-12
   end
   wrdata tap_hold_{$run}.dat $columns
 
-  * the next delay: every latch still shows the old bit 4 ns after each edge
+  * the next delay: every latch still shows the old bit 4 ns after each edge,
+  * read at 9 ns and 19 ns on the 10 ps grid
+  linearize
   let held = 1
   foreach latch dq cq
     foreach tap 0 1 2 3 4 5
-      meas tran low_bit find v(xtap{$tap}.$latch) at=9n > /dev/null
-      meas tran high_bit find v(xtap{$tap}.$latch) at=19n > /dev/null
+      let low_bit = v(xtap{$tap}.$latch)[900]
+      let high_bit = v(xtap{$tap}.$latch)[1900]
       if low_bit gt $half
         let held = 0
       end
