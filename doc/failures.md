@@ -98,3 +98,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **The first model bench run could not read its tap currents.** ngspice wrote "Note: Starting dynamic gmin stepping" to stderr, which landed inside a `tap_current` line on stdout. Fix: each deck's stderr goes to a file of its own, and both files are searched for errors.
 - **The model's waveform missed by 4.7% of full scale, 2.9 ns after an edge.** The first model took one normalised step from the 32-unit step of the amplifier's block run, limited to 72 V/us, the mean slope of the full-scale step. That gave 0.131% at the settled instants, but a 156-unit step of the transistors rises at 113 V/us, so the large-signal response is not a linear one with a slew limit. Fix: step tables for three sizes (32 units, 156 units, all taps) from the same block run, interpolated by the size of each step. The waveform error fell to 1.15% at 3.5 ns after an edge, and the settled figure stayed at 0.131%.
 - **The spectrum's SNDR read 62 dB on an exact FIR output.** The record began with the modulator's start-up, which leaks across the band without a window. Fix: the modulator runs one period of the tone first, and the analysis takes the seven whole periods after it, so the tone falls on one bin. The SNDR is then 113.7 dB.
+
+## Common-mode loop and whole-circuit run time
+
+- **A cascoded input-pair tail did not fit.** A cascode would take the tail's output conductance (about 20 uS at tt) out of the positive common-mode path through Rf and the summing nodes. The tail has only 76 mV of Vds over Vdsat at ss_hot and 92 mV at ss_cold (`oppoint`), less than a cascode device's own saturation voltage of about four thermal voltages. The tail is left as it was. The path stays inside the return ratio that `loop` now reads at the outputs, and the common-mode step shows a slow creep of about 0.4 mV after the fast response, which is this path.
+- **ff_cold stopped with "timestep too small" at 3.35 us.** The whole-circuit runs had taken 42% less CPU time at tt with ngspice's trtol kept at 7 (ngspice drops it to 1 for the whole circuit when the logic's XSPICE bridges are present) and a 5 ns step limit. With both changes, `calibrate` at ff_cold stopped 6.5 cycles into calibration. Either change alone ran through. Fix: trtol 7 with the 2 ns step limit kept, 30% less CPU time than before (51 against 73 CPU-s for the first 4 us at ff_cold).
