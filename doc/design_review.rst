@@ -244,3 +244,98 @@ four locked corners. The cases that failed:
        because the kit's rppd model carries the body's capacitance
      - ``tests/test_merge_fingers.py``; ``calibrate`` at ff_cold with seeds
        7 to 10
+
+Review of the specification's landing
+-------------------------------------
+
+With every locked row met, the benches, measurements, logic benches, model row
+and flow were read again, slips were planted in scratch copies to see which
+checks notice them, and the plan's noise and common-mode sections were
+reviewed. The cases that a check passed although the circuit or the check was
+broken, and their repairs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 8 22 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Start-up passed a dead bias
+     - ``startup_post`` judged only when each line stopped moving. A record
+       with every PMOS gate and the output common mode on the supply and every
+       NMOS gate at 0 V read 0.09 us against 5 us
+     - serious
+     - The final levels are judged. Each gate line must end 0.2 V from the
+       rail that turns its devices off and 0.1 V from the other (vbcasp ends
+       0.16 V above ground at ss_hot), vr and vcm 0.2 V from both rails, the
+       output common mode within 20 mV of vcm and the summing nodes within
+       50 mV of vr. vbload is recorded, and a record shorter than the deck's
+       10 us is refused
+     - ``tests/test_startup_post.py`` with the dead-bias record, which fails
+       once the level check is removed
+   * - The summing nodes sit below vr
+     - At the end of start-up the summing nodes are 20.4 mV (tt), 33.8 mV
+       (ss_cold) and 32.9 mV (ff_cold) below vr and 1.1 mV at ss_hot, so a
+       20 mV window fails the real design. At tt Rf carries about 72 uA a
+       side, against the 63 uA of a quarter of the taps' current, so the
+       input common-mode sinks (l=4u, against the l=8u reference) take less
+       than their 0.75
+     - minor
+     - Open. The 50 mV window above holds the offset; the sinks' ratio to
+       their reference is to be mended with the next change to the amplifier
+     - ``startup``, ``tia_codes`` (``sum_shift_mv``)
+   * - Tests blind to a sign and to a short stream
+     - With ``np.max(np.abs(x))`` changed to ``np.max(x)`` in the tap error
+       or the stream error every test still passed. ``stream_post`` accepted
+       a record cut after 4 of its 40 bits and took the step as the last
+       window of six ones
+     - serious
+     - Tests with a tap 3% low (error 2.087%) and with a negative stream
+       error larger than the positive one, each in both orders. The stream
+       deck sets the step's start and the step and stream lengths as
+       parameters that its PWL uses and writes into its record, and
+       ``stream_post`` finds the step from them and needs all 40 bits
+     - ``tests/test_fir.py``, ``tests/test_stream_post.py``; each slip planted
+       in a scratch copy fails three tests
+   * - Figures computed in the control language without a test
+     - Supply power, the amplifier's DC gain, the return ratios of ``loop``
+       and every figure of tia_codes, oppoint, tap_cal, trim_sweep,
+       comparator_offset, untrimmed, tap_ratio and the tap hold bisection
+       came from ``meas`` and ``let`` in the decks
+     - serious
+     - The decks write data, and a post script for each bench prints its
+       figures; the tap hold bisection still steers its runs in the deck and
+       the post script judges every run again
+     - ``tests/test_*_post.py``
+   * - Ideal sources in place of the next stage
+     - tap_hold held the summing node with a controlled source, and tap_cal,
+       trim_sweep, tap_ratio and untrimmed held the summing nodes and ical
+       with ideal sources. loop and settle lacked the wire loads of ``dac``,
+       and settle drove six taps from one buffer
+     - moderate
+     - The taps drive ``tia`` with its bias and 2 pF a side, ical drives
+       ``calpath``, currents are read through zero-volt sources. The wire
+       loads of ``dac`` are one subcircuit, ``wires``, which ``dac`` and every
+       bench that holds the amplifier instantiate. settle has a buffer a tap
+     - settle 12.5 ns at tt and 17.9 ns at ss_cold (12.6 and 18.4 before);
+       tap_cal 0.00012% (tt), tap hold 0.151 ns (ss_hot)
+   * - The common-mode margin was read across a second, positive path
+     - ``loop`` broke the common-mode loop at cms/cmi. The outputs' common
+       mode also reaches the summing nodes through Rf, moves the input pair's
+       tail and returns through the folding nodes, a positive loop of about
+       +18 at tt that stays closed at that break. The return ratio there had
+       an open-loop right-half-plane pole, and its crossing read 69.5 degrees
+     - moderate
+     - The CM sense's outer ends are ota ports, joined to fbp/fbn in ``tia``
+       with Rf and Cf, so ``loop`` opens every path from the outputs at once
+       and injects in phase for the common mode. The output loads have their
+       own bias line, vbload. ``loop_post`` computes Tian's return ratio and
+       refuses a loop that is not negative at the lowest frequency or whose
+       1 + T circles the origin. A cascoded tail did not fit (76 mV of tail
+       margin at ss_hot)
+     - ``tests/test_loop_post.py`` (a bilateral loop of known return ratio,
+       the right-half-plane pole, a loop whose 1 + T circles the origin);
+       the row ``cm_step_overshoot`` at every corner
