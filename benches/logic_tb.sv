@@ -111,6 +111,8 @@ module logic_tb;
     task automatic check_reset_state(input string when);
         check(codes_at_reset(), $sformatf("%s: trim %h, every code must be 16", when, trim));
         check(cal === 6'b0, $sformatf("%s: cal %b, must be clear", when, cal));
+        check(d === 6'b0, $sformatf("%s: d %b, must be clear", when, d));
+        check(ref_en === 3'b111, $sformatf("%s: ref_en %b, every branch must be parked", when, ref_en));
         check(done === 1'b0, $sformatf("%s: done %b", when, done));
         check(cmp_en === 1'b0, $sformatf("%s: cmp_en %b", when, cmp_en));
         check(int_rst === 1'b1, $sformatf("%s: int_rst %b, the integrator must be held", when, int_rst));
@@ -138,24 +140,19 @@ module logic_tb;
         endcase
     endtask
 
-    // The best code of tap k is the code whose current lies closest to the
-    // current at which the comparator trips, its branch's current plus the
-    // offset charged on cint over the integration.
-    function automatic int best_code(input int tap);
-        real trip, distance, nearest;
-        int best;
-        trip = model.branch_current[branch(tap)] + model.comparator_offset * model.cint / INTEGRATION;
-        nearest = 1.0;
-        best = -1;
-        for (int c = 0; c < 32; c++) begin
-            distance = model.tap_current[tap][c] - trip;
-            if (distance < 0) distance = -distance;
-            if (distance < nearest) begin
-                nearest = distance;
-                best = c;
-            end
+    // The code that the search must reach for tap k, from the model's own
+    // currents: a trial bit stays when the tap less its branch, integrated on
+    // cint over the half period, leaves ical no higher than the offset.
+    function automatic int search_code(input int tap);
+        int code, trial;
+        real rise;
+        code = 0;
+        for (int b = 4; b >= 0; b--) begin
+            trial = code | (1 << b);
+            rise = (model.tap_current[tap][trial] - model.branch_current[branch(tap)]) * INTEGRATION / model.cint;
+            if (!(rise > model.comparator_offset)) code = trial;
         end
-        return best;
+        return code;
     endfunction
 
     // release in the low half of the clock, then count rising edges
@@ -178,8 +175,9 @@ module logic_tb;
             @(posedge clk);
             #1;
             if (edge_count < 3) begin
-                check(codes_at_reset() && cal === 6'b0,
-                      $sformatf("edge %0d after release: trim %h cal %b, reset values expected", edge_count, trim, cal));
+                check(codes_at_reset() && cal === 6'b0 && d === 6'b0 && ref_en === 3'b111,
+                      $sformatf("edge %0d after release: trim %h cal %b d %b ref_en %b, reset values expected",
+                                edge_count, trim, cal, d, ref_en));
             end else begin
                 check(cal === 6'b000001 && code_of(0) == 16,
                       $sformatf("edge 3 after release: cal %b code 0 %0d, the trim of tap 0 must start", cal, code_of(0)));
@@ -244,16 +242,12 @@ module logic_tb;
         check(done_edge > 0 && done_edge <= DONE_LIMIT,
               $sformatf("done not within %0d clocks of release (edge %0d)", DONE_LIMIT, done_edge));
 
-        $display("run %0d: offset %0.2f mV, codes %0d %0d %0d %0d %0d %0d, best %0d %0d %0d %0d %0d %0d",
+        $display("run %0d: offset %0.2f mV, codes %0d %0d %0d %0d %0d %0d, search %0d %0d %0d %0d %0d %0d",
                  run, 1e3 * model.comparator_offset, code_of(0), code_of(1), code_of(2), code_of(3),
-                 code_of(4), code_of(5), best_code(0), best_code(1), best_code(2), best_code(3),
-                 best_code(4), best_code(5));
-        for (int k = 0; k < 6; k++) begin
-            int best;
-            best = best_code(k);
-            check(code_of(k) >= best - 1 && code_of(k) <= best + 1,
-                  $sformatf("tap %0d: code %0d, best %0d", k, code_of(k), best));
-        end
+                 code_of(4), code_of(5), search_code(0), search_code(1), search_code(2), search_code(3),
+                 search_code(4), search_code(5));
+        for (int k = 0; k < 6; k++)
+            check(code_of(k) == search_code(k), $sformatf("tap %0d: code %0d, search gives %0d", k, code_of(k), search_code(k)));
 
         // after done: codes frozen under random cmp, data in order
         final_trim = trim;

@@ -50,6 +50,8 @@ module reset_tb;
     integer seed = 7;
 
     initial begin
+        string figure;
+        if (!$value$plusargs("figure=%s", figure)) figure = "unknown_outputs";
         clk = 1'bx;
         din = 1'bx;
         cmp = 1'bx;
@@ -89,7 +91,7 @@ module reset_tb;
         #2;
 
         $display("samples = %0d", samples);
-        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("%s = %0d", figure, unknown_outputs);
         $finish;
     end
 

@@ -70,3 +70,50 @@ def test_reset_test_counts_a_register_left_out_of_reset(tmp_path):
     # The register holds its X while reset is held, so three bits are counted at
     # each of the 82 samples up to the first falling edge after release.
     assert figure(output, "unknown_outputs") == 3 * 82
+
+
+def test_controller_bench_catches_a_last_bit_never_decided(tmp_path):
+    # bit 0 keeps its trial value whatever the comparator says
+    rtl = changed_rtl(str(tmp_path), "if (cmp) code[tap][bit_index]", "if (cmp && bit_index != 0) code[tap][bit_index]")
+    output = run_bench(str(tmp_path), "logic_tb", rtl, MODEL)
+    assert re.search(r"^FAIL run \d+ at [\d.]+ ns: tap \d: code \d+, search gives \d+$", output, re.M)
+    assert figure(output, "failures") > 0
+
+
+def test_controller_bench_catches_branches_reset_to_off(tmp_path):
+    rtl = changed_rtl(str(tmp_path), "if (!rst_n) ref_en <= REF_PARK;", "if (!rst_n) ref_en <= 3'b000;")
+    output = run_bench(str(tmp_path), "logic_tb", rtl, MODEL)
+    assert "reset from power-up, at once: ref_en 000, every branch must be parked" in output
+    assert figure(output, "failures") > 0
+
+
+def test_controller_bench_catches_branches_off_after_the_first_falling_edge(tmp_path):
+    rtl = changed_rtl(str(tmp_path), "            ref_next  <= REF_PARK;\n            for",
+                      "            ref_next  <= 3'b000;\n            for")
+    output = run_bench(str(tmp_path), "logic_tb", rtl, MODEL)
+    assert "edge 2 after release: trim 21084210 cal 000000 d 000000 ref_en 000, reset values expected" in output
+    assert figure(output, "failures") > 0
+
+
+def test_controller_bench_catches_data_left_in_reset(tmp_path):
+    rtl = changed_rtl(str(tmp_path), "if (!rst_n)     d <= '0;", "if (!rst_n)     d <= 6'b100000;")
+    output = run_bench(str(tmp_path), "logic_tb", rtl, MODEL)
+    assert "reset from power-up, at once: d 100000, must be clear" in output
+    assert figure(output, "failures") > 0
+
+
+def test_controller_bench_catches_data_shifted_while_held(tmp_path):
+    rtl = changed_rtl(str(tmp_path), "else if (!held) d <= {d[4:0], din};", "else d <= {d[4:0], din};")
+    output = run_bench(str(tmp_path), "logic_tb", rtl, MODEL)
+    assert re.search(r"^FAIL run \d+ at [\d.]+ ns: edge [12] after release: .* d 0000[01]1 ", output, re.M)
+    assert figure(output, "failures") > 0
+
+
+def test_reset_test_prints_the_figure_it_is_given(tmp_path):
+    binary = os.path.join(str(tmp_path), "reset_tb.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, "-s", "reset_tb", RTL,
+                    os.path.join(ROOT, "benches", "reset_tb.sv")], check=True)
+    output = subprocess.run(["vvp", "-n", binary, "+figure=gate_unknown_outputs"], check=True,
+                            capture_output=True, text=True).stdout
+    assert figure(output, "gate_unknown_outputs") == 0
+    assert "unknown_outputs = " not in output.replace("gate_unknown_outputs = ", "")
