@@ -30,11 +30,47 @@ foreach inst [$block getInsts] {
     }
 }
 
+# Worst hold path into the tap latches, d and cal apart. A port group with no
+# constrained hold path is written as none, because a lost -min output delay
+# would otherwise leave hold_slack_ns met with nothing checked.
+proc tap_hold {ports} {
+    set worst {}
+    foreach end [find_timing_paths -path_delay min -to [get_ports $ports] -group_path_count 1 -sort_by_slack] {
+        if {[$end is_unconstrained] || ![$end is_output_delay]} {
+            continue
+        }
+        set slack [sta::time_sta_ui [$end slack]]
+        if {$worst eq {} || $slack < [lindex $worst 0]} {
+            set worst [list $slack [sta::time_sta_ui [$end data_required_time]]]
+        }
+    }
+    return $worst
+}
+
+set tap_slack none
+set tap_required none
+set tap_hold_found 1
+foreach ports {d[*] cal[*]} {
+    set worst [tap_hold $ports]
+    if {$worst eq {}} {
+        set tap_hold_found 0
+    } elseif {$tap_slack eq "none" || [lindex $worst 0] < $tap_slack} {
+        lassign $worst tap_slack tap_required
+    }
+}
+if {!$tap_hold_found} {
+    set tap_slack none
+    set tap_required none
+}
+
 set power [sta::design_power [sta::cmd_scene]]
 set out [open $::env(REPORT) a]
 puts $out "corner $::env(CORNER)"
 puts $out "setup_slack_ns [format %.4f [sta::worst_slack -max]]"
 puts $out "hold_slack_ns [format %.4f [sta::worst_slack -min]]"
+foreach {key value} [list tap_hold_slack_ns $tap_slack tap_hold_required_ns $tap_required] {
+    puts $out "$key [expr {$value eq "none" ? "none" : [format %.4f $value]}]"
+}
 puts $out "power_uw [format %.4f [expr {1e6 * [lindex $power 3]}]]"
 puts $out "core_area_um2 [format %.2f $core_area]"
 puts $out "cell_area_um2 [format %.2f $cell_area]"

@@ -48,3 +48,12 @@ iverilog -g2012 -o "$gate/logic_tb.vvp" -s logic_tb "$cells/sg13g2_udp.v" "$cell
 grep -E "^FAIL|^(runs|checks|gate_failures) = " "$gate/logic_tb.log"
 [ "$(grep -Ec "^gate_failures = [0-9]+$" "$gate/logic_tb.log")" -eq 1 ] \
     || { echo "flow: the netlist's bench printed no gate_failures"; exit 1; }
+
+# the reset test on the same netlist
+iverilog -g2012 -o "$gate/reset_tb.vvp" -s reset_tb "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v" \
+    "$results/6_final.v" "$root/benches/reset_tb.sv" >"$gate/iverilog_reset.log" 2>&1 \
+    || { grep -v "sorry: ifnone" "$gate/iverilog_reset.log" | tail -20; echo "flow: the reset test does not compile"; exit 1; }
+(cd "$gate" && vvp -n reset_tb.vvp +figure=gate_unknown_outputs) >"$gate/reset_tb.log"
+grep -E "^unknown output|^(samples|gate_unknown_outputs) = " "$gate/reset_tb.log" | tail -20
+[ "$(grep -Ec "^gate_unknown_outputs = [0-9]+$" "$gate/reset_tb.log")" -eq 1 ] \
+    || { echo "flow: the netlist's reset test printed no gate_unknown_outputs"; exit 1; }

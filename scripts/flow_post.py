@@ -5,16 +5,23 @@ The timing report has one block a corner, written by flow/report.tcl:
     corner slow
     setup_slack_ns 2.8150
     hold_slack_ns 0.5175
+    tap_hold_slack_ns 0.6120
+    tap_hold_required_ns 0.5310
     power_uw 74.6452
     core_area_um2 13118.11
     cell_area_um2 7370.09
+
+The tap lines are the worst hold path into d[*] and cal[*], or none when either
+group has no constrained hold path.
 """
 
 import json
 import math
 import sys
 
-KEYS = ("setup_slack_ns", "hold_slack_ns", "power_uw", "core_area_um2", "cell_area_um2")
+KEYS = ("setup_slack_ns", "hold_slack_ns", "tap_hold_slack_ns", "tap_hold_required_ns",
+        "power_uw", "core_area_um2", "cell_area_um2")
+TAP_KEYS = ("tap_hold_slack_ns", "tap_hold_required_ns")
 TIMED_CORNERS = ("slow", "fast")
 POWER_CORNER = "typ"
 
@@ -50,6 +57,11 @@ def read_corners(path):
             raise ReportError(f"{path}:{number}: {key} before any corner")
         if key not in KEYS:
             raise ReportError(f"{path}:{number}: unknown figure {key}")
+        if key in current:
+            raise ReportError(f"{path}:{number}: {key} twice in corner")
+        if key in TAP_KEYS and text == "none":
+            current[key] = None
+            continue
         try:
             value = float(text)
         except ValueError:
@@ -92,6 +104,13 @@ def figures(timing_path, route_path):
                 raise ReportError(f"{timing_path}: no constrained {kind} path at corner {name}")
             result[f"{kind}_slack_{name}_ns"] = slack
         result[key] = min(corners[name][key] for name in TIMED_CORNERS)
+    for name in TIMED_CORNERS:
+        if any(corners[name][key] is None for key in TAP_KEYS):
+            raise ReportError(f"{timing_path}: no hold path reaches d[*] and cal[*] at corner {name}")
+        result[f"tap_hold_slack_{name}_ns"] = corners[name]["tap_hold_slack_ns"]
+    worst = min(TIMED_CORNERS, key=lambda name: corners[name]["tap_hold_slack_ns"])
+    result["tap_hold_slack_ns"] = corners[worst]["tap_hold_slack_ns"]
+    result["tap_hold_required_ns"] = corners[worst]["tap_hold_required_ns"]
     result["logic_power_uw"] = corners[POWER_CORNER]["power_uw"]
     result["logic_area_um2"] = corners[POWER_CORNER]["core_area_um2"]
     result["logic_cell_area_um2"] = corners[POWER_CORNER]["cell_area_um2"]

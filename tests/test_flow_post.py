@@ -21,6 +21,9 @@ def test_figures_of_a_known_run():
     assert result["hold_slack_slow_ns"] == pytest.approx(0.5175)
     assert result["logic_power_uw"] == pytest.approx(92.0454)
     assert result["logic_area_um2"] == pytest.approx(13118.11)
+    assert result["tap_hold_slack_ns"] == pytest.approx(0.3115)
+    assert result["tap_hold_required_ns"] == pytest.approx(0.5318)
+    assert result["tap_hold_slack_slow_ns"] == pytest.approx(1.204)
 
 
 def test_worst_corner_in_the_other_order():
@@ -28,6 +31,9 @@ def test_worst_corner_in_the_other_order():
     result = flow_post.figures(case("flow_timing_fast_first.rpt"), case("flow_route.json"))
     assert result["setup_slack_ns"] == pytest.approx(-0.42)
     assert result["hold_slack_ns"] == pytest.approx(-0.07)
+    # the tap path's required time comes with its slack, from the slow corner here
+    assert result["tap_hold_slack_ns"] == pytest.approx(0.281)
+    assert result["tap_hold_required_ns"] == pytest.approx(0.5562)
 
 
 def test_typical_corner_is_not_timed():
@@ -49,6 +55,7 @@ def test_route_violations_counted():
     ("missing.rpt", "flow_route.json"),
     ("flow_timing.rpt", "missing.json"),
     ("flow_timing.rpt", "flow_timing.rpt"),
+    ("flow_timing_no_tap_hold.rpt", "flow_route.json"),
 ])
 def test_bad_reports_fail(timing, route):
     with pytest.raises(ReportError):
@@ -66,3 +73,24 @@ def test_main_prints_the_figures(capsys):
     assert "route_violations = 0\n" in out
     assert "setup_slack_ns = 2.815\n" in out
     assert "hold_slack_ns = 0.0933\n" in out
+
+
+def test_lost_tap_hold_constraint_is_named(capsys):
+    assert flow_post.main(["flow_post.py", case("flow_timing_no_tap_hold.rpt"), case("flow_route.json")]) == 1
+    assert "no hold path reaches d[*] and cal[*] at corner fast" in capsys.readouterr().out
+
+
+def test_none_is_read_only_for_the_tap_lines(tmp_path):
+    text = open(case("flow_timing.rpt")).read().replace("hold_slack_ns 0.0933", "hold_slack_ns none")
+    path = tmp_path / "timing.rpt"
+    path.write_text(text)
+    with pytest.raises(ReportError, match="not a number"):
+        flow_post.figures(str(path), case("flow_route.json"))
+
+
+def test_a_figure_twice_in_a_corner_fails(tmp_path):
+    text = open(case("flow_timing.rpt")).read().replace("tap_hold_slack_ns 0.3115", "tap_hold_slack_ns 0.3115\ntap_hold_slack_ns 0.9")
+    path = tmp_path / "timing.rpt"
+    path.write_text(text)
+    with pytest.raises(ReportError, match="twice"):
+        flow_post.figures(str(path), case("flow_route.json"))
