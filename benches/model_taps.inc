@@ -1,4 +1,4 @@
-* captap model_taps: tap currents at trim codes 0 to 31, into summing nodes held at vr
+* captap model_taps: tap currents at trim codes 0 to 31, into the amplifier
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -21,20 +21,29 @@ rt2 tl2 t2 2k
 rt3 tl3 t3 2k
 rt4 tl4 t4 2k
 
-* summing nodes and ical on copies of vr, one meter a tap
-esum sum 0 vr 0 1
-vm0 sum sp0 0
-vm1 sum sp1 0
-vm2 sum sp2 0
-vm3 sum sp3 0
-vm4 sum sp4 0
-vm5 sum sp5 0
-xtap0 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp0 sum sum tap units=16
-xtap1 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp1 sum sum tap units=79
-xtap2 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp2 sum sum tap units=156
-xtap3 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp3 sum sum tap units=156
-xtap4 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp4 sum sum tap units=79
-xtap5 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp5 sum sum tap units=16
+* amplifier on the summing nodes, both loops closed as in dac
+.include circuits/tia.sp
+xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbload vbn vbnc vcm tia
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* calibration path after calibration: reset closed, branches off
+vhigh high 0 {vdd}
+xcal vdd 0 ical vr high cal cal cal vbn vbnc calpath
+
+* one meter a tap, every tap into sump
+vm0 sp0 sump 0
+vm1 sp1 sump 0
+vm2 sp2 sump 0
+vm3 sp3 sump 0
+vm4 sp4 sump 0
+vm5 sp5 sump 0
+xtap0 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp0 sumn ical tap units=16
+xtap1 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp1 sumn ical tap units=79
+xtap2 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp2 sumn ical tap units=156
+xtap3 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp3 sumn ical tap units=156
+xtap4 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp4 sumn ical tap units=79
+xtap5 vdd 0 vbp vbpc clk d cal t0 t1 t2 t3 t4 sp5 sumn ical tap units=16
 
 .control
 op

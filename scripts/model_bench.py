@@ -11,9 +11,10 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from calibrate_post import read_levels, trim_codes  # noqa: E402
 from fir import TAPS, ClockedRecord, notch_db  # noqa: E402
-from model_compare import (full_scale, parameter_lines, parse_indexed, parse_value, settled_error_pct,  # noqa: E402
-                           tap_currents, tia_parameters, waveform_error_pct, BRANCHES)
-from waveforms import MeasurementError, crossings, midlevel, read_table, signoff_dir  # noqa: E402
+from model_compare import (calpath_parameters, fitted_weights, full_scale, parameter_lines,  # noqa: E402
+                           parse_value, settled_error_pct, tap_currents, tia_parameters, waveform_error_pct,
+                           weight_difference_pct)
+from waveforms import MeasurementError, crossings, midlevel, read_table, sample, signoff_dir  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -98,10 +99,10 @@ def deck_head(title):
     return f"* captap model bench: {title}\n.include {header}\n.include {netlist}\n"
 
 
-def write_block_decks(folder):
-    for name, title in BLOCK_DECKS.items():
+def write_block_decks(folder, names=tuple(BLOCK_DECKS)):
+    for name in names:
         with open(os.path.join(folder, f"model_{name}.sp"), "w") as handle:
-            handle.write(deck_head(title) + f".include {ROOT}/benches/model_{name}.inc\n.end\n")
+            handle.write(deck_head(BLOCK_DECKS[name]) + f".include {ROOT}/benches/model_{name}.inc\n.end\n")
 
 
 def write_circuit_deck(folder, bits):
@@ -145,20 +146,26 @@ def finish(folder, name, job):
     return text
 
 
-def block_parameters(folder):
-    """The model's parameters from the block decks, run one after another."""
-    logs = {}
-    for name in BLOCK_DECKS:
-        logs[name] = finish(folder, name, start(folder, name))
-    currents = tap_currents(logs["taps"])
+def output_parameters(folder):
+    """Tap currents and the amplifier's parameters from the taps and tia decks."""
+    currents = tap_currents(finish(folder, "taps", start(folder, "taps")))
+    finish(folder, "tia", start(folder, "tia"))
     tia = tia_parameters(read_table(os.path.join(folder, "tia.dat"), ["vout", "common", "clock"]),
                          currents[:, 16])
+    return {"tap_current": currents, **tia}
+
+
+def block_parameters(folder):
+    """The model's parameters from the block decks, run one after another."""
+    parameters = output_parameters(folder)
+    finish(folder, "cal", start(folder, "cal"))
+    calpath = calpath_parameters(read_table(os.path.join(folder, "cal.dat"), ["rise", "branch"]))
+    offset = finish(folder, "offset", start(folder, "offset"))
     return {
-        "tap_current": currents,
-        "branch_current": np.abs(parse_indexed(logs["cal"], "branch_current", (BRANCHES,))),
-        "cint": parse_value(logs["cal"], "cint"),
-        "comparator_offset": parse_value(logs["offset"], "comparator_offset"),
-        **tia,
+        **parameters,
+        "branch_current": calpath["branch_current"],
+        "cint": calpath["cint"],
+        "comparator_offset": parse_value(offset, "comparator_offset"),
     }
 
 
@@ -228,7 +235,11 @@ def measure(folder):
 
     transistor = (table["time"], table["vout"])
     modelled = (model["time"], model["vout"])
-    settled, worst = settled_error_pct(transistor, modelled, record.edges[compared + 1] - 1e-9, scale)
+    instants = record.edges[compared + 1] - 1e-9
+    settled, worst = settled_error_pct(transistor, modelled, instants, scale)
+    _, transistor_weights = fitted_weights(record, compared, sample(*transistor, instants))
+    _, model_weights = fitted_weights(record, compared, sample(*modelled, instants))
+    weight_error, weight_tap = weight_difference_pct(transistor_weights, model_weights, scale)
     waveform, peak = waveform_error_pct(transistor, modelled, record.edges[first],
                                         record.edges[first + COMPARED], scale)
 
@@ -237,6 +248,9 @@ def measure(folder):
     return {
         "model_error_pct": settled,
         "model_error_cycle": int(compared[worst] - first),
+        "model_weight_error_pct": weight_error,
+        "model_weight_error_tap": weight_tap,
+        **{f"fitted_weight{tap}_pct": 100 * weight / scale for tap, weight in enumerate(transistor_weights)},
         "model_waveform_error_pct": waveform,
         "model_waveform_peak_ns": peak * 1e9,
         "model_waveform_peak_cycle": (peak - record.edges[first]) / record.period,

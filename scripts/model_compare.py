@@ -70,6 +70,71 @@ def tap_currents(text):
     return currents
 
 
+# calibration deck: 2 uA into ical while the reset is open, and the windows
+# in which each branch runs against its tap with the reset closed
+CINT_CURRENT = 2e-6
+CINT_TIMES = (131e-9, 149e-9)
+BRANCH_WINDOWS = [(300e-9, 400e-9), (500e-9, 600e-9), (700e-9, 800e-9)]
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a piecewise-linear record between start and stop."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    levels = np.concatenate([sample(time, value, start), value[inside], sample(time, value, stop)])
+    return float(np.sum((levels[1:] + levels[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def calpath_parameters(table):
+    """Integrator capacitance and the three branch currents from the calibration deck.
+
+    rise is v(ical) - v(vr); branch is the current that the taps send into ical
+    plus the current that enters the calpath at vr, that is the steered branch's
+    current once ical has settled.
+    """
+    time = table["time"]
+    early, late = sample(time, table["rise"], CINT_TIMES)
+    if late - early <= 0:
+        raise MeasurementError("ical does not rise while the reset is open")
+    cint = CINT_CURRENT * (CINT_TIMES[1] - CINT_TIMES[0]) / (late - early)
+
+    branches = np.array([window_mean(time, table["branch"], start, stop) for start, stop in BRANCH_WINDOWS])
+    if np.any(branches <= 0):
+        raise MeasurementError(f"a branch current is not positive: {branches}")
+    if not np.all(np.diff(branches) > 0):
+        raise MeasurementError(f"the branch currents do not grow from branch 0 to branch 2: {branches}")
+    return {"cint": float(cint), "branch_current": branches}
+
+
+def fitted_weights(record, indices, output):
+    """Offset and six tap weights fitted by least squares to the outputs at the indices.
+
+    output[i] is the settled output after edge indices[i]; each weight is the
+    step of the output when that tap's bit goes from 0 to 1.
+    """
+    indices = np.asarray(indices)
+    output = np.asarray(output, dtype=float)
+    if output.shape != indices.shape:
+        raise MeasurementError("one output is needed for each instant")
+    design = np.column_stack([np.ones(len(indices)), [record.window(index) for index in indices]])
+    if np.linalg.matrix_rank(design) < TAPS + 1:
+        raise MeasurementError("the bits at these instants do not set all six weights")
+    solution, *_ = np.linalg.lstsq(design, output, rcond=None)
+    return float(solution[0]), solution[1:]
+
+
+def weight_difference_pct(transistor, model, full_scale):
+    """Worst |model - transistor| of the fitted weights in % of full scale, and its tap."""
+    if full_scale <= 0:
+        raise MeasurementError("the full scale is not positive")
+    transistor, model = np.asarray(transistor, dtype=float), np.asarray(model, dtype=float)
+    if transistor.shape != (TAPS,) or model.shape != (TAPS,):
+        raise MeasurementError("six weights are needed on each side")
+    difference = model - transistor
+    tap = int(np.argmax(np.abs(difference)))
+    return float(100 * abs(difference[tap]) / full_scale), tap
+
+
 def edge_near(edges, when, period=50e-9):
     index = int(np.argmin(np.abs(edges - when)))
     if abs(edges[index] - when) > period / 4:

@@ -198,3 +198,111 @@ def test_parameter_lines():
     assert "tap_current 1 0 1.000000000e+00" in lines
     assert "step_response 0 1 5.000000000e-01" in lines
     assert "step_points 3" in lines
+
+
+# calibration path
+def cal_table(cint=175e-15, branches=(8e-6, 39.5e-6, 78e-6), ripple=2e-6):
+    time = np.arange(0, 800e-9 + 1e-12, 0.1e-9)
+    rise = np.clip(time - 125.3e-9, 0, 50e-9) * 2e-6 / cint
+    branch = np.zeros_like(time)
+    # each branch is steered in 50 ns after the last one's window
+    for start, current in zip((250e-9, 450e-9, 650e-9), branches):
+        branch[(time >= start) & (time < start + 200e-9)] = current
+    # comparator kicks average to nothing over whole periods
+    branch += ripple * np.sin(2 * np.pi * time / 50e-9)
+    return {"time": time, "rise": rise, "branch": branch}
+
+
+def test_calpath_parameters_known():
+    parameters = model_compare.calpath_parameters(cal_table())
+    assert parameters["cint"] == pytest.approx(175e-15, rel=1e-6)
+    assert parameters["branch_current"] == pytest.approx([8e-6, 39.5e-6, 78e-6], rel=1e-4)
+
+
+def test_calpath_parameters_double_capacitance():
+    assert model_compare.calpath_parameters(cal_table(cint=350e-15))["cint"] == pytest.approx(350e-15, rel=1e-6)
+
+
+def test_calpath_branches_out_of_order_fail():
+    with pytest.raises(MeasurementError, match="grow"):
+        model_compare.calpath_parameters(cal_table(branches=(39.5e-6, 8e-6, 78e-6)))
+
+
+def test_calpath_reversed_current_fails():
+    with pytest.raises(MeasurementError, match="positive"):
+        model_compare.calpath_parameters(cal_table(branches=(-8e-6, 39.5e-6, 78e-6)))
+
+
+def test_calpath_falling_ical_fails():
+    table = cal_table()
+    table["rise"] = -table["rise"]
+    with pytest.raises(MeasurementError, match="rise"):
+        model_compare.calpath_parameters(table)
+
+
+def test_calpath_cut_record_fails():
+    table = {name: column[:7000] for name, column in cal_table().items()}
+    with pytest.raises(MeasurementError):
+        model_compare.calpath_parameters(table)
+
+
+# weights fitted at the settled instants
+def fit(record, table):
+    indices = np.arange(8, len(record.output))
+    output = np.interp(record.edges[indices + 1] - 1e-9, table["time"], table["vout"])
+    return model_compare.fitted_weights(record, indices, output)
+
+
+def test_fitted_weights_known():
+    table, record = stream_record()
+    offset, weights = fit(record, table)
+    assert offset == pytest.approx(-0.4, abs=1e-5)
+    assert weights == pytest.approx(1.6e-3 * UNITS, rel=1e-4)
+
+
+def test_fitted_weights_see_an_open_tap():
+    table, record = stream_record()
+    _, weights = fit(record, table)
+    generator = np.random.default_rng(5)
+    bits = [0] * 16 + [1] * 8 + list(generator.integers(0, 2, size=30))
+    from synthetic import clocked as clocked_again
+    open_tap = 1.6e-3 * UNITS * np.array([0, 1, 1, 1, 1, 1])
+    opened = clocked_again(bits, open_tap, low=-0.4)
+    _, open_weights = fit(ClockedRecord(opened), opened)
+    error, tap = model_compare.weight_difference_pct(weights, open_weights, 0.8032)
+    assert error == pytest.approx(100 * 16 * 1.6e-3 / 0.8032, rel=1e-3)
+    assert tap == 0
+
+
+def test_weight_difference_in_both_orders():
+    base = 1.6e-3 * UNITS
+    for first, second in ((2e-3, 1e-3), (1e-3, 2e-3)):
+        model = base.copy()
+        model[1] += first
+        model[4] -= second
+        error, tap = model_compare.weight_difference_pct(base, model, 0.8)
+        assert error == pytest.approx(100 * 2e-3 / 0.8)
+        assert tap == (1 if first > second else 4)
+
+
+def test_weight_difference_bad_inputs_fail():
+    with pytest.raises(MeasurementError):
+        model_compare.weight_difference_pct(np.ones(6), np.ones(5), 0.8)
+    with pytest.raises(MeasurementError):
+        model_compare.weight_difference_pct(np.ones(6), np.ones(6), 0.0)
+
+
+def test_fitted_weights_need_every_tap_to_move():
+    # alternating bits give two windows, which cannot tell the taps apart
+    table = clocked([0] * 8 + [1, 0] * 16, 1.6e-3 * UNITS, low=-0.4)
+    record = ClockedRecord(table)
+    indices = np.arange(20, len(record.output))
+    output = np.interp(record.edges[indices + 1] - 1e-9, table["time"], table["vout"])
+    with pytest.raises(MeasurementError, match="six weights"):
+        model_compare.fitted_weights(record, indices, output)
+
+
+def test_fitted_weights_need_one_output_an_instant():
+    table, record = stream_record()
+    with pytest.raises(MeasurementError):
+        model_compare.fitted_weights(record, np.arange(8, 40), np.zeros(20))
