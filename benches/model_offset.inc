@@ -24,15 +24,11 @@ cout out 0 5f
 .control
 save v(clk) v(out) v(inp) v(inn) v(vdd)
 tran 0.5n 2500n
-let half = v(vdd)[0]/2
-meas tran tfirst when v(clk)=$&half fall=1
-meas tran tflip when v(out)=$&half rise=1 td=40n
-let tstrobe = tfirst + 50e-9*floor((tflip - tfirst)/50e-9)
-let tbefore = tstrobe - 1e-9
-let tprev = tstrobe - 51e-9
+let clock = v(clk)
+let out = v(out)
 let vdiff = v(inp) - v(inn)
-meas tran vnow find vdiff at=$&tbefore
-meas tran vprev find vdiff at=$&tprev
-let offset = (vnow + vprev)/2
-echo "comparator_offset $&offset"
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata offset.dat clock out vdiff supply
 .endc

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from calibrate_post import read_levels, trim_codes  # noqa: E402
 from fir import TAPS, ClockedRecord, notch_db  # noqa: E402
-from model_compare import (calpath_parameters, fitted_weights, full_scale, parameter_lines,  # noqa: E402
+from model_compare import (calpath_parameters, comparator_offset, fitted_weights, full_scale, parameter_lines,  # noqa: E402
                            parse_value, settled_error_pct, tap_currents, tia_parameters, waveform_error_pct,
                            weight_difference_pct)
 from waveforms import MeasurementError, crossings, midlevel, read_table, sample, signoff_dir  # noqa: E402
@@ -160,12 +160,13 @@ def block_parameters(folder):
     parameters = output_parameters(folder)
     finish(folder, "cal", start(folder, "cal"))
     calpath = calpath_parameters(read_table(os.path.join(folder, "cal.dat"), ["rise", "branch"]))
-    offset = finish(folder, "offset", start(folder, "offset"))
+    finish(folder, "offset", start(folder, "offset"))
+    offset = comparator_offset(read_table(os.path.join(folder, "offset.dat"), ["clock", "out", "vdiff", "supply"]))
     return {
         **parameters,
         "branch_current": calpath["branch_current"],
         "cint": calpath["cint"],
-        "comparator_offset": parse_value(offset, "comparator_offset"),
+        "comparator_offset": offset,
     }
 
 

@@ -106,6 +106,34 @@ def calpath_parameters(table):
     return {"cint": float(cint), "branch_current": branches}
 
 
+# comparator deck: the output is read for a flip from this time on
+FLIP_AFTER = 40e-9
+
+
+def comparator_offset(table, period=50e-9):
+    """Offset of the comparator deck's ramp, signed as v(inp) - v(inn) at the trip.
+
+    The comparator strobes on every falling clock edge. The offset is taken
+    halfway between the input just before the strobe that set the output and
+    the input one strobe earlier.
+    """
+    time = table["time"]
+    half = table["supply"][0] / 2
+    strobes = crossings(time, table["clock"], half, -1)
+    flips = crossings(time, table["out"], half, +1)
+    flips = flips[flips > FLIP_AFTER]
+    if len(strobes) < 2 or len(flips) == 0:
+        raise MeasurementError("the comparator never strobes or never flips")
+    before = strobes[strobes < flips[0]]
+    if len(before) < 2:
+        raise MeasurementError("the comparator flips before its second strobe")
+    strobe = before[-1]
+    if flips[0] - strobe > period:
+        raise MeasurementError(f"the flip at {flips[0] * 1e9:.1f} ns is more than a period after a strobe")
+    now, earlier = sample(time, table["vdiff"], [strobe - 1e-9, strobe - 1e-9 - period])
+    return float((now + earlier) / 2)
+
+
 def fitted_weights(record, indices, output):
     """Offset and six tap weights fitted by least squares to the outputs at the indices.
 

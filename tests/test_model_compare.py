@@ -306,3 +306,35 @@ def test_fitted_weights_need_one_output_an_instant():
     table, record = stream_record()
     with pytest.raises(MeasurementError):
         model_compare.fitted_weights(record, np.arange(8, 40), np.zeros(20))
+
+
+# comparator offset
+def offset_table(offset, flips=True):
+    time = np.arange(0, 2500e-9, 0.5e-9)
+    phase = (time - 10e-9) % 50e-9
+    clock = np.where((time >= 10e-9) & (phase < 25e-9), 1.2, 0.0)
+    vdiff = np.interp(time, [0, 60e-9, 2460e-9, 2500e-9], [-6e-3, -6e-3, 6e-3, 6e-3])
+    strobes = 35e-9 + 50e-9 * np.arange(50)
+    out = np.zeros_like(time)
+    if flips:
+        tripped = strobes[np.interp(strobes, time, vdiff) > offset][0]
+        out[time >= tripped + 0.5e-9] = 1.2
+    return {"time": time, "clock": clock, "out": out, "vdiff": vdiff, "supply": np.full_like(time, 1.2)}
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1e-3, 2.5e-3])
+def test_comparator_offset_known(offset):
+    # the ramp climbs 0.25 mV a strobe, so the reading lies within half of that
+    assert model_compare.comparator_offset(offset_table(offset)) == pytest.approx(offset, abs=0.13e-3)
+
+
+def test_comparator_that_never_flips_fails():
+    with pytest.raises(MeasurementError, match="never"):
+        model_compare.comparator_offset(offset_table(1e-3, flips=False))
+
+
+def test_comparator_flip_at_the_first_strobe_fails():
+    table = offset_table(1e-3)
+    table["out"] = np.where(table["time"] > 45e-9, 1.2, 0.0)
+    with pytest.raises(MeasurementError, match="second strobe"):
+        model_compare.comparator_offset(table)
