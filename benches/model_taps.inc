@@ -50,9 +50,11 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 setplot const
+set wr_singlescale
+set wr_vecnames
+set appendwrite
 let code = 0
 while code < 32
-  set index = "$&code"
   let level = (code % 2) * $supply
   alter vt0 dc = $&level
   let level = (floor(code/2) % 2) * $supply
@@ -64,12 +66,7 @@ while code < 32
   let level = (floor(code/16) % 2) * $supply
   alter vt4 dc = $&level
   op
-  echo "tap_current 0 $index $&i(vm0)"
-  echo "tap_current 1 $index $&i(vm1)"
-  echo "tap_current 2 $index $&i(vm2)"
-  echo "tap_current 3 $index $&i(vm3)"
-  echo "tap_current 4 $index $&i(vm4)"
-  echo "tap_current 5 $index $&i(vm5)"
+  wrdata taps.dat v(vdd) v(tl0) v(tl1) v(tl2) v(tl3) v(tl4) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5)
   setplot const
   let code = code + 1
 end

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from calibrate_post import read_levels, trim_codes  # noqa: E402
 from fir import TAPS, ClockedRecord, notch_db  # noqa: E402
 from model_compare import (calpath_parameters, comparator_offset, fitted_weights, full_scale, parameter_lines,  # noqa: E402
-                           parse_value, settled_error_pct, tap_currents, tia_parameters, waveform_error_pct,
+                           parse_value, settled_error_pct, tap_sweep, tia_parameters, waveform_error_pct,
                            weight_difference_pct)
 from waveforms import MeasurementError, crossings, midlevel, read_table, sample, signoff_dir  # noqa: E402
 
@@ -148,7 +148,12 @@ def finish(folder, name, job):
 
 def output_parameters(folder):
     """Tap currents and the amplifier's parameters from the taps and tia decks."""
-    currents = tap_currents(finish(folder, "taps", start(folder, "taps")))
+    # the deck appends to its record, so a stale one must go first
+    record = os.path.join(folder, "taps.dat")
+    if os.path.exists(record):
+        os.remove(record)
+    finish(folder, "taps", start(folder, "taps"))
+    currents = tap_sweep(record)
     finish(folder, "tia", start(folder, "tia"))
     tia = tia_parameters(read_table(os.path.join(folder, "tia.dat"), ["vout", "common", "clock"]),
                          currents[:, 16])

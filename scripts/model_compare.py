@@ -62,9 +62,34 @@ def parse_value(text, name):
     return _number(found[0], name)
 
 
-def tap_currents(text):
-    """Tap currents in A at the 32 codes, as magnitudes; they must rise with the code."""
-    currents = np.abs(parse_indexed(text, "tap_current", (TAPS, CODES)))
+def tap_sweep(path):
+    """Tap currents in A at the 32 codes from the taps deck's records, as magnitudes.
+
+    The deck appends one record a code, a header line and a line of values,
+    with the supply, the five trim lines and the six meters. The code of each
+    record is read back from its trim lines.
+    """
+    try:
+        lines = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"can't read {path}: {error.strerror}") from None
+    if len(lines) != 2 * CODES:
+        raise MeasurementError(f"{path}: {len(lines) // 2} records, expected {CODES}")
+    trims = [f"v(tl{bit})" for bit in range(5)]
+    meters = [f"i(vm{tap})" for tap in range(TAPS)]
+    currents = np.full((TAPS, CODES), np.nan)
+    for record in range(CODES):
+        header, fields = lines[2 * record], lines[2 * record + 1]
+        if len(header) != len(fields):
+            raise MeasurementError(f"{path}: record {record} has {len(fields)} values for {len(header)} names")
+        values = dict(zip(header, (_number(field, f"{path}: record {record}") for field in fields)))
+        missing = [name for name in ["v(vdd)", *trims, *meters] if name not in values]
+        if missing:
+            raise MeasurementError(f"{path}: record {record} lacks {', '.join(missing)}")
+        code = sum(1 << bit for bit, name in enumerate(trims) if values[name] > values["v(vdd)"] / 2)
+        if not np.isnan(currents[0, code]):
+            raise MeasurementError(f"{path}: code {code} twice")
+        currents[:, code] = [abs(values[name]) for name in meters]
     if np.any(np.diff(currents, axis=1) <= 0):
         raise MeasurementError("a tap current does not rise with its code")
     return currents

@@ -3,45 +3,72 @@ import pytest
 
 import model_compare
 from fir import ClockedRecord
-from model_cases import UNIT_CURRENT, tap_current_lines, tia_table
+from model_cases import UNIT_CURRENT, tap_sweep_records, tia_table
 from synthetic import PERIOD, UNITS, clocked
 from waveforms import MeasurementError
 
 
 # tap currents
-def test_tap_currents_known():
-    currents = model_compare.tap_currents(tap_current_lines())
+def sweep(tmp_path, text):
+    path = tmp_path / "taps.dat"
+    path.write_text(text)
+    return model_compare.tap_sweep(str(path))
+
+
+def test_tap_sweep_known(tmp_path):
+    currents = sweep(tmp_path, tap_sweep_records())
     assert currents.shape == (6, 32)
-    assert currents[2, 16] == pytest.approx(78e-6, rel=1e-5)
-    assert currents[0, 0] == pytest.approx(16 * UNIT_CURRENT * 0.92, rel=1e-5)
-    assert currents[5, 31] == pytest.approx(16 * UNIT_CURRENT * 1.075, rel=1e-5)
+    assert currents[2, 16] == pytest.approx(78e-6, rel=1e-6)
+    assert currents[0, 0] == pytest.approx(16 * UNIT_CURRENT * 0.92, rel=1e-6)
+    assert currents[5, 31] == pytest.approx(16 * UNIT_CURRENT * 1.075, rel=1e-6)
 
 
-def test_tap_currents_missing_line_fails():
-    text = tap_current_lines().replace("tap_current 3 17 ", "tap_current_x 3 17 ")
-    with pytest.raises(MeasurementError, match="missing"):
-        model_compare.tap_currents(text)
+def test_tap_sweep_takes_the_code_from_the_trim_lines(tmp_path):
+    order = list(range(31, -1, -1))
+    currents = sweep(tmp_path, tap_sweep_records(order=order))
+    assert currents[1, 3] == pytest.approx(79 * UNIT_CURRENT * 0.935, rel=1e-6)
+    assert currents[1, 28] == pytest.approx(79 * UNIT_CURRENT * 1.06, rel=1e-6)
 
 
-def test_tap_currents_twice_fails():
-    text = tap_current_lines() + "tap_current 1 4 -1.0E-05\n"
-    with pytest.raises(MeasurementError, match="twice"):
-        model_compare.tap_currents(text)
+def test_tap_sweep_missing_record_fails(tmp_path):
+    lines = tap_sweep_records().splitlines()
+    with pytest.raises(MeasurementError, match="31 records"):
+        sweep(tmp_path, "\n".join(lines[:-2]) + "\n")
 
 
-def test_tap_currents_garbled_fails():
-    text = tap_current_lines().replace("tap_current 4 9 -", "tap_current 4 9 x")
+def test_tap_sweep_code_twice_fails(tmp_path):
+    order = list(range(31)) + [7]
+    with pytest.raises(MeasurementError, match="code 7 twice"):
+        sweep(tmp_path, tap_sweep_records(order=order))
+
+
+def test_tap_sweep_garbled_fails(tmp_path):
+    text = tap_sweep_records()
+    lines = text.splitlines()
+    lines[9] = lines[9].replace("e-", "x-", 1)
     with pytest.raises(MeasurementError):
-        model_compare.tap_currents(text)
+        sweep(tmp_path, "\n".join(lines) + "\n")
 
 
-def test_tap_currents_falling_with_code_fails():
-    lines = tap_current_lines().splitlines()
-    swapped = [line.replace("tap_current 2 7 ", "tap_current 2 X ") for line in lines]
-    swapped = [line.replace("tap_current 2 8 ", "tap_current 2 7 ") for line in swapped]
-    swapped = [line.replace("tap_current 2 X ", "tap_current 2 8 ") for line in swapped]
+def test_tap_sweep_missing_meter_fails(tmp_path):
+    text = tap_sweep_records().replace("i(vm3)", "i(vm9)")
+    with pytest.raises(MeasurementError, match="lacks i\\(vm3\\)"):
+        sweep(tmp_path, text)
+
+
+def test_tap_sweep_falling_with_code_fails(tmp_path):
+    lines = tap_sweep_records().splitlines()
+    # records of codes 7 and 8 with their trim lines kept and the currents swapped
+    seven, eight = lines[15].split(), lines[17].split()
+    seven[6:], eight[6:] = eight[6:], seven[6:]
+    lines[15], lines[17] = " ".join(seven), " ".join(eight)
     with pytest.raises(MeasurementError, match="rise"):
-        model_compare.tap_currents("\n".join(swapped))
+        sweep(tmp_path, "\n".join(lines) + "\n")
+
+
+def test_tap_sweep_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_compare.tap_sweep(str(tmp_path / "taps.dat"))
 
 
 def test_parse_value():

@@ -7,13 +7,15 @@ from synthetic import UNITS
 UNIT_CURRENT = 0.5e-6
 
 
-def tap_current_lines(scale=1.0, sign=-1.0):
-    """Tap currents as the taps deck echoes them, on the nominal trim law."""
-    lines = ["Circuit: * captap model bench: tap currents at the 32 codes"]
-    for code in range(32):
-        for tap in range(6):
-            current = sign * scale * UNITS[tap] * UNIT_CURRENT * (0.92 + 0.005 * code)
-            lines.append(f"tap_current {tap} {code} {current:.6E}")
+def tap_sweep_records(scale=1.0, sign=-1.0, order=None, vdd=1.2):
+    """The taps deck's records on the nominal trim law, one a code in the given order."""
+    names = ["v(vdd)"] + [f"v(tl{bit})" for bit in range(5)] + [f"i(vm{tap})" for tap in range(6)]
+    lines = []
+    for code in (range(32) if order is None else order):
+        trims = [vdd * ((code >> bit) & 1) for bit in range(5)]
+        currents = [sign * scale * UNITS[tap] * UNIT_CURRENT * (0.92 + 0.005 * code) for tap in range(6)]
+        lines.append(" ".join(f"{name:<16}" for name in names))
+        lines.append(" ".join(f"{value: .8e}" for value in [vdd, *trims, *currents]))
     return "\n".join(lines) + "\n"
 
 
