@@ -62,12 +62,130 @@ def parse_value(text, name):
     return _number(found[0], name)
 
 
-def tap_currents(text):
-    """Tap currents in A at the 32 codes, as magnitudes; they must rise with the code."""
-    currents = np.abs(parse_indexed(text, "tap_current", (TAPS, CODES)))
+def tap_sweep(path):
+    """Tap currents in A at the 32 codes from the taps deck's records, as magnitudes.
+
+    The deck appends one record a code, a header line and a line of values,
+    with the supply, the five trim lines and the six meters. The code of each
+    record is read back from its trim lines.
+    """
+    try:
+        lines = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"can't read {path}: {error.strerror}") from None
+    if len(lines) != 2 * CODES:
+        raise MeasurementError(f"{path}: {len(lines) // 2} records, expected {CODES}")
+    trims = [f"v(tl{bit})" for bit in range(5)]
+    meters = [f"i(vm{tap})" for tap in range(TAPS)]
+    currents = np.full((TAPS, CODES), np.nan)
+    for record in range(CODES):
+        header, fields = lines[2 * record], lines[2 * record + 1]
+        if len(header) != len(fields):
+            raise MeasurementError(f"{path}: record {record} has {len(fields)} values for {len(header)} names")
+        values = dict(zip(header, (_number(field, f"{path}: record {record}") for field in fields)))
+        missing = [name for name in ["v(vdd)", *trims, *meters] if name not in values]
+        if missing:
+            raise MeasurementError(f"{path}: record {record} lacks {', '.join(missing)}")
+        code = sum(1 << bit for bit, name in enumerate(trims) if values[name] > values["v(vdd)"] / 2)
+        if not np.isnan(currents[0, code]):
+            raise MeasurementError(f"{path}: code {code} twice")
+        currents[:, code] = [abs(values[name]) for name in meters]
     if np.any(np.diff(currents, axis=1) <= 0):
         raise MeasurementError("a tap current does not rise with its code")
     return currents
+
+
+# calibration deck: 2 uA into ical while the reset is open, and the windows
+# in which each branch runs against its tap with the reset closed
+CINT_CURRENT = 2e-6
+CINT_TIMES = (131e-9, 149e-9)
+BRANCH_WINDOWS = [(300e-9, 400e-9), (500e-9, 600e-9), (700e-9, 800e-9)]
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a piecewise-linear record between start and stop."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    levels = np.concatenate([sample(time, value, start), value[inside], sample(time, value, stop)])
+    return float(np.sum((levels[1:] + levels[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def calpath_parameters(table):
+    """Integrator capacitance and the three branch currents from the calibration deck.
+
+    rise is v(ical) - v(vr); branch is the current that the taps send into ical
+    plus the current that enters the calpath at vr, that is the steered branch's
+    current once ical has settled.
+    """
+    time = table["time"]
+    early, late = sample(time, table["rise"], CINT_TIMES)
+    if late - early <= 0:
+        raise MeasurementError("ical does not rise while the reset is open")
+    cint = CINT_CURRENT * (CINT_TIMES[1] - CINT_TIMES[0]) / (late - early)
+
+    branches = np.array([window_mean(time, table["branch"], start, stop) for start, stop in BRANCH_WINDOWS])
+    if np.any(branches <= 0):
+        raise MeasurementError(f"a branch current is not positive: {branches}")
+    if not np.all(np.diff(branches) > 0):
+        raise MeasurementError(f"the branch currents do not grow from branch 0 to branch 2: {branches}")
+    return {"cint": float(cint), "branch_current": branches}
+
+
+# comparator deck: the output is read for a flip from this time on
+FLIP_AFTER = 40e-9
+
+
+def comparator_offset(table, period=50e-9):
+    """Offset of the comparator deck's ramp, signed as v(inp) - v(inn) at the trip.
+
+    The comparator strobes on every falling clock edge. The offset is taken
+    halfway between the input just before the strobe that set the output and
+    the input one strobe earlier.
+    """
+    time = table["time"]
+    half = table["supply"][0] / 2
+    strobes = crossings(time, table["clock"], half, -1)
+    flips = crossings(time, table["out"], half, +1)
+    flips = flips[flips > FLIP_AFTER]
+    if len(strobes) < 2 or len(flips) == 0:
+        raise MeasurementError("the comparator never strobes or never flips")
+    before = strobes[strobes < flips[0]]
+    if len(before) < 2:
+        raise MeasurementError("the comparator flips before its second strobe")
+    strobe = before[-1]
+    if flips[0] - strobe > period:
+        raise MeasurementError(f"the flip at {flips[0] * 1e9:.1f} ns is more than a period after a strobe")
+    now, earlier = sample(time, table["vdiff"], [strobe - 1e-9, strobe - 1e-9 - period])
+    return float((now + earlier) / 2)
+
+
+def fitted_weights(record, indices, output):
+    """Offset and six tap weights fitted by least squares to the outputs at the indices.
+
+    output[i] is the settled output after edge indices[i]; each weight is the
+    step of the output when that tap's bit goes from 0 to 1.
+    """
+    indices = np.asarray(indices)
+    output = np.asarray(output, dtype=float)
+    if output.shape != indices.shape:
+        raise MeasurementError("one output is needed for each instant")
+    design = np.column_stack([np.ones(len(indices)), [record.window(index) for index in indices]])
+    if np.linalg.matrix_rank(design) < TAPS + 1:
+        raise MeasurementError("the bits at these instants do not set all six weights")
+    solution, *_ = np.linalg.lstsq(design, output, rcond=None)
+    return float(solution[0]), solution[1:]
+
+
+def weight_difference_pct(transistor, model, full_scale):
+    """Worst |model - transistor| of the fitted weights in % of full scale, and its tap."""
+    if full_scale <= 0:
+        raise MeasurementError("the full scale is not positive")
+    transistor, model = np.asarray(transistor, dtype=float), np.asarray(model, dtype=float)
+    if transistor.shape != (TAPS,) or model.shape != (TAPS,):
+        raise MeasurementError("six weights are needed on each side")
+    difference = model - transistor
+    tap = int(np.argmax(np.abs(difference)))
+    return float(100 * abs(difference[tap]) / full_scale), tap
 
 
 def edge_near(edges, when, period=50e-9):
