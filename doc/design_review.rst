@@ -339,3 +339,69 @@ broken, and their repairs:
      - ``tests/test_loop_post.py`` (a bilateral loop of known return ratio,
        the right-half-plane pole, a loop whose 1 + T circles the origin);
        the row ``cm_step_overshoot`` at every corner
+   * - The controller's bench passed a controller that never decides its
+       last bit
+     - With the comparison dropped for bit 0 the bench gave 0 failures of
+       35,600, because a code within one of the nearest passed. Branches
+       reset to off instead of parked passed too
+     - moderate
+     - Every code is checked against the exact search on the bench's own tap
+       and branch currents, Cint and offset. ref_en (parked) and d (clear) are
+       checked in reset and on the two edges after release. The reset test
+       also runs on the routed netlist
+     - ``logic`` (0 of 35,900); ``flow`` rows ``gate_level_bench`` and
+       ``gate_level_reset``; ``tests/test_logic_benches.py`` plants the
+       stuck last bit (151 failures) and four reset slips
+   * - The model row could not see a wrong tap
+     - An open tap 0 gave 1.75% at the settled instants, inside the 2% row
+     - moderate
+     - Six tap weights and an offset fitted by least squares over the same
+       100 instants, transistors against model, in the row
+       ``model_tap_weights`` (at most 0.25% of full scale)
+     - ``model`` at tt: 0.019%; an open tap 0 in a scratch copy gives 3.29%
+   * - The flow's hold constraint on the tap latches could vanish unseen
+     - With the ``-min`` output delay of d and cal deleted, hold slack still
+       read 0.130 ns
+     - moderate
+     - The flow's report fails when no hold path reaches d[*] and cal[*], and
+       prints that path's slack and required time, held by the rows
+       ``tap_hold_slack`` (at least 0) and ``tap_hold_required`` (at least
+       0.5 ns)
+     - ``flow``: 0.092 ns and 0.55 ns at the fast corner; the deleted line
+       fails the bench in a scratch copy
+   * - Stand-ins for the next stage in the model's block decks
+     - The calibration deck held ical and the branches on controlled copies
+       of vr, and the taps deck held the summing nodes on one
+     - moderate
+     - The taps drive ``tia`` with the bias and 2 pF, ical the calibration
+       path with its comparator, currents are read through zero-volt sources,
+       and Python computes the parameters from the decks' data
+     - ``model``: parameters within 0.14% of the old ones, model agreement
+       0.130% at tt
+   * - The datasheet's 113.7 dB came from a noiseless model
+     - The long record's SNDR has no device noise, no glitch and exact
+       weights; Rf's thermal noise alone limits a -6 dBFS tone to about
+       103 dB
+     - moderate
+     - The figure is labelled as quantization noise through a noiseless model,
+       beside the noise bench's estimate
+     - the datasheet's noise section
+   * - The amplifier's flicker noise and vbp set the audio-band noise
+     - ``noise`` at tt gave 47.8 uV rms in the band at 101010 and 54.7 uV at
+       the full-scale codes (75 and 74 dB), 25 dB above a white-noise
+       estimate
+     - serious
+     - The tap replica at 40 uA with twice the area (54.7 to 52.5 uV at full
+       scale). The amplifier's gate areas against its margins are open: a
+       resized amplifier reached 79.8 dB on its schematic
+     - ``noise`` rows ``dynamic_range`` and ``full_scale_snr`` at tt, open in
+       ``signoff/pending``, and stretch rows at every corner
+   * - CI took 79 minutes on another machine of the same kind
+     - The 24 ``calibrate`` runs, four ``stream`` runs and the ``model`` bench,
+       run a second time for its planted fault
+     - serious
+     - ngspice keeps trtol at 7 in the whole-circuit runs, where the logic's
+       XSPICE bridges had dropped it to 1 (30% less CPU a run). The model's
+       planted fault is a bias slip aimed at ``model_blocks``, a short model
+       bench at code 16, in place of the whole ``model`` bench
+     - the sign-off's total CPU time before and after, side by side (README)

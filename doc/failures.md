@@ -103,3 +103,21 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 - **A cascoded input-pair tail did not fit.** A cascode would take the tail's output conductance (about 20 uS at tt) out of the positive common-mode path through Rf and the summing nodes. The tail has only 76 mV of Vds over Vdsat at ss_hot and 92 mV at ss_cold (`oppoint`), less than a cascode device's own saturation voltage of about four thermal voltages. The tail is left as it was. The path stays inside the return ratio that `loop` now reads at the outputs, and the common-mode step shows a slow creep of about 0.4 mV after the fast response, which is this path.
 - **ff_cold stopped with "timestep too small" at 3.35 us.** The whole-circuit runs had taken 42% less CPU time at tt with ngspice's trtol kept at 7 (ngspice drops it to 1 for the whole circuit when the logic's XSPICE bridges are present) and a 5 ns step limit. With both changes, `calibrate` at ff_cold stopped 6.5 cycles into calibration. Either change alone ran through. Fix: trtol 7 with the 2 ns step limit kept, 30% less CPU time than before (51 against 73 CPU-s for the first 4 us at ff_cold).
+
+## Measurements and their loads
+
+- **Calibration paths in reset pulled vr to ground.** At tap_cal's operating point cal was still low, so every branch drew its current from vr through its reset switch, and vr settled at 10 mV. Fix: cal is high from the start, so each tap feeds its own branch.
+- **untrimmed read its branches at a quarter of their current.** With the taps in the amplifier, vr had to supply all three branches (125 uA) through the reset switches, collapsed, and the ratio read 371%. Fix: taps 0 to 2, then taps 3 to 5, meet the branch of their weight in calibration.
+- **The trim sweep's 156-unit tap stopped rising above code 27 at ss_cold.** In reset, the tap's 8% excess over its branch at code 31 flowed into vr and lifted it until the tap lost headroom, and the smallest step read -0.084%. Fix: the taps are read in sump, with three taps into sumn.
+- **The first start-up windows failed every corner.** The summing nodes sit 20 to 34 mV below vr, and the PMOS cascode gate is 0.16 V above ground at ss_hot. Fix: 50 mV for the summing nodes, and a gate line's 0.2 V margin is taken from the rail that turns its devices off.
+- **tap_hold wrote no run files.** ngspice read `$run.dat` as one variable name. Fix: `{$run}`.
+- **The first short model bench ran past its 10 minutes.** It ran all four block decks and the logic's calibration on the model, and the calibration deck, with the amplifier now on the taps, took 2.7 CPU-minutes for 1,400 ns. Fix: the short bench runs only the taps and tia decks with the model at code 16. The calibration deck runs 800 ns with 100 ns windows, and the two halves of each window agree within 0.01%.
+- **The taps deck could not write a table from its loop of operating points.** ngspice would not fill a vector by index inside the loop. Fix: each operating point appends one record with its trim lines, and the reader takes each code back from those lines.
+
+## Noise
+
+The rows `dynamic_range` (100 dB) and `full_scale_snr` (94 dB) are open. Three attempts were made on the leading contributors, each run with `signoff sim signoff/dac.toml noise --corner tt` and the benches named.
+
+- **Attempt 1, the tap bias replica (kept).** The bias lines added 27 uV at the full-scale codes. The replica went from 40 to 80 units (40 uA) with its resistor halved, so the cascode drop is unchanged. The full-scale noise fell from 54.7 to 52.5 uV at tt (SNR 74.3 to 74.6 dB). Start-up became faster (1.49 us worst, at ss_hot), and tap_ratio, untrimmed and trim_sweep moved by less than 0.01%. The NMOS reference's 15.2 uV remains at the full-scale codes. A low-pass in the tap gate line with its pole below the band was not tried, because a 20 Hz pole is an 8 ms time constant against the 5 us start-up row, and it would need a bypass switched by the logic.
+- **Attempt 2, the amplifier's flicker noise (schematic, scratch copy).** At 101010 the top sources give 23.5 uV each, the input pair 16.5 and the CMFB sinks 15.4, of 47.8 uV. Top sources and CMFB sinks at twice the width and length gave 35.1 uV (78.0 dB) but left 57.6 degrees of common-mode margin at tt, too thin for the extracted cell. An input pair of one 28 um finger a side raised the tail by 0.1 V at ss_hot and took it 22 mV out of saturation, where eight 14 um fingers lowered it by 40 mV.
+- **Attempt 3, the amplifier resized within its margins (schematic, scratch copy).** The top sources, the CMFB sinks and their diodes at l=0.5u, and the input pair at eight 14 um fingers a side gave 28.5 uV (79.8 dB) and 77.9 dB at full scale, with 65.4 degrees of differential and 67.3 of common-mode margin, 14.4 ns of settling at tt and 115 mV of tail margin at ss_hot. Four times the area gave 18.7 uV (83.3 dB) but 50 degrees of common-mode margin. With a noiseless amplifier the sinks, taps and Rf alone give 9.5 uV (89.5 dB), so 100 dB is out of reach by sizing the amplifier alone.
