@@ -105,21 +105,24 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 | `calibrate` | whole circuit with the logic in d_cosim: reset, calibration, an impulse | tap error, notch, first valid cycle, trim codes, vr swing |
 | `calibrate_ramp` | `calibrate` after a 1 us supply ramp, reset released 5 us later | tap error |
 | `stream` | whole circuit: calibration, a full-scale step, a 40-bit stream | full scale, stream error, power |
-| `loop` | `tia` with six idle taps, bias and 2 pF, both loops opened at its ports | phase margins, crossover, DC loop gain |
-| `settle` | `tia` with six taps switched together, bias and 2 pF | full-scale settling to 1% |
-| `startup` | analog core with the supply (through 1 Ohm) and the reference ramped from zero | time until every bias line is within 1% |
+| `loop` | `tia` with six idle taps, bias, 2 pF and the wire loads of `dac`, opened at fbp/fbn, where Rf, Cf and the CM sense all hang, and driven in anti-phase and in phase | differential and common-mode return ratios by Tian's method, phase margins, crossover, DC loop gains |
+| `settle` | `tia` with six taps switched together, a buffer a tap, bias, 2 pF and the wire loads of `dac` | full-scale settling to 1% |
+| `cm_step` | `tia` at mid-scale: 20 mV on vcm in series with its source, then 10 uA into both summing nodes | common-mode overshoot |
+| `startup` | analog core with the supply (through 1 Ohm) and the reference ramped from zero | time until every bias line is within 1%, with each final level judged against its window |
 | `tia_codes` | `tia` with six taps over all 64 codes | summing-node split, input pair's share |
 | `oppoint` | `tia` at both full-scale codes | output headroom, saturation margins |
-| `tap_cal` | taps of 16, 79 and 156 units with cal high | current left in the summing nodes |
-| `trim_sweep` | taps of 16, 79 and 156 units, codes 0 to 31 | smallest and largest trim step |
-| `tap_ratio` | each tap at code 16 against its reference branch | systematic ratio error |
+| `tap_cal` | taps of 16, 79 and 156 units with cal high, into `tia` and `calpath` | current left in the summing nodes |
+| `trim_sweep` | taps of 16, 79 and 156 units into `tia`, codes 0 to 31 | smallest and largest trim step |
+| `tap_ratio` | each tap at code 16 against its reference branch in `calpath`, the tap row in `tia` | systematic ratio error |
 | `comparator_offset` | comparator with a slow input ramp | offset and the current on ical it stands for |
 | `ota_gain` | `tia` with six taps, bias and 2 pF (`signoff/ota.toml`) | open-loop DC gain at three codes |
-| `untrimmed` | six taps at code 16 and the three reference branches with the bias | tap error and notch before trim, distance from the branch |
-| `tap_hold` | one tap with the bias and the clock and data buffers, data moved after the rising edge | the latch's hold requirement |
-| `model` | block runs for the model's parameters, then a calibrated 100-cycle stream on the whole circuit and on the model | model error at the settled instants and over the waveform, both notches, CPU time |
-| `logic` | the controller's self-checking bench around the model, and the reset test, in Icarus | failed checks, unknown outputs |
-| `flow` | the stock OpenROAD flow on `dac_logic`, its timing at the slow and fast corners, the bench on the routed netlist | routing violations, setup and hold slack, gate-level failures, logic power and area |
+| `untrimmed` | six taps at code 16 into `tia`, each against its reference branch in `calpath` | tap error and notch before trim, distance from the branch |
+| `tap_hold` | one tap into `tia` with the bias and the clock and data buffers, data moved after the rising edge | the latch's hold requirement |
+| `model` | block runs for the model's parameters, then a calibrated 100-cycle stream on the whole circuit and on the model | model error at the settled instants and over the waveform, fitted tap weights of both, both notches, CPU time |
+| `model_blocks` | the model's taps and `tia` block runs alone, then the model at trim code 16 | the model's full scale |
+| `noise` | `.noise` on `tia` with six static taps at 101010, 000000 and 111111, the bias, 2 pF and the wire loads of `dac` | noise in 20 Hz to 20 kHz at each code, dynamic range with the bias lines weighted for an idle stream, full-scale SNR, contributors by group |
+| `logic` | the controller's self-checking bench around the model, each final code against the exact search, and the reset test, in Icarus | failed checks, unknown outputs |
+| `flow` | the stock OpenROAD flow on `dac_logic`, its timing at the slow and fast corners, the bench and the reset test on the routed netlist | routing violations, setup and hold slack, the hold path into d and cal, gate-level failures and unknown outputs, logic power and area |
 
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner.
 
@@ -141,7 +144,7 @@ The sign-off needs `signoff`, the project's sign-off tool, on the PATH, with ngs
 | `make model-spectrum` | a long delta-sigma record on the model and its spectrum (`doc/img/model_spectrum.png`) |
 | `make plots` | the datasheet's plots from the last sign-off run (`RUN=` another run's `spec` folder) |
 | `make area` | the blocks' areas from their device area |
-| `signoff run signoff/dac.toml` | the sign-off: every bench at every corner, the mismatch samples and the three planted faults (bias, logic and the trim buses that the model must see) |
+| `signoff run signoff/dac.toml` | the sign-off: every bench at every corner, the mismatch samples and the three planted faults (the vr capacitor, the logic's calibration order, and the bias replica that the model's full scale must see) |
 | `signoff run signoff/ota.toml` | the drawn amplifier: DRC, LVS, extraction, its gain at every corner and the planted layout fault |
 | `signoff run signoff/crossed.toml` | the short benches' rows at the crossed corners |
 
@@ -165,13 +168,13 @@ rst_n must stay low until at least 5 us after the supply and the reference curre
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: `bias`, `tap`, `ota`, `comparator`, `calpath`, and the levels `tia` and `dac` |
+| `circuits/` | one SPICE subcircuit a block: `bias`, `tap`, `ota`, `comparator`, `calpath`, the levels `tia` and `dac`, and `wires`, the wire loads between the blocks |
 | `layout/` | the amplifier's Magic script, the EXTBlock step for its GDS and the finger merge of its extraction |
 | `rtl/` | `dac_logic.sv`, the shift register and the calibration controller |
 | `model/` | `dac_model.sv`, the real-number model of the analog core, and the tt parameters that the model bench wrote |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the logic |
 | `benches/` | ngspice decks, the whole-circuit harness, shared includes and the d_cosim wrapper of the logic |
-| `scripts/` | measurements that the decks' post scripts run: impulse weights, tap error, notch, trim codes, full scale, stream error, first valid cycle, phase margins, settling and start-up |
+| `scripts/` | the post scripts that make every bench's figures from the data its deck writes, with the shared readers of that data |
 | `tests/` | pytest tests of the measurements, the model, the logic benches, the flow's report reading and the finger merge, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the three configurations and the list of open items |
 | `doc/` | the datasheet and its plots, the design review and the design failures met on the way |
