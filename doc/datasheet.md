@@ -101,11 +101,40 @@ Records too long for the whole circuit run on the model. `make model-spectrum` d
 | Figure | Value |
 |---|---|
 | Tone | -6.02 dBFS |
-| SNDR from DC to 20 kHz | 113.7 dB |
+| SNDR from DC to 20 kHz, quantization noise through a noiseless model | 113.7 dB |
 | Noise floor near fs/2 | -113.0 dBFS a bin, against -44.2 dBFS for the bit stream itself |
 | fs/2 notch of the weights | 120 dB (the floor of the measurement; the pairs match exactly without mismatch) |
 
 With mismatch the notch follows the calibrated weights, 50.8 dB in the worst of the 20 sign-off samples, and the noise near fs/2 rises with it.
+
+The 113.7 dB is the modulator's quantization noise after the FIR, and nothing else. The model has no device noise, no switching glitch and exactly matched weights. The circuit's own noise is far above it (see Noise below): the same -6 dBFS tone against the 47.8 uV of the noise bench at tt would give about 69 dB.
+
+## Noise
+
+The noise in the audio band is an estimate from `.noise` on `tia` with the six taps at a static code, the bias, 2 pF a side and the wire loads of `dac` (bench `noise`). ngspice has no periodic noise analysis and its devices are silent in transient, so a switching stream's noise is not simulated. The figures below integrate the differential output noise from 20 Hz to 20 kHz. The dynamic range is for a full-scale sine (0.283 V rms differential) against the noise at mid-scale (101010), with the bias lines' terms weighted by the mean square of the output over an idle delta-sigma stream (0.047 of full scale squared, from the model, an upper bound). The signal-to-noise ratio is for the same sine against the worse of the full-scale codes 000000 and 111111.
+
+| Figure | Goal | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Noise at 101010 | | 47.8 uV | 38.1 uV | 58.5 uV | 38.6 uV |
+| Noise at the full-scale codes | | 52.6 uV | 45.5 uV | 62.9 uV | 43.5 uV |
+| Dynamic range, idle | at least 100 dB | 75.4 dB | 77.3 dB | 73.7 dB | 77.3 dB |
+| SNR at full scale | at least 94 dB | 74.6 dB | 75.9 dB | 73.1 dB | 76.3 dB |
+
+Both goals are open (`signoff/pending`). The spectrum falls as 1/f across the band (574 nV/sqrt(Hz) at 1 kHz and 130 nV/sqrt(Hz) at 20 kHz at tt), so flicker noise sets the figure. The contributors at tt, in uV rms in the band, are below. The amplifier's folding and CMFB devices lead, the top sources at 23.5 uV each and the CMFB folding sinks at 15.4 uV each, then the input pair at 16.5 uV each.
+
+| Group | 101010 | 111111 |
+|---|---|---|
+| Amplifier folding and CMFB devices | 40.6 | 40.6 |
+| Amplifier input pair and tail | 23.4 | 23.4 |
+| Tap bias replica and vbp | 0 | 15.3 |
+| NMOS bias reference (iref) | 0 | 15.2 |
+| Input common-mode sinks | 7.5 | 7.5 |
+| Taps | 5.3 | 5.3 |
+| Rf | 2.2 | 3.9 |
+| Output stage | 0.1 | 0.1 |
+| Total | 47.8 | 52.6 |
+
+At mid-scale the bias lines move both summing nodes alike and cancel. At the full-scale codes every tap copies the bias replica's noise into one side. The replica runs at 40 uA with twice the area it had, which halved its share. A resized amplifier (longer top sources and CMFB sinks, twice the input pair's fingers) reached 79.8 dB on its schematic with its margins kept. With a noiseless amplifier the sinks, taps and Rf alone would give 89.5 dB.
 
 ## Power
 
@@ -151,4 +180,4 @@ The estimates are each block's device area times the ratio that the drawn amplif
 
 ## Not covered
 
-Noise is not given. ngspice has no periodic noise analysis and its devices are silent in transient, so the audio-band noise would be an estimate from `.noise`, which has not been run. Only the amplifier is drawn. The other blocks are schematic netlists with estimated wire loads, and their areas are estimates.
+The noise is an estimate at static codes, as said above. Only the amplifier is drawn. The other blocks are schematic netlists with estimated wire loads, and their areas are estimates.
