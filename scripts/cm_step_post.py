@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ota_view import ROOT, is_schematic, refusal  # noqa: E402
-from waveforms import MeasurementError, crossings, read_table, signoff_dir  # noqa: E402
+from ota_view import report_extracted  # noqa: E402
+from waveforms import MeasurementError, crossings, read_table  # noqa: E402
 
 # initial level: mean over this window before the step; final: over this window before the next
 BEFORE = 20e-9
@@ -46,8 +46,8 @@ def overshoot(time, value, start, stop):
     return 100 * max(0.0, float(np.max(beyond))) / abs(step)
 
 
-def measure(path):
-    table = read_table(path, ["outcm", "sumcm", "vstep", "istep"])
+def measure(folder):
+    table = read_table(os.path.join(folder, "cm_step.dat"), ["outcm", "sumcm", "vstep", "istep"])
     time = table["time"]
     worst = 0.0
     # the outputs follow vcm; the summing nodes carry the current step through Rf
@@ -60,19 +60,7 @@ def measure(path):
 
 
 def main():
-    folder = signoff_dir()
-    try:
-        figures = measure(os.path.join(folder, "cm_step.dat"))
-        schematic = is_schematic(os.path.join(folder, "cells.spice"), os.path.join(ROOT, "circuits", "ota.sp"))
-    except MeasurementError as error:
-        print(f"cm_step_post: {error}")
-        return 1
-    if schematic:
-        print(refusal({name: f"{value:.4g}" for name, value in figures.items()}))
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return report_extracted("cm_step_post", measure)
 
 
 if __name__ == "__main__":

@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ota_view import ROOT, is_schematic, refusal  # noqa: E402
-from waveforms import MeasurementError, read_table, signoff_dir  # noqa: E402
+from ota_view import report_extracted  # noqa: E402
+from waveforms import MeasurementError, read_table  # noqa: E402
 
 # mid-scale first: the crossover and DC gain are given there
 CODES = ["101010", "000000", "111111"]
@@ -103,25 +103,11 @@ def measure(folder):
                 figures["dc_gain_db"] = 20 * np.log10(np.abs(gain[0]))
             if code == CODES[0] and mode == "cm":
                 figures["cm_dc_gain_db"] = 20 * np.log10(np.abs(gain[0]))
-    figures["pm_deg"] = min(margins["dm"])
-    figures["cmfb_pm_deg"] = min(margins["cm"])
-    return figures
+    return {"pm_deg": min(margins["dm"]), "cmfb_pm_deg": min(margins["cm"]), **figures}
 
 
 def main():
-    folder = signoff_dir()
-    try:
-        figures = measure(folder)
-        schematic = is_schematic(os.path.join(folder, "cells.spice"), os.path.join(ROOT, "circuits", "ota.sp"))
-    except MeasurementError as error:
-        print(f"loop_post: {error}")
-        return 1
-    if schematic:
-        print(refusal({name: f"{value:.4g}" for name, value in figures.items()}))
-        return 1
-    for name in ["pm_deg", "cmfb_pm_deg", "ugf_mhz", "dc_gain_db", "cm_dc_gain_db"]:
-        print(f"{name} = {figures[name]:.4g}")
-    return 0
+    return report_extracted("loop_post", measure)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import MeasurementError  # noqa: E402
+from waveforms import MeasurementError, signoff_dir  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -38,3 +38,21 @@ def refusal(figures):
     shown = ", ".join(f"{name} = {value}" for name, value in figures.items())
     return (f"{shown} from the amplifier's schematic; the row binds on the extracted "
             "amplifier, which this run did not simulate")
+
+
+def report_extracted(label, measure):
+    """Print the figures that measure finds in the run's folder, unless the run
+    simulated the amplifier's schematic; the exit code."""
+    folder = signoff_dir()
+    try:
+        figures = measure(folder)
+        schematic = is_schematic(os.path.join(folder, "cells.spice"), os.path.join(ROOT, "circuits", "ota.sp"))
+    except MeasurementError as error:
+        print(f"{label}: {error}")
+        return 1
+    if schematic:
+        print(refusal({name: f"{value:.4g}" for name, value in figures.items()}))
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0

@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ota_view import ROOT, is_schematic, refusal  # noqa: E402
-from waveforms import MeasurementError, crossings, last_exit, midlevel, read_table, sample, signoff_dir  # noqa: E402
+from ota_view import report_extracted  # noqa: E402
+from waveforms import MeasurementError, crossings, last_exit, midlevel, read_table, sample  # noqa: E402
 
 BAND = 0.01
 # the final value is the mean over this window before the next step
@@ -50,22 +50,15 @@ def settling_times(table):
     return results
 
 
+def measure(folder):
+    results = settling_times(read_table(os.path.join(folder, "settle.dat"), ["vout", "clock"]))
+    if not any(direction > 0 for direction, _ in results) or not any(direction < 0 for direction, _ in results):
+        raise MeasurementError("a rising and a falling step are both needed")
+    return {"settle_ns": 1e9 * max(duration for _, duration in results)}
+
+
 def main():
-    folder = signoff_dir()
-    try:
-        results = settling_times(read_table(os.path.join(folder, "settle.dat"), ["vout", "clock"]))
-        if not any(direction > 0 for direction, _ in results) or not any(direction < 0 for direction, _ in results):
-            raise MeasurementError("a rising and a falling step are both needed")
-        settle_ns = 1e9 * max(duration for _, duration in results)
-        schematic = is_schematic(os.path.join(folder, "cells.spice"), os.path.join(ROOT, "circuits", "ota.sp"))
-    except MeasurementError as error:
-        print(f"settle_post: {error}")
-        return 1
-    if schematic:
-        print(refusal({"settle_ns": f"{settle_ns:.4g}"}))
-        return 1
-    print(f"settle_ns = {settle_ns:.4g}")
-    return 0
+    return report_extracted("settle_post", measure)
 
 
 if __name__ == "__main__":

@@ -32,18 +32,18 @@ def record(path, vcm_overshoots=(16, 16), current_overshoots=(5, 5), current_sig
 
 
 def test_known_overshoot(tmp_path):
-    figures = cm_step_post.measure(str(record(tmp_path / "cm_step.dat", (20, 20), (10, 10))))
+    figures = cm_step_post.measure(str(record(tmp_path / "cm_step.dat", (20, 20), (10, 10)).parent))
     assert figures["cm_overshoot_pct"] == pytest.approx(20, abs=0.5)
 
 
 def test_worst_step_in_both_orders(tmp_path):
     for vcm, current in [((30, 10), (5, 5)), ((10, 10), (5, 30)), ((10, 30), (5, 5))]:
-        figures = cm_step_post.measure(str(record(tmp_path / "cm_step.dat", vcm, current)))
+        figures = cm_step_post.measure(str(record(tmp_path / "cm_step.dat", vcm, current).parent))
         assert figures["cm_overshoot_pct"] == pytest.approx(30, abs=0.5)
 
 
 def test_current_read_with_either_sign(tmp_path):
-    figures = cm_step_post.measure(str(record(tmp_path / "cm_step.dat", (10, 10), (25, 25), -1.0)))
+    figures = cm_step_post.measure(str(record(tmp_path / "cm_step.dat", (10, 10), (25, 25), -1.0).parent))
     assert figures["cm_overshoot_pct"] == pytest.approx(25, abs=0.5)
 
 
@@ -52,7 +52,7 @@ def test_response_that_does_not_move_fails(tmp_path):
     write_table(path, {"time": TIME, "outcm": 0.5 + 0 * TIME, "sumcm": 0.38 + 0 * TIME,
                        "vstep": pulse(200e-9, 700e-9, 20e-3), "istep": pulse(1200e-9, 1700e-9, 10e-6)})
     with pytest.raises(MeasurementError):
-        cm_step_post.measure(str(path))
+        cm_step_post.measure(str(path.parent))
 
 
 def test_missing_stimulus_fails(tmp_path):
@@ -60,7 +60,7 @@ def test_missing_stimulus_fails(tmp_path):
     write_table(path, {"time": TIME, "outcm": 0.5 + 0 * TIME, "sumcm": 0.38 + 0 * TIME,
                        "vstep": 0 * TIME, "istep": pulse(1200e-9, 1700e-9, 10e-6)})
     with pytest.raises(MeasurementError, match="smaller"):
-        cm_step_post.measure(str(path))
+        cm_step_post.measure(str(path.parent))
 
 
 def test_record_cut_before_the_last_step_fails(tmp_path):
@@ -68,15 +68,15 @@ def test_record_cut_before_the_last_step_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:int(1600e-9 / 0.2e-9)]) + "\n")
     with pytest.raises(MeasurementError):
-        cm_step_post.measure(str(path))
+        cm_step_post.measure(str(path.parent))
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(MeasurementError):
-        cm_step_post.measure(str(tmp_path / "cm_step.dat"))
+        cm_step_post.measure(str(tmp_path))
     path = record(tmp_path / "cm_step.dat")
     lines = path.read_text().splitlines()
     lines[50] = lines[50].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
-        cm_step_post.measure(str(path))
+        cm_step_post.measure(str(path.parent))

@@ -1,7 +1,10 @@
+import os
+
 import numpy as np
 import pytest
 
 import loop_post
+import ota_view
 from synthetic import write_table
 from waveforms import MeasurementError
 
@@ -183,7 +186,7 @@ def test_missing_code_fails(tmp_path):
 
 def test_main_refuses_the_schematic(tmp_path, monkeypatch, capsys):
     measured(tmp_path, (60e6, 60e6, 60e6))
-    ota = open(loop_post.os.path.join(loop_post.ROOT, "circuits", "ota.sp")).read()
+    ota = open(os.path.join(ota_view.ROOT, "circuits", "ota.sp")).read()
     (tmp_path / "cells.spice").write_text(ota)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert loop_post.main() == 1
