@@ -6,9 +6,10 @@
 xmt tail vbtail vdd vdd sg13_lv_pmos w=6u l=1u m=30
 
 * input pair, bulk to source, weak inversion for headroom and gm
-* four fingers each, for the common-centroid rows of the layout
-xm1 fp inp tail tail sg13_lv_pmos w=14u l=0.25u m=4
-xm2 fn inn tail tail sg13_lv_pmos w=14u l=0.25u m=4
+* eight fingers each, for gate area against flicker noise in the audio band.
+* Wider fingers instead lift the tail out of saturation at ss_hot.
+xm1 fp inp tail tail sg13_lv_pmos w=14u l=0.25u m=8
+xm2 fn inn tail tail sg13_lv_pmos w=14u l=0.25u m=8
 
 * folding sinks, fixed part (100 uA)
 * kept well below the largest top current, so that an output stuck high
@@ -17,9 +18,10 @@ xmfp fp vbout vss vss sg13_lv_nmos w=4u l=1u m=20
 xmfn fn vbout vss vss sg13_lv_nmos w=4u l=1u m=20
 
 * folding sinks, CMFB part (80 uA)
-* short devices keep the mirror pole well above the CM crossover
-xmgp fp cmn vss vss sg13_lv_nmos w=4u l=0.25u m=4
-xmgn fn cmn vss vss sg13_lv_nmos w=4u l=0.25u m=4
+* l=0.5u for flicker noise in the audio band, still short enough to keep
+* the mirror pole well above the CM crossover
+xmgp fp cmn vss vss sg13_lv_nmos w=4u l=0.5u m=4
+xmgn fn cmn vss vss sg13_lv_nmos w=4u l=0.5u m=4
 
 * cascodes, wide for a low Vdsat at ss_hot
 xmcnp op vbcasn fp vss sg13_lv_nmos w=15u l=0.5u m=2
@@ -29,8 +31,9 @@ xmcpn on vbcasp tn vdd sg13_lv_pmos w=20u l=0.5u m=2
 
 * top sources (110 uA), set by the CMFB
 * the ratios to the CMFB sinks balance the CMFB pair at vcm
-xmsp tp cmd vdd vdd sg13_lv_pmos w=2u l=0.25u m=11
-xmsn tn cmd vdd vdd sg13_lv_pmos w=2u l=0.25u m=11
+* l=0.5u for flicker noise in the audio band
+xmsp tp cmd vdd vdd sg13_lv_pmos w=2u l=0.5u m=11
+xmsn tn cmd vdd vdd sg13_lv_pmos w=2u l=0.5u m=11
 
 * output drivers, 0.3 to 0.55 mA over the codes
 xmop outp op vdd vdd sg13_lv_pmos w=5u l=0.25u m=20
@@ -65,10 +68,11 @@ xcsn senn cms cap_cmim w=8u l=8u
 xmct ct vbout vss vss sg13_lv_nmos w=4u l=1u m=8
 xmc1 cmd cmi ct vss sg13_lv_nmos w=10u l=0.5u
 xmc2 cmx vcm ct vss sg13_lv_nmos w=10u l=0.5u
-xmcd cmd cmd vdd vdd sg13_lv_pmos w=2u l=0.25u m=2
+* diodes at the lengths of the top sources and the CMFB sinks they mirror
+xmcd cmd cmd vdd vdd sg13_lv_pmos w=2u l=0.5u m=2
 xmcx cmx cmx vdd vdd sg13_lv_pmos w=2u l=0.25u m=2
 xmcm cmn cmx vdd vdd sg13_lv_pmos w=2u l=0.25u m=2
-xmcn cmn cmn vss vss sg13_lv_nmos w=4u l=0.25u
+xmcn cmn cmn vss vss sg13_lv_nmos w=4u l=0.5u
 
 * input common-mode sinks, 0.75 of the tap current (188 uA each)
 * l=4u instead of the unit's 8u, width set by simulation
