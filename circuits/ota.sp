@@ -44,24 +44,28 @@ xmon outn on vdd vdd sg13_lv_pmos w=5u l=0.25u m=20
 xmlp outp vbload vss vss sg13_lv_nmos w=4u l=1u m=70
 xmln outn vbload vss vss sg13_lv_nmos w=4u l=1u m=70
 
-* Miller compensation, 1.5 pF with a 1.2 kOhm nulling resistor
+* Miller compensation, 1.7 pF with a 1.2 kOhm nulling resistor
+* 1.7 pF since the pair went to eight fingers, whose extra gm raised the
+* crossover and cost 12 deg of margin at ff_cold
 * The resistor is a compromise between corners. Longer, its zero falls below
 * crossover at ss_cold and leaves a slow tail in the step. Shorter, the falling
 * output overshoots at ss_hot.
 * two units each, because the kit's cap_cmim is at most 30 um a side
-xccp op zp cap_cmim w=25.6u l=20u m=2
+xccp op zp cap_cmim w=25.6u l=22.7u m=2
 xrzp zp outp vss rppd w=1u l=4.5u
-xccn on zn cap_cmim w=25.6u l=20u m=2
+xccn on zn cap_cmim w=25.6u l=22.7u m=2
 xrzn zn outn vss rppd w=1u l=4.5u
 
 * CM sense, 100 kOhm each to keep the output stage gain, with lead
 * capacitors for the CM loop
+* The lead capacitors are 14 um a side because the longer top sources slow the
+* CMFB's fast path. At 8 um the outputs overshot a step on vcm by 35% at ff_cold.
 * The outer ends are ports, joined to the outputs in tia, so that the loop
 * bench can break the common-mode loop at the outputs, where every path passes.
 xrsp senp cms vss rppd w=0.5u l=190u
 xrsn senn cms vss rppd w=0.5u l=190u
-xcsp senp cms cap_cmim w=8u l=8u
-xcsn senn cms cap_cmim w=8u l=8u
+xcsp senp cms cap_cmim w=14u l=14u
+xcsn senn cms cap_cmim w=14u l=14u
 
 * CMFB amplifier
 * an NMOS pair, because a PMOS pair at vcm has no headroom at ss_cold

@@ -17,10 +17,10 @@ set topdiode_w 2;  set topdiode_l 0.5
 set cmdiode_w 4;   set cmdiode_l 0.5
 set sink_w 8;      set sink_l 4;     set sink_fingers 45
 set sinkcas_w 20;  set sinkcas_l 0.3; set sinkcas_fingers 6
-set miller_w 25.6; set miller_l 20;   set miller_units 2
+set miller_w 25.6; set miller_l 22.7;   set miller_units 2
 set null_w 1;      set null_l 4.5
 set sense_w 0.5;   set sense_l 190;  set sense_segments 5
-set lead_w 8;      set lead_l 8
+set lead_w 14;     set lead_l 14
 
 # rows that long devices are split into
 set load_rows 5
