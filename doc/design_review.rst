@@ -392,8 +392,10 @@ broken, and their repairs:
        estimate
      - serious
      - The tap replica at 40 uA with twice the area (54.7 to 52.5 uV at full
-       scale). The amplifier's gate areas against its margins are open: a
-       resized amplifier reached 79.8 dB on its schematic
+       scale). The top sources, the CMFB sinks and their diodes 0.5 um long
+       and the input pair at eight fingers a side, with 1.7 pF Miller
+       capacitors and 14 um CM lead capacitors for the margins: 28.5 uV at
+       101010 at tt (79.8 dB). The goals are still open
      - ``noise`` rows ``dynamic_range`` and ``full_scale_snr`` at tt, open in
        ``signoff/pending``, and stretch rows at every corner
    * - CI took 79 minutes on another machine of the same kind
