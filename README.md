@@ -60,7 +60,9 @@ At ff_cold, where one mismatch draw used to stop the simulator, other draws run 
 
 ## The drawn amplifier
 
-`layout/ota.tcl` draws the amplifier with its common-mode feedback from the kit's generators in about 0.024 mm2 (23,651 um2, 163 x 145 um). The input pair is common-centroid in two rows (ABBA over BAAB) with a dummy at each row end, the two halves are mirror images, and the input common-mode sinks are interdigitated. Each 100 kOhm sense resistor is five straight segments in series. `signoff run signoff/ota.toml` passes DRC in the kit's KLayout deck and LVS, and holds one row on the amplifier alone, its open-loop DC gain in `tia` with the taps, the bias and 2 pF: at least 46 dB, which keeps the summing nodes within 2 mV at a 0.4 V differential output. The extracted gain is 56.4 dB at tt and 51.9 dB at ss_hot, the lowest corner (the same CI run). Extraction adds 1,677 fF of wiring capacitance, most of it the 0.63 pF of the input sinks' gate tracks on vbn.
+`layout/ota.tcl` draws the amplifier with its common-mode feedback from the kit's generators in about 0.024 mm2 (24,269 um2, 163 x 149 um). The input pair is common-centroid in two rows of eight fingers (ABBAABBA over BAABBAAB) with a dummy at each row end, the two halves are mirror images, and the input common-mode sinks are interdigitated. Each 100 kOhm sense resistor is five straight segments in series. `signoff run signoff/ota.toml` passes DRC in the kit's KLayout deck and LVS, and holds one row on the amplifier alone, its open-loop DC gain in `tia` with the taps, the bias and 2 pF: at least 46 dB, which keeps the summing nodes within 2 mV at a 0.4 V differential output. The extracted gain is GAIN_TT dB at tt and GAIN_SSHOT dB at ss_hot, the lowest corner (the same CI run). Extraction adds 1,735 fF of wiring capacitance, most of it the input sinks' gate tracks on vbn.
+
+The sense resistors' and lead capacitors' outer ends are ports of the cell (senp, senn), joined to the outputs in `tia` together with Rf and Cf, so that the loop bench opens the common-mode loop at the outputs. The output loads have their own bias line (vbload), because through their gate-drain capacitance the outputs would otherwise reach the folding sinks on vbout. For flicker noise in the audio band, the top sources, the CMFB folding sinks and their diodes are 0.5 um long and the input pair has eight 14 um fingers a side. The Miller capacitors went to 1.7 pF and the CM lead capacitors to 14 um a side to hold the margins.
 
 Magic extracts every drawn finger as a device of its own, 383 of them where the schematic has 28 instances with m. On that netlist one `calibrate` at tt took 8.95 CPU-minutes, 1.6 times the 5.60 of the schematic, before the amplifier was resized. The layout script therefore extracts the cell itself, and `layout/merge_fingers.py` joins equal fingers in parallel into one device with m (30 MOS), keeping every capacitor and the sum of the junction areas. It also sorts the netlist, because Magic's order changes from one extraction to the next and the simulator's results move with it. The cell's `extracted` key names that netlist, and the sign-off holds it to LVS against the schematic. The loop margins on the two netlists agreed within 0.1 degree at tt. With the merged netlist, one `calibrate` at tt takes 4.71 CPU-minutes against 4.66 on the schematic (`signoff sim signoff/dac.toml calibrate --corner tt --samples 0`, with and without `--schematic`).
 
