@@ -7,7 +7,7 @@ import re
 import sys
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-NETLISTS = ["bias", "tap", "ota", "tia", "comparator", "calpath", "dac"]
+NETLISTS = ["bias", "tap", "ota", "tia", "comparator", "calpath", "wires", "dac"]
 
 # A MOS finger takes its gate plus source and drain contacts and the
 # diffusion's end caps, about 0.3 um on each side in both directions.
