@@ -20,41 +20,51 @@ The table below is the sign-off run `signoff run signoff/dac.toml` that `bash .c
 
 | Row | Limit | tt | Corners | View | Status |
 |---|---|---|---|---|---|
-| Tap weight error after trim (mismatch) | at most 2% | 0.26 to 0.95% | 1.01% | transistors, extracted amplifier | met |
-| fs/2 notch depth, from the calibrated weights | at least 32 dB (stretch 40) | 61.0 to 77.6 dB | 50.8 dB | FIR equation on the transistor run's weights | met |
+| Tap weight error after trim (mismatch) | at most 2% | 0.17 to 0.53% | 0.93% | transistors, extracted amplifier | met |
+| fs/2 notch depth, from the calibrated weights | at least 32 dB (stretch 40) | 59.5 to 73.3 dB | 53.8 dB | FIR equation on the transistor run's weights | met |
 | Calibration done and first valid output | at most 100 cycles | 62.8 | 62.8 | transistors with the logic, extracted amplifier | met |
 | Full scale, differential peak to peak | 0.64 to 0.96 V | 0.802 V | 0.722 to 0.889 V | transistors, extracted amplifier | met |
 | Stream error, typical | at most 1% of full scale | 0.12% | | transistors, extracted amplifier | met |
 | Stream error over corners | at most 2% of full scale | 0.12% | 0.17% | transistors, extracted amplifier | met |
-| Supply power after calibration | at most 2.4 mW | 1.99 mW | | transistors, extracted amplifier | met |
-| Start-up from a 1 us supply ramp | at most 5 us | 1.9 us | 2.2 us | transistors, extracted amplifier | met |
-| Full-scale settling to 1% | at most 25 ns | 12.7 ns | 18.4 ns | extracted amplifier | met |
-| Differential loop phase margin | at least 55 deg | 77.1 deg | 71.7 deg | extracted amplifier | met |
-| Common-mode loop phase margin | at least 55 deg | 74.7 deg | 69.5 deg | extracted amplifier | met |
-| Model against transistors, 100 settled instants | at most 2% of full scale | 0.13% | tt only | model and transistors, extracted amplifier | met |
-| Controller bench around the model | no failed check | 0 of 35,600 | no corners | RTL and model | met |
+| Supply power after calibration | at most 2.4 mW | 2.03 mW | | transistors, extracted amplifier | met |
+| Start-up from a 1 us supply ramp | at most 5 us | 1.27 us | 1.49 us | transistors, extracted amplifier | met |
+| Full-scale settling to 1% | at most 25 ns | 13.2 ns | 16.8 ns | extracted amplifier | met |
+| Differential loop phase margin | at least 55 deg | 69.4 deg | 62.5 deg | extracted amplifier | met |
+| Common-mode loop phase margin, broken at the outputs | at least 55 deg | 68.7 deg | 64.2 deg | extracted amplifier | met |
+| Model against transistors, 100 settled instants | at most 2% of full scale | 0.14% | tt only | model and transistors, extracted amplifier | met |
+| Controller bench around the model | no failed check | 0 of 35,900 | no corners | RTL and model | met |
 | Reset test in Icarus | no unknown output | 0 | no corners | RTL | met |
 | Routing violations of the logic | none | 0 | | stock OpenROAD flow | met |
 | Setup and hold slack, slow and fast, 5% derate | at least 0 | | 3.56 ns setup (slow), 0.092 ns hold (fast) | routed logic | met |
 
-The rows of the design review, in the same run:
+The project's own rows, in the same run:
 
-| Row | Limit | tt | Corners |
-|---|---|---|---|
-| Summing-node difference over all 64 codes | at most 2 mV | 0.57 mV | 0.99 mV |
-| Smaller input device's share of the tail | at least 10% | 49.8% | 49.7% |
-| Output distance from either rail, full-scale codes | at least 0.15 V | 0.29 V | 0.24 V |
-| Output stage Vds over Vdsat | at least 50 mV | 158 mV | 78 mV |
-| Input-pair tail Vds over Vdsat | at least 0 mV | 207 mV | 76 mV |
-| Current left in the summing nodes with cal high | at most 0.05% | 0.0003% | 0.0017% |
-| Smallest and largest trim step | 0.375 to 0.625% | 0.49 to 0.51% | 0.44 to 0.57% |
-| Comparator offset, 5 samples a corner | at most 3.5 mV | 1.02 mV | 1.02 mV |
-| Trim codes' distance from 0 and 31 | at least 1 | 15 | 15 |
-| Code difference inside a pair, no mismatch | at most 1 | 0 | 1 |
-| Tap error with reset released 5 us after the supply ramp | at most 2% | 0.06% | |
-| Tap against its branch at code 16, before trim | at most 6% | 0.55 to 0.93% | 1.25% |
-| Tap latch hold after the rising clock edge | at most 0.2 ns (the flow's constraint) | 0.120 ns | 0.151 ns |
-| Controller bench on the routed netlist | no failed check | 0 | |
+| Row | Limit | tt | Corners | Status |
+|---|---|---|---|---|
+| Summing-node difference over all 64 codes | at most 2 mV | 0.40 mV | 0.71 mV | met |
+| Smaller input device's share of the tail | at least 10% | 49.8% | 49.7% | met |
+| Output distance from either rail, full-scale codes | at least 0.15 V | 0.30 V | 0.24 V | met |
+| Output stage Vds over Vdsat | at least 50 mV | 162 mV | 84 mV | met |
+| Input-pair tail Vds over Vdsat | at least 0 mV | 241 mV | 115 mV | met |
+| Common-mode overshoot, 20 mV on vcm and 10 uA into both summing nodes | at most 25% | 10.8% | 18.4% | met |
+| Current left in the summing nodes with cal high | at most 0.05% | 0.0001% | 0.0017% | met |
+| Smallest and largest trim step | 0.375 to 0.625% | 0.49 to 0.51% | 0.44 to 0.57% | met |
+| Comparator offset, 5 samples a corner | at most 3.5 mV | 1.02 mV | 1.02 mV | met |
+| Trim codes' distance from 0 and 31 | at least 1 | 15 | 14 | met |
+| Code difference inside a pair, no mismatch | at most 1 | 0 | 1 | met |
+| Tap error with reset released 5 us after the supply ramp | at most 2% | 0.09% | | met |
+| Tap against its branch at code 16, before trim | at most 6% | 0.50 to 0.99% | 1.50% | met |
+| Tap latch hold after the rising clock edge | at most 0.2 ns (the flow's constraint) | 0.120 ns | 0.151 ns | met |
+| Model's fitted tap weights against the transistors' | at most 0.25% of full scale | 0.017% | tt only | met |
+| Model's full scale at code 16 from its block runs | 0.64 to 0.96 V | 0.805 V | tt only | met |
+| Controller bench and reset test on the routed netlist | no failed check, no unknown output | 0, 0 | | met |
+| Hold path into the tap latches, slack and required time | at least 0, at least 0.5 ns | | 0.092 ns, 0.55 ns (fast) | met |
+| Dynamic range in 20 Hz to 20 kHz (`.noise` estimate) | at least 100 dB | 79.8 dB | 78.3 dB | open |
+| SNR at full scale in 20 Hz to 20 kHz (`.noise` estimate) | at least 94 dB | 77.9 dB | 76.7 dB | open |
+
+The noise rows are goals of the project, open in `signoff/pending`. They are estimates from `.noise` on `tia` with the six taps at static codes, because ngspice has no periodic noise analysis and its devices are silent in transient. Flicker noise of the amplifier's top sources, input pair and CMFB sinks sets the mid-scale figure (28.5 uV rms in the band at tt), and the bias reference and the tap replica add to it at the full-scale codes (35.9 uV). The datasheet lists every contributor.
+
+The common-mode margin is read with the loop broken at the outputs, where Rf, Cf and the CM sense all hang, because a break at the CMFB amplifier's input left a second, positive path through Rf and the input pair's tail closed, and that reading was not a Bode margin. `scripts/loop_post.py` computes Tian's return ratio from the probes' voltages and currents and refuses a loop that is positive at low frequency or whose 1 + T circles the origin.
 
 At ff_cold, where one mismatch draw used to stop the simulator, other draws run through too. `signoff sim signoff/dac.toml calibrate --seed 7 --corner ff_cold` ran all five draws (tap error 0.18 to 1.08%, notch 51.8 to 93.9 dB), and seeds 8, 9 and 10 with two draws each (`--samples 2`) gave tap errors of 0.60 to 1.30% and notches of 55.2 to 76.2 dB.
 
