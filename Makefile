@@ -53,7 +53,7 @@ plots: layout model-spectrum
 	python3 scripts/plots.py --run $(RUN)
 
 # block areas from device area, scaled by the drawn amplifier's ratio
-OTA_AREA_UM2 ?= 24269
+OTA_AREA_UM2 ?= 23651
 area:
 	python3 scripts/device_area.py --ota-layout-um2 $(OTA_AREA_UM2)
 

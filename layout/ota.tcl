@@ -2,25 +2,24 @@
 
 # device sizes in um, per finger
 set tail_w 6;      set tail_l 1;     set tail_fingers 30
-set pair_w 14;     set pair_l 0.25;  set pair_fingers 8
+set pair_w 14;     set pair_l 0.25
 set fold_w 4;      set fold_l 1;     set fold_fingers 20
-set cmsink_w 4;    set cmsink_l 0.5;  set cmsink_fingers 4
+set cmsink_w 4;    set cmsink_l 0.25; set cmsink_fingers 4
 set ncas_w 15;     set ncas_l 0.5
 set pcas_w 20;     set pcas_l 0.5
-set top_w 2;       set top_l 0.5;    set top_fingers 11
+set top_w 2;       set top_l 0.25;   set top_fingers 11
 set drive_w 5;     set drive_l 0.25; set drive_fingers 20
 set load_w 4;      set load_l 1;     set load_fingers 70
 set cmtail_w 4;    set cmtail_l 1;   set cmtail_fingers 8
 set cmpair_w 10;   set cmpair_l 0.5
 set cmload_w 2;    set cmload_l 0.25
-set topdiode_w 2;  set topdiode_l 0.5
-set cmdiode_w 4;   set cmdiode_l 0.5
+set cmdiode_w 4;   set cmdiode_l 0.25
 set sink_w 8;      set sink_l 4;     set sink_fingers 45
 set sinkcas_w 20;  set sinkcas_l 0.3; set sinkcas_fingers 6
-set miller_w 25.6; set miller_l 22.7;   set miller_units 2
+set miller_w 25.6; set miller_l 20;   set miller_units 2
 set null_w 1;      set null_l 4.5
 set sense_w 0.5;   set sense_l 190;  set sense_segments 5
-set lead_w 14;     set lead_l 14
+set lead_w 8;      set lead_l 8
 
 # rows that long devices are split into
 set load_rows 5
@@ -348,10 +347,9 @@ set well_gap 2.0
 set tail_half [expr {$tail_fingers / 2}]
 mos xmt_a sg13_lv_pmos $tail_w $tail_l $tail_half
 mos xmt_b sg13_lv_pmos $tail_w $tail_l [expr {$tail_fingers - $tail_half}]
-mos xm_a sg13_lv_pmos $pair_w $pair_l [expr {$pair_fingers + 2}]
-mos xm_b sg13_lv_pmos $pair_w $pair_l [expr {$pair_fingers + 2}]
-mos xmcl sg13_lv_pmos $cmload_w $cmload_l 4
-mos xmcd sg13_lv_pmos $topdiode_w $topdiode_l 2
+mos xm_a sg13_lv_pmos $pair_w $pair_l 6
+mos xm_b sg13_lv_pmos $pair_w $pair_l 6
+mos xmcl sg13_lv_pmos $cmload_w $cmload_l 6
 mos xmcn sg13_lv_nmos $cmdiode_w $cmdiode_l 1
 mos xmc sg13_lv_nmos $cmpair_w $cmpair_l 2
 mos xmct sg13_lv_nmos $cmtail_w $cmtail_l $cmtail_fingers
@@ -359,7 +357,7 @@ mos xmct sg13_lv_nmos $cmtail_w $cmtail_l $cmtail_fingers
 set y 0
 set centre_width 0
 foreach {name after} [list xmt_a $gap xmt_b $well_gap xm_a $gap xm_b $well_gap \
-                          xmcl $gap xmcd $well_gap xmcn $gap xmc $gap xmct $gap] {
+                          xmcl $well_gap xmcn $gap xmc $gap xmct $gap] {
     lassign [size $name] w h
     put $name [expr {-$w / 2.0}] [expr {$y - $h}]
     set y [expr {$y - $h - $after}]
@@ -487,10 +485,9 @@ foreach name {xmt_a xmt_b} {
     set nf [dict get $dev $name nf]
     wire_row C vdd left [list [list $name [alternate [expr {$nf + 1}] vdd tail] [repeat $nf vbtail]]]
 }
-wire_row C tail left [list [list xm_a {fp fp tail fn tail fp tail fn tail fp fp} {dummy inp inn inn inp inp inn inn inp dummy}]]
-wire_row C tail left [list [list xm_b {fn fn tail fp tail fn tail fp tail fn fn} {dummy inn inp inp inn inn inp inp inn dummy}]]
-wire_row C vdd left [list [list xmcl {vdd cmx vdd cmn vdd} {cmx cmx cmx cmx}]]
-wire_row C vdd left [list [list xmcd {vdd cmd vdd} {cmd cmd}]]
+wire_row C tail left [list [list xm_a {fp fp tail fn tail fp fp} {dummy inp inn inn inp dummy}]]
+wire_row C tail left [list [list xm_b {fn fn tail fp tail fn fn} {dummy inn inp inp inn dummy}]]
+wire_row C vdd left [list [list xmcl {vdd cmd vdd cmx vdd cmn vdd} {cmd cmd cmx cmx cmx cmx}]]
 wire_row C vss left [list [list xmcn {cmn vss} {cmn}]]
 wire_row C vss left [list [list xmc {cmd ct cmx} {cmi vcm}]]
 wire_row C vss left [list [list xmct [alternate [expr {$cmtail_fingers + 1}] vss ct] [repeat $cmtail_fingers vbout]]]
