@@ -392,10 +392,10 @@ broken, and their repairs:
        estimate
      - serious
      - The tap replica at 40 uA with twice the area (54.7 to 52.5 uV at full
-       scale). The top sources, the CMFB sinks and their diodes 0.5 um long
-       and the input pair at eight fingers a side, with 1.7 pF Miller
-       capacitors and 14 um CM lead capacitors for the margins: 28.5 uV at
-       101010 at tt (79.8 dB). The goals are still open
+       scale). An amplifier with the top sources, the CMFB sinks and their
+       diodes 0.5 um long and the input pair at eight fingers a side reached
+       79.8 dB drawn, but was taken back for an operating point that failed
+       at a crossed corner. The goals are still open
      - ``noise`` rows ``dynamic_range`` and ``full_scale_snr`` at tt, open in
        ``signoff/pending``, and stretch rows at every corner
    * - CI took 79 minutes on another machine of the same kind

@@ -26,11 +26,11 @@ The table below is the sign-off run `signoff run signoff/dac.toml` that `bash .c
 | Full scale, differential peak to peak | 0.64 to 0.96 V | 0.802 V | 0.722 to 0.889 V | transistors, extracted amplifier | met |
 | Stream error, typical | at most 1% of full scale | 0.12% | | transistors, extracted amplifier | met |
 | Stream error over corners | at most 2% of full scale | 0.12% | 0.17% | transistors, extracted amplifier | met |
-| Supply power after calibration | at most 2.4 mW | 2.03 mW | | transistors, extracted amplifier | met |
-| Start-up from a 1 us supply ramp | at most 5 us | 1.27 us | 1.49 us | transistors, extracted amplifier | met |
-| Full-scale settling to 1% | at most 25 ns | 13.2 ns | 16.8 ns | extracted amplifier | met |
-| Differential loop phase margin | at least 55 deg | 69.4 deg | 62.5 deg | extracted amplifier | met |
-| Common-mode loop phase margin, broken at the outputs | at least 55 deg | 68.7 deg | 64.2 deg | extracted amplifier | met |
+| Supply power after calibration | at most 2.4 mW | 2.02 mW | | transistors, extracted amplifier | met |
+| Start-up from a 1 us supply ramp | at most 5 us | 1.28 us | 1.49 us | transistors, extracted amplifier | met |
+| Full-scale settling to 1% | at most 25 ns | 12.5 ns | 18.0 ns | extracted amplifier | met |
+| Differential loop phase margin | at least 55 deg | 76.3 deg | 71.1 deg | extracted amplifier | met |
+| Common-mode loop phase margin, broken at the outputs | at least 55 deg | 77.1 deg | 73.4 deg | extracted amplifier | met |
 | Model against transistors, 100 settled instants | at most 2% of full scale | 0.14% | tt only | model and transistors, extracted amplifier | met |
 | Controller bench around the model | no failed check | 0 of 35,900 | no corners | RTL and model | met |
 | Reset test in Icarus | no unknown output | 0 | no corners | RTL | met |
@@ -41,12 +41,12 @@ The project's own rows, in the same run:
 
 | Row | Limit | tt | Corners | Status |
 |---|---|---|---|---|
-| Summing-node difference over all 64 codes | at most 2 mV | 0.40 mV | 0.71 mV | met |
+| Summing-node difference over all 64 codes | at most 2 mV | 0.57 mV | 0.99 mV | met |
 | Smaller input device's share of the tail | at least 10% | 49.8% | 49.7% | met |
-| Output distance from either rail, full-scale codes | at least 0.15 V | 0.30 V | 0.24 V | met |
-| Output stage Vds over Vdsat | at least 50 mV | 162 mV | 84 mV | met |
-| Input-pair tail Vds over Vdsat | at least 0 mV | 241 mV | 115 mV | met |
-| Common-mode overshoot, 20 mV on vcm and 10 uA into both summing nodes | at most 25% | 10.8% | 18.4% | met |
+| Output distance from either rail, full-scale codes | at least 0.15 V | 0.29 V | 0.24 V | met |
+| Output stage Vds over Vdsat | at least 50 mV | 158 mV | 78 mV | met |
+| Input-pair tail Vds over Vdsat | at least 0 mV | 207 mV | 76 mV | met |
+| Common-mode overshoot, 20 mV on vcm and 10 uA into both summing nodes | at most 25% | 16.4% | 22.0% | met |
 | Current left in the summing nodes with cal high | at most 0.05% | 0.0001% | 0.0017% | met |
 | Smallest and largest trim step | 0.375 to 0.625% | 0.49 to 0.51% | 0.44 to 0.57% | met |
 | Comparator offset, 5 samples a corner | at most 3.5 mV | 1.02 mV | 1.02 mV | met |
@@ -55,14 +55,14 @@ The project's own rows, in the same run:
 | Tap error with reset released 5 us after the supply ramp | at most 2% | 0.09% | | met |
 | Tap against its branch at code 16, before trim | at most 6% | 0.50 to 0.99% | 1.50% | met |
 | Tap latch hold after the rising clock edge | at most 0.2 ns (the flow's constraint) | 0.120 ns | 0.151 ns | met |
-| Model's fitted tap weights against the transistors' | at most 0.25% of full scale | 0.017% | tt only | met |
+| Model's fitted tap weights against the transistors' | at most 0.25% of full scale | 0.018% | tt only | met |
 | Model's full scale at code 16 from its block runs | 0.64 to 0.96 V | 0.805 V | tt only | met |
 | Controller bench and reset test on the routed netlist | no failed check, no unknown output | 0, 0 | | met |
 | Hold path into the tap latches, slack and required time | at least 0, at least 0.5 ns | | 0.092 ns, 0.55 ns (fast) | met |
-| Dynamic range in 20 Hz to 20 kHz (`.noise` estimate) | at least 100 dB | 79.8 dB | 78.3 dB | open |
-| SNR at full scale in 20 Hz to 20 kHz (`.noise` estimate) | at least 94 dB | 77.9 dB | 76.7 dB | open |
+| Dynamic range in 20 Hz to 20 kHz (`.noise` estimate) | at least 100 dB | 75.4 dB | 73.7 dB | open |
+| SNR at full scale in 20 Hz to 20 kHz (`.noise` estimate) | at least 94 dB | 74.6 dB | 73.1 dB | open |
 
-The noise rows are goals of the project, open in `signoff/pending`. They are estimates from `.noise` on `tia` with the six taps at static codes, because ngspice has no periodic noise analysis and its devices are silent in transient. Flicker noise of the amplifier's top sources, input pair and CMFB sinks sets the mid-scale figure (28.5 uV rms in the band at tt), and the bias reference and the tap replica add to it at the full-scale codes (35.9 uV). The datasheet lists every contributor.
+The noise rows are goals of the project, open in `signoff/pending`. They are estimates from `.noise` on `tia` with the six taps at static codes, because ngspice has no periodic noise analysis and its devices are silent in transient. Flicker noise of the amplifier's top sources, CMFB sinks and input pair sets the mid-scale figure (47.8 uV rms in the band at tt), and the bias reference and the tap replica add to it at the full-scale codes (52.5 uV). The datasheet lists every contributor.
 
 The common-mode margin is read with the loop broken at the outputs, where Rf, Cf and the CM sense all hang, because a break at the CMFB amplifier's input left a second, positive path through Rf and the input pair's tail closed, and that reading was not a Bode margin. `scripts/loop_post.py` computes Tian's return ratio from the probes' voltages and currents and refuses a loop that is positive at low frequency or whose 1 + T circles the origin.
 
@@ -70,9 +70,9 @@ At ff_cold, where one mismatch draw used to stop the simulator, other draws run 
 
 ## The drawn amplifier
 
-`layout/ota.tcl` draws the amplifier with its common-mode feedback from the kit's generators in about 0.024 mm2 (24,269 um2, 163 x 149 um). The input pair is common-centroid in two rows of eight fingers (ABBAABBA over BAABBAAB) with a dummy at each row end, the two halves are mirror images, and the input common-mode sinks are interdigitated. Each 100 kOhm sense resistor is five straight segments in series. `signoff run signoff/ota.toml` passes DRC in the kit's KLayout deck and LVS, and holds one row on the amplifier alone, its open-loop DC gain in `tia` with the taps, the bias and 2 pF: at least 46 dB, which keeps the summing nodes within 2 mV at a 0.4 V differential output. The extracted gain is GAIN_TT dB at tt and GAIN_SSHOT dB at ss_hot, the lowest corner (the same CI run). Extraction adds 1,735 fF of wiring capacitance, most of it the input sinks' gate tracks on vbn.
+`layout/ota.tcl` draws the amplifier with its common-mode feedback from the kit's generators in about 0.024 mm2 (23,651 um2, 163 x 145 um). The input pair is common-centroid in two rows (ABBA over BAAB) with a dummy at each row end, the two halves are mirror images, and the input common-mode sinks are interdigitated. Each 100 kOhm sense resistor is five straight segments in series. `signoff run signoff/ota.toml` passes DRC in the kit's KLayout deck and LVS, and holds one row on the amplifier alone, its open-loop DC gain in `tia` with the taps, the bias and 2 pF: at least 46 dB, which keeps the summing nodes within 2 mV at a 0.4 V differential output. The extracted gain is 56.4 dB at tt and 51.9 dB at ss_hot, the lowest corner (the same CI run). Extraction adds about 1.7 pF of wiring capacitance, most of it the input sinks' gate tracks on vbn.
 
-The sense resistors' and lead capacitors' outer ends are ports of the cell (senp, senn), joined to the outputs in `tia` together with Rf and Cf, so that the loop bench opens the common-mode loop at the outputs. The output loads have their own bias line (vbload), because through their gate-drain capacitance the outputs would otherwise reach the folding sinks on vbout. For flicker noise in the audio band, the top sources, the CMFB folding sinks and their diodes are 0.5 um long and the input pair has eight 14 um fingers a side. The Miller capacitors went to 1.7 pF and the CM lead capacitors to 14 um a side to hold the margins.
+The sense resistors' and lead capacitors' outer ends are ports of the cell (senp, senn), joined to the outputs in `tia` together with Rf and Cf, so that the loop bench opens the common-mode loop at the outputs. The output loads have their own bias line (vbload), because through their gate-drain capacitance the outputs would otherwise reach the folding sinks on vbout.
 
 Magic extracts every drawn finger as a device of its own, 383 of them where the schematic has 28 instances with m. On that netlist one `calibrate` at tt took 8.95 CPU-minutes, 1.6 times the 5.60 of the schematic, before the amplifier was resized. The layout script therefore extracts the cell itself, and `layout/merge_fingers.py` joins equal fingers in parallel into one device with m (30 MOS), keeping every capacitor and the sum of the junction areas. It also sorts the netlist, because Magic's order changes from one extraction to the next and the simulator's results move with it. The cell's `extracted` key names that netlist, and the sign-off holds it to LVS against the schematic. The loop margins on the two netlists agreed within 0.1 degree at tt. With the merged netlist, one `calibrate` at tt takes 4.71 CPU-minutes against 4.66 on the schematic (`signoff sim signoff/dac.toml calibrate --corner tt --samples 0`, with and without `--schematic`).
 

@@ -54,17 +54,17 @@ Every figure names its view and the run that made it. "Extracted amplifier" mean
 | Calibration done and first valid output | at most 100 cycles | 62.8 | 62.8 | transistors with the logic, extracted amplifier | `calibrate` |
 | Full scale, differential peak to peak | 0.64 to 0.96 V | 0.802 V | 0.722 to 0.889 V | transistors, extracted amplifier | `stream` |
 | Stream error against the ideal FIR, settled | at most 1% (tt), 2% | 0.12% | 0.17% (ss_cold) | transistors, extracted amplifier | `stream` |
-| Supply power of the core after calibration | at most 2.4 mW | 2.03 mW | | transistors, extracted amplifier | `stream` |
-| Full-scale settling to 1% | at most 25 ns | 13.2 ns | 16.8 ns (ss_hot) | extracted amplifier | `settle` |
-| Differential loop phase margin | at least 55 deg | 69.4 deg | 62.5 deg (ff_cold) | extracted amplifier | `loop` |
-| Common-mode loop phase margin, broken at the outputs | at least 55 deg | 68.7 deg | 64.2 deg (ff_cold) | extracted amplifier | `loop` |
-| Common-mode overshoot, 20 mV on vcm and 10 uA into the summing nodes | at most 25% | 10.8% | 18.4% (ff_cold) | extracted amplifier | `cm_step` |
-| Start-up from a 1 us supply ramp | at most 5 us | 1.27 us | 1.49 us (ss_hot) | transistors, extracted amplifier | `startup` |
-| Noise in 20 Hz to 20 kHz, dynamic range | at least 100 dB (goal, open) | 79.8 dB | 78.3 dB (ss_hot) | `.noise` at static codes, extracted amplifier | `noise` |
-| Noise in 20 Hz to 20 kHz, SNR at full scale | at least 94 dB (goal, open) | 77.9 dB | 76.7 dB (ss_hot) | `.noise` at static codes, extracted amplifier | `noise` |
+| Supply power of the core after calibration | at most 2.4 mW | 2.02 mW | | transistors, extracted amplifier | `stream` |
+| Full-scale settling to 1% | at most 25 ns | 12.5 ns | 18.0 ns (ss_cold) | extracted amplifier | `settle` |
+| Differential loop phase margin | at least 55 deg | 76.3 deg | 71.1 deg (ff_cold) | extracted amplifier | `loop` |
+| Common-mode loop phase margin, broken at the outputs | at least 55 deg | 77.1 deg | 73.4 deg (ff_cold) | extracted amplifier | `loop` |
+| Common-mode overshoot, 20 mV on vcm and 10 uA into the summing nodes | at most 25% | 16.4% | 22.0% (ff_cold) | extracted amplifier | `cm_step` |
+| Start-up from a 1 us supply ramp | at most 5 us | 1.28 us | 1.49 us (ss_hot) | transistors, extracted amplifier | `startup` |
+| Noise in 20 Hz to 20 kHz, dynamic range | at least 100 dB (goal, open) | 75.4 dB | 73.7 dB (ss_hot) | `.noise` at static codes, extracted amplifier | `noise` |
+| Noise in 20 Hz to 20 kHz, SNR at full scale | at least 94 dB (goal, open) | 74.6 dB | 73.1 dB (ss_hot) | `.noise` at static codes, extracted amplifier | `noise` |
 | Model against transistors, settled, 100 cycles | at most 2% of full scale | 0.14% | tt only | model and transistors, extracted amplifier | `model` |
-| Model's fitted tap weights against the transistors' | at most 0.25% of full scale | 0.017% | tt only | model and transistors, extracted amplifier | `model` |
-| Model against transistors, whole waveform | | 1.51% | tt only | model and transistors, extracted amplifier | `model` |
+| Model's fitted tap weights against the transistors' | at most 0.25% of full scale | 0.018% | tt only | model and transistors, extracted amplifier | `model` |
+| Model against transistors, whole waveform | | 1.30% | tt only | model and transistors, extracted amplifier | `model` |
 | Model's full scale at code 16 from its block runs | 0.64 to 0.96 V | 0.805 V | tt only | model on the block runs | `model_blocks` |
 | Controller bench around the model, failed checks | 0 | 0 of 35,900 | no corners | RTL and model | `logic` |
 | Unknown outputs in the reset test | 0 | 0 | no corners | RTL | `logic` |
@@ -77,7 +77,7 @@ Every figure names its view and the run that made it. "Extracted amplifier" mean
 | Tap against its branch at code 16, 5 samples a corner | at most 6% | 0.50 to 0.99% | 1.50% (ss_cold) | schematic, taps into `tia` and `calpath` | `untrimmed` |
 | Comparator offset, 5 samples a corner | at most 3.5 mV | 1.02 mV | 1.02 mV | schematic | `comparator_offset` |
 
-The model's row compares the model with the transistors at the 100 settled instants of the stream, 1 ns before each falling edge, after the same calibration. The model takes its tap currents at the codes that calibration left (15 on every tap at tt), its transimpedance, step response and offset from block runs at the same corner. Over the whole waveform it differs by up to 1.51% of full scale shortly after an edge, where the transistors' switching glitch is not in the model. The fitted weights compare the six tap weights and an offset fitted by least squares to the same 100 instants on each side, which sees a wrong tap that the settled error alone would pass (an open tap 0 gives 1.75% there and 3.29% on the fitted weights). The model and the Python measurement give the same notch from the model's weights (120 dB at tt without mismatch, the measurement's floor of one part in a million, and 63.5 dB both at ss_hot in `signoff sim signoff/dac.toml model --corner ss_hot`). The bench reports its own CPU time, 1227 CPU-seconds at tt in a sign-off run on a loaded machine (its block decks now drive the real amplifier and calibration path).
+The model's row compares the model with the transistors at the 100 settled instants of the stream, 1 ns before each falling edge, after the same calibration. The model takes its tap currents at the codes that calibration left (15 on every tap at tt), its transimpedance, step response and offset from block runs at the same corner. Over the whole waveform it differs by up to 1.30% of full scale shortly after an edge, where the transistors' switching glitch is not in the model. The fitted weights compare the six tap weights and an offset fitted by least squares to the same 100 instants on each side, which sees a wrong tap that the settled error alone would pass (an open tap 0 gives 1.75% there and 3.29% on the fitted weights). The model and the Python measurement give the same notch from the model's weights (120 dB at tt without mismatch, the measurement's floor of one part in a million, and 63.5 dB both at ss_hot in `signoff sim signoff/dac.toml model --corner ss_hot`). The bench reports its own CPU time, 1249 CPU-seconds at tt in a sign-off run on a loaded machine (its block decks now drive the real amplifier and calibration path).
 
 The design review rows (summing-node split, headroom, saturation margins, cal isolation, trim steps, trim range use, pair agreement and the tap error after a supply ramp) are in the README with their figures.
 
@@ -90,7 +90,7 @@ Before trim each tap sits at code 16. The `untrimmed` bench holds the six taps a
 | tt | 0.28 to 0.61% | 0.50 to 0.99% | 57.6 to 80.5 dB | 0.17 to 0.53% | 59.5 to 73.3 dB |
 | ss_cold | 0.28 to 0.65% | 0.41 to 1.50% | 57.4 to 88.3 dB | 0.31 to 0.93% | 53.8 to 66.2 dB |
 | ss_hot | 0.28 to 0.57% | 0.34 to 1.16% | 57.4 to 75.7 dB | 0.38 to 0.46% | 55.2 to 61.4 dB |
-| ff_cold | 0.27 to 0.65% | 0.73 to 1.29% | 58.0 to 100.9 dB | 0.26 to 0.60% | 57.6 to 87.8 dB |
+| ff_cold | 0.27 to 0.65% | 0.73 to 1.29% | 58.0 to 100.9 dB | 0.26 to 0.61% | 57.6 to 87.8 dB |
 
 The figures at code 16 are from the schematic (`untrimmed`), the trimmed ones from the whole circuit with the extracted amplifier (`calibrate`). The notch at code 16 uses the six tap currents in the same FIR equation as the trimmed notch. The two benches are different netlists, so their mismatch draws are not the same devices' draws, and the comparison holds between the ranges, not sample by sample.
 
@@ -140,16 +140,16 @@ Both goals are open (`signoff/pending`). The spectrum falls as 1/f across the ba
 | Output stage | 0.1 | 0.1 |
 | Total | 47.8 | 52.6 |
 
-At mid-scale the bias lines move both summing nodes alike and cancel. At the full-scale codes every tap copies the bias replica's noise into one side. The replica runs at 40 uA with twice the area it had, which halved its share. A resized amplifier (longer top sources and CMFB sinks, twice the input pair's fingers) reached 79.8 dB on its schematic with its margins kept. With a noiseless amplifier the sinks, taps and Rf alone would give 89.5 dB.
+At mid-scale the bias lines move both summing nodes alike and cancel. At the full-scale codes every tap copies the bias replica's noise into one side. The replica runs at 40 uA with twice the area it had, which halved its share. A resized amplifier (longer top sources and CMFB sinks, twice the input pair's fingers, larger Miller and lead capacitors) was drawn and reached 79.8 dB with every amplifier row met, but it is not in this release, because with it the operating point of `tap_cal` failed at the crossed corner ff_hot. With a noiseless amplifier the sinks, taps and Rf alone would give 89.5 dB.
 
 ## Power
 
 | Part | Power at tt | Source |
 |---|---|---|
-| Core: bias, taps, amplifier, interface buffers | 2.03 mW | transistors, extracted amplifier (`stream`, supply current after calibration) |
+| Core: bias, taps, amplifier, interface buffers | 2.02 mW | transistors, extracted amplifier (`stream`, supply current after calibration) |
 | Reference current | 12 uW | 10 uA at 1.2 V, drawn from its own supply |
 | Logic | 91 uW | the flow's power report at the typical corner (1.2 V, 25 C) after calibration, din with half a transition a clock |
-| All | 2.13 mW | |
+| All | 2.12 mW | |
 
 The comparator and the reference branches are off after calibration. The logic's figure counts the clock tree and its 61 flip-flops, which toggle every clock.
 
@@ -157,16 +157,16 @@ The comparator and the reference branches are off after calibration. The logic's
 
 | Block | Area | Source |
 |---|---|---|
-| Amplifier (`ota`) | 24,269 um2 (163 x 149 um) | drawn layout |
-| Feedback resistors and capacitors (`tia` without `ota`) | 570 um2 | estimate |
-| Bias | 22,200 um2 | estimate |
-| Taps (all six) | 41,000 um2 | estimate |
-| Calibration path | 19,200 um2 | estimate |
+| Amplifier (`ota`) | 23,651 um2 (163 x 145 um) | drawn layout |
+| Feedback resistors and capacitors (`tia` without `ota`) | 600 um2 | estimate |
+| Bias | 23,400 um2 | estimate |
+| Taps (all six) | 43,100 um2 | estimate |
+| Calibration path | 20,200 um2 | estimate |
 | Comparator | 700 um2 | estimate |
-| Analog core | 108,000 um2 | layout and estimates |
+| Analog core | 111,700 um2 | layout and estimates |
 | Logic | 13,100 um2 | the flow's core area (6,200 um2 of cells) |
 
-The estimates are each block's device area times the ratio that the drawn amplifier shows between its layout and its device area (2.67). A MOS device counts its gate with 0.3 um on every side for the contacts and the diffusion, resistors and capacitors their drawn size. `make area` (`scripts/device_area.py`) prints the table from the netlists. The bias is large for its current because of the 40 x 40 um capacitor on vr and the tap replica of 80 long units, and the calibration path because its reference branches are long NMOS devices.
+The estimates are each block's device area times the ratio that the drawn amplifier shows between its layout and its device area (2.81). A MOS device counts its gate with 0.3 um on every side for the contacts and the diffusion, resistors and capacitors their drawn size. `make area` (`scripts/device_area.py`) prints the table from the netlists. The bias is large for its current because of the 40 x 40 um capacitor on vr and the tap replica of 80 long units, and the calibration path because its reference branches are long NMOS devices.
 
 ## Plots
 

@@ -120,6 +120,6 @@ The rows `dynamic_range` (100 dB) and `full_scale_snr` (94 dB) are open. Three a
 
 - **Attempt 1, the tap bias replica (kept).** The bias lines added 27 uV at the full-scale codes. The replica went from 40 to 80 units (40 uA) with its resistor halved, so the cascode drop is unchanged. The full-scale noise fell from 54.7 to 52.5 uV at tt (SNR 74.3 to 74.6 dB). Start-up became faster (1.49 us worst, at ss_hot), and tap_ratio, untrimmed and trim_sweep moved by less than 0.01%. The NMOS reference's 15.2 uV remains at the full-scale codes. A low-pass in the tap gate line with its pole below the band was not tried, because a 20 Hz pole is an 8 ms time constant against the 5 us start-up row, and it would need a bypass switched by the logic.
 - **Attempt 2, the amplifier's flicker noise (schematic, scratch copy).** At 101010 the top sources give 23.5 uV each, the input pair 16.5 and the CMFB sinks 15.4, of 47.8 uV. Top sources and CMFB sinks at twice the width and length gave 35.1 uV (78.0 dB) but left 57.6 degrees of common-mode margin at tt, too thin for the extracted cell. An input pair of one 28 um finger a side raised the tail by 0.1 V at ss_hot and took it 22 mV out of saturation, where eight 14 um fingers lowered it by 40 mV.
-- **Attempt 3, the amplifier resized within its margins (kept, drawn).** The top sources, the CMFB sinks and their diodes at l=0.5u, and the input pair at eight 14 um fingers a side gave 28.5 uV (79.8 dB) on the schematic. Drawn and extracted, with the two compensation changes below, it gives 28.5 uV at 101010 at tt (79.8 dB) and 34.3 uV at ss_hot (78.3 dB). The leading devices are now the top sources and the input pair (11.3 uV each) and the CMFB sinks (8.9 uV each). Four times the area gave 18.7 uV (83.3 dB) on the schematic but 50 degrees of common-mode margin. With a noiseless amplifier the sinks, taps and Rf alone give 9.5 uV (89.5 dB), so 100 dB is out of reach by sizing the amplifier alone.
+- **Attempt 3, the amplifier resized within its margins (drawn, not kept).** The top sources, the CMFB sinks and their diodes at l=0.5u, and the input pair at eight 14 um fingers a side gave 28.5 uV (79.8 dB) on the schematic. Drawn and extracted, with the two compensation changes below, it gave 28.5 uV at 101010 at tt (79.8 dB, 77.9 dB at full scale) and 34.3 uV at ss_hot (78.3 dB), and every locked and own row of `signoff/dac.toml` was met. The leading devices were then the top sources and the input pair (11.3 uV each) and the CMFB sinks (8.9 uV each). It was taken back, because with it the operating point of `tap_cal` failed at the crossed corner ff_hot (1.32 V, 105 C): dynamic and true gmin stepping and source stepping all failed, and more gmin or source steps, a larger iteration limit and 1 TOhm shunts on every node did not help. The tree keeps the amplifier of the landing. Four times the area gave 18.7 uV (83.3 dB) on the schematic but 50 degrees of common-mode margin. With a noiseless amplifier the sinks, taps and Rf alone give 9.5 uV (89.5 dB), so 100 dB is out of reach by sizing the amplifier alone.
 - **The longer top sources made the common mode overshoot.** With the top sources and their diode at 0.5 um, the outputs overshot a 20 mV step on vcm by 35% at ff_cold and 26% at tt, because the CMFB's fast path through cmd is slower. A shorter top source (0.4 um) or narrower top sources helped little. Fix: CM lead capacitors of 14 um a side and 1.7 pF Miller capacitors, which gave 18.4% at ff_cold (`cm_step`, extracted amplifier).
 - **The wider input pair cost differential margin.** At eight fingers a side the pair's gm raised the crossover, and the phase margin at ff_cold fell from 71.1 to 59.2 degrees. Fix: 1.7 pF Miller capacitors, which gave 62.5 degrees, with settling at most 19.5 ns (ff_hot_wcs). A 1.8 pF capacitor no longer fitted beside the nulling resistor and shorted zp to cms in the layout.
