@@ -90,7 +90,7 @@ The locked corners move the devices, the passives and the supply together. `sign
 | sf_cold, sf_hot | sf | 1.08 V, 1.32 V | -40 C, 105 C | typical | slow NMOS sinks and branches against fast PMOS taps |
 | fs_cold, fs_hot | fs | 1.08 V, 1.32 V | -40 C, 105 C | typical | the reverse |
 
-Every short bench ran once at every crossed corner on this design (`signoff sim signoff/crossed.toml` with all nine benches, `--corner` with the seven corners and `--samples 0`, 30 CPU-minutes). Every figure meets its row. One case failed on the way. With the resized amplifier, the summing nodes split by 2.15 mV at ff_hot_wcs, because the PMOS cascodes of the folded cascode had only 0.10 V across them there and the DC gain fell to 46 dB. The top sources had 85 mV of margin that the cascodes lacked, so the device of the cascode bias that stands for the top sources is now 1.5 um wide instead of 1 um, and the split is 1.48 mV. The worst crossed corner of each figure:
+Every short bench ran once at every crossed corner on this design (`signoff sim signoff/crossed.toml` with all nine benches, `--corner` with the seven corners and `--samples 0`, 30 CPU-minutes). Every figure meets its row. One case failed on the way. With the resized amplifier, the summing nodes split by 2.15 mV at ff_hot_wcs, because the PMOS cascodes of the folded cascode had only 0.10 V across them there and the DC gain fell to 46 dB. The top sources had 85 mV of margin that the cascodes lacked, so the device of the cascode bias that stands for the top sources is now 1.5 um wide instead of 1 um, and the split is 1.48 mV. The worst crossed corner of each figure, from the rows of the last CI run where `signoff/crossed.toml` holds them (settling, both margins, the cal isolation, the tap's systematic error, the comparator's offset, the summing-node split and the tail margin) and from that all-bench run for the others, which came before the benches were loaded with their next stage:
 
 | Figure | Limit | Worst crossed corner | Worst locked corner |
 |---|---|---|---|
@@ -99,14 +99,14 @@ Every short bench ran once at every crossed corner on this design (`signoff sim 
 | Output from either rail | at least 0.15 V | 0.250 V, sf_cold | 0.241 V, ss_cold |
 | Output stage Vds over Vdsat | at least 50 mV | 82.6 mV, ff_hot_wcs | 78.1 mV, ss_hot |
 | Input-pair tail Vds over Vdsat | at least 0 mV | 72.0 mV, ss_cold_bcs | 76.1 mV, ss_hot |
-| Tap against its branch at code 16 | at most 3% | 0.65%, ff_hot | |
-| Current left with cal high | at most 0.05% | 0.0027%, ff_hot | 0.0017%, ss_hot |
+| Tap against its branch at code 16 | at most 3% | 0.60%, ff_hot | |
+| Current left with cal high | at most 0.05% | 0.0026%, ff_hot | 0.0017%, ss_hot |
 | Trim steps | 0.375 to 0.625% | 0.462 to 0.527% | 0.439 to 0.567% |
-| Comparator offset, nominal | | 0.98 mV, ff_hot | |
-| Full-scale settling, extracted amplifier | at most 25 ns | 17.6 ns, ff_hot_wcs | 18.4 ns, ss_cold |
-| Differential phase margin, extracted amplifier | at least 55 deg | 67.8 deg, ff_hot | 71.7 deg, ff_cold |
-| Common-mode phase margin, extracted amplifier | at least 55 deg | 66.7 deg, ss_cold_bcs | 69.5 deg, ff_cold |
-| Start-up | at most 5 us | 2.06 us, sf_hot | 2.21 us, ss_hot |
+| Comparator offset, 5 samples | at most 3.5 mV | 2.02 mV, ff_hot | 1.02 mV, ss_hot |
+| Full-scale settling, extracted amplifier | at most 25 ns | 17.9 ns, ff_hot_wcs | 18.0 ns, ss_cold |
+| Differential phase margin, extracted amplifier | at least 55 deg | 67.1 deg, ff_hot | 71.1 deg, ff_cold |
+| Common-mode phase margin at the outputs, extracted amplifier | at least 55 deg | 69.8 deg, ss_cold_bcs | 73.4 deg, ff_cold |
+| Start-up | at most 5 us | 2.06 us, sf_hot | 1.49 us, ss_hot |
 
 The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the sf and fs corners, and each other row at its worst crossed corner, with the comparator's offset over 5 samples at ff_hot. It takes about 13 CPU-minutes. The comparator's nominal offset at the hot, high-supply corners comes from the testbench's unequal source impedances on its two inputs (20 kOhm against 5 kOhm with 4 pF). With equal impedances it drops to 0.04 mV.
 
