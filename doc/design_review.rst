@@ -406,4 +406,6 @@ broken, and their repairs:
        XSPICE bridges had dropped it to 1 (30% less CPU a run). The model's
        planted fault is a bias slip aimed at ``model_blocks``, a short model
        bench at code 16, in place of the whole ``model`` bench
-     - the sign-off's total CPU time before and after, side by side (README)
+     - the sign-off's total CPU time side by side: 298 CPU-minutes before,
+       241 after (19% less, short of the aim of a third, because the benches
+       that now drive the real next stage cost more); open

@@ -140,7 +140,9 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 
 ## CI
 
-`bash .ci/run` in a clean clone with an empty HOME took 38 minutes on 8 cores (2289 s), with the verdict SIGNOFF PASS on all three configurations: under 2 minutes for the crossed corners (106 s of rows), 36 minutes for `signoff/dac.toml` (1599 s of rows, then 531 s for the three planted faults) and under a minute for the drawn amplifier. Most of the rows' time is the 24 `calibrate` runs, 280 to 340 s each with eight running side by side. The planted fault on the trim buses reruns the `model` bench once after the rows, which is most of the faults' 9 minutes. The wall time follows the machine's speed. One `calibrate` at tt alone takes 4.7 CPU-minutes with the merged extraction of the amplifier and 4.7 on its schematic (282 s against 280 s). The `model` bench took 663 CPU-seconds at tt in that run (two simulators side by side), and the flow 250 s of wall time on two threads.
+`bash .ci/run` in a clean clone with an empty HOME took 33 minutes on 8 cores (1981 s), with SIGNOFF PASS on the crossed corners and the drawn amplifier and SIGNOFF OPEN on `signoff/dac.toml`, whose only failed rows are the two noise goals listed in `signoff/pending`. CI prints each sign-off's wall and CPU time. `signoff/dac.toml` took 1726 s of wall time and 11,600 CPU-seconds (193 CPU-minutes, user and system together, the rows and the three planted faults), the crossed corners 171 s and 900 CPU-seconds, the drawn amplifier 23 s and 75 CPU-seconds.
+
+The whole-circuit runs keep ngspice's trtol at 7 (`set xtrtol=7` in the configuration's start-up lines), where the logic's XSPICE bridges would drop it to 1 for the whole circuit. That takes 30% off each `calibrate`, `stream` and `model` run, and the settled outputs of `calibrate` moved by less than 1 uV. The model's planted fault reruns the short `model_blocks` bench instead of the whole `model` bench. Measured side by side on one machine, `signoff run signoff/dac.toml` of the tree before these repairs took 298 CPU-minutes and this tree's 241 (both runs at once, with a third job beside them, so both figures are above the 193 of the CI run alone), 19% less. That is short of the aim of a third, because the benches that now drive the real amplifier and calibration path cost more: `tap_hold` runs its ten bisection steps, `trim_sweep` its 32 operating points and `untrimmed` its 20 samples each with `tia` in the circuit, and the model's calibration deck drives the real calibration path. Those benches and the CI time stay open.
 
 ## Running it
 
