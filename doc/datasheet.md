@@ -77,7 +77,7 @@ Every figure names its view and the run that made it. "Extracted amplifier" mean
 | Tap against its branch at code 16, 5 samples a corner | at most 6% | 0.50 to 0.99% | 1.50% (ss_cold) | schematic, taps into `tia` and `calpath` | `untrimmed` |
 | Comparator offset, 5 samples a corner | at most 3.5 mV | 1.02 mV | 1.02 mV | schematic | `comparator_offset` |
 
-The model's row compares the model with the transistors at the 100 settled instants of the stream, 1 ns before each falling edge, after the same calibration. The model takes its tap currents at the codes that calibration left (15 on every tap at tt), its transimpedance, step response and offset from block runs at the same corner. Over the whole waveform it differs by up to 1.30% of full scale shortly after an edge, where the transistors' switching glitch is not in the model. The fitted weights compare the six tap weights and an offset fitted by least squares to the same 100 instants on each side, which sees a wrong tap that the settled error alone would pass (an open tap 0 gives 1.75% there and 3.29% on the fitted weights). The model and the Python measurement give the same notch from the model's weights (120 dB at tt without mismatch, the measurement's floor of one part in a million, and 63.5 dB both at ss_hot in `signoff sim signoff/dac.toml model --corner ss_hot`). The bench reports its own CPU time, 1249 CPU-seconds at tt in a sign-off run on a loaded machine (its block decks now drive the real amplifier and calibration path).
+The model's row compares the model with the transistors at the 100 settled instants of the stream, 1 ns before each falling edge, after the same calibration. The model takes its tap currents at the codes that calibration left (15 on every tap at tt), its transimpedance, step response and offset from block runs at the same corner. Over the whole waveform it differs by up to 1.30% of full scale shortly after an edge, where the transistors' switching glitch is not in the model. The fitted weights compare the six tap weights and an offset fitted by least squares to the same 100 instants on each side, which sees a wrong tap that the settled error alone would pass (an open tap 0 gives 1.75% there and 3.29% on the fitted weights). The model and the Python measurement give the same notch from the model's weights (120 dB at tt without mismatch, the measurement's floor of one part in a million, and 63.5 dB both at ss_hot in `signoff sim signoff/dac.toml model --corner ss_hot`). The bench reports its own CPU time, 1008 CPU-seconds at tt in the CI run (its block decks now drive the real amplifier and calibration path).
 
 The design review rows (summing-node split, headroom, saturation margins, cal isolation, trim steps, trim range use, pair agreement and the tap error after a supply ramp) are in the README with their figures.
 
