@@ -3,6 +3,7 @@
 * change on the clock's rising edges.
 
 .include circuits/dac.sp
+.include circuits/dac_audio.sp
 .include circuits/wires.sp
 .include circuits/tia.sp
 
@@ -91,11 +92,18 @@ rtrim28 trim28_s trim28 2k
 rtrim29 trim29_s trim29 2k
 adone [done_l] [done] static_bridge
 
+* audio mode; wide is a static pin set before reset release
+rwide wide 0 2k
+
 xdut vdd 0 iref clk d0 d1 d2 d3 d4 d5 cal0 cal1 cal2 cal3 cal4 cal5 ref0 ref1 ref2 int_rst cmp_en
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14
 + trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29
-+ cmp outp outn dac
++ cmp outp outn wide aoutp aoutn dac_audio
 
-* next stage
+* next stage: the reconstruction stage inside dac_audio, 2 pF on the amplifier's
+* outputs, and the pins' load
 cloadp outp 0 2p
 cloadn outn 0 2p
+rpins aoutp aoutn 10k
+cpinp aoutp 0 20p
+cpinn aoutn 0 20p
