@@ -14,6 +14,9 @@ vcmstep vcm vcmb pwl(0 0 200n 0 200.5n 20m 700n 20m 700.5n 0)
 xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbload vbn vbnc vcm tia
 cloadp outp 0 2p
 cloadn outn 0 2p
+
+* next stage
+.include benches/stage_load.inc
 xwires 0 clk clkt d0 d1 d2 d3 d4 d5 cal cal cal cal cal cal 0 0
 + sump sumn vr vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp wires
 

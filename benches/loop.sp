@@ -13,6 +13,9 @@ xtia vdd 0 sump sumn outp outn fbp fbn cm cm vbtail vbcasp vbcasn vbout vbload v
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* next stage
+.include benches/stage_load.inc
+
 * wire loads of dac; cal and the comparator lines are static here
 xwires 0 clk clkt d0 d1 d2 d3 d4 d5 cal cal cal cal cal cal 0 0
 + sump sumn vr vr vcm vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp wires

@@ -11,6 +11,9 @@ xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbload
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* next stage
+.include benches/stage_load.inc
+
 * bits, set by the control block
 vd0 d0s 0 0
 vd1 d1s 0 0

@@ -12,6 +12,9 @@ xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbload
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* next stage
+.include benches/stage_load.inc
+
 * tap clock, 20 MHz through a kit buffer, falling at 25 ns and every 50 ns after
 vclk clkg 0 pulse(0 {vdd} 0 150p 150p 24.85n 50n)
 rclk clkg clka 1k

@@ -1,6 +1,7 @@
 * captap start-up: supply and reference ramped from zero in 1 us
 
 .include circuits/dac.sp
+.include circuits/dac_audio.sp
 .include circuits/wires.sp
 .include circuits/tia.sp
 
@@ -27,40 +28,45 @@ rint_rst int_rst vdd 2k
 rcmp_en cmp_en 0 2k
 rtrim_high trim_high vdd 2k
 rtrim_low trim_low 0 2k
+rwide wide 0 2k
 
 xdut vdd 0 iref clk d0 d1 d2 d3 d4 d5 cal cal cal cal cal cal ref ref ref int_rst cmp_en
 + trim_low trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_low trim_high
 + trim_low trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_low trim_high
 + trim_low trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_low trim_high
-+ cmp outp outn dac
++ cmp outp outn wide aoutp aoutn dac_audio
 
 cloadp outp 0 2p
 cloadn outn 0 2p
+rpins aoutp aoutn 10k
+cpinp aoutp 0 20p
+cpinn aoutn 0 20p
 ccmp cmp 0 5f
 
 .control
-save v(vdd) v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn)
-+ v(xdut.vbnc) v(xdut.vbtail) v(xdut.vbcasp) v(xdut.vbcasn) v(xdut.vbout) v(xdut.vbload) v(xdut.vbcmp)
-+ v(xdut.vr) v(xdut.vcm)
+save v(vdd) v(outp) v(outn) v(aoutp) v(aoutn) v(xdut.xdac.sump) v(xdut.xdac.sumn) v(xdut.xdac.vbp) v(xdut.xdac.vbpc) v(xdut.xdac.vbn)
++ v(xdut.xdac.vbnc) v(xdut.xdac.vbtail) v(xdut.xdac.vbcasp) v(xdut.xdac.vbcasn) v(xdut.xdac.vbout) v(xdut.xdac.vbload) v(xdut.xdac.vbcmp)
++ v(xdut.xdac.vr) v(xdut.xdac.vcm)
 tran 1n 10u 0 2n uic
 
 let supply = v(vdd)
-let vbp = v(xdut.vbp)
-let vbpc = v(xdut.vbpc)
-let vbn = v(xdut.vbn)
-let vbnc = v(xdut.vbnc)
-let vbtail = v(xdut.vbtail)
-let vbcasp = v(xdut.vbcasp)
-let vbcasn = v(xdut.vbcasn)
-let vbout = v(xdut.vbout)
-let vbload = v(xdut.vbload)
-let vbcmp = v(xdut.vbcmp)
-let vr = v(xdut.vr)
-let vcm = v(xdut.vcm)
+let vbp = v(xdut.xdac.vbp)
+let vbpc = v(xdut.xdac.vbpc)
+let vbn = v(xdut.xdac.vbn)
+let vbnc = v(xdut.xdac.vbnc)
+let vbtail = v(xdut.xdac.vbtail)
+let vbcasp = v(xdut.xdac.vbcasp)
+let vbcasn = v(xdut.xdac.vbcasn)
+let vbout = v(xdut.xdac.vbout)
+let vbload = v(xdut.xdac.vbload)
+let vbcmp = v(xdut.xdac.vbcmp)
+let vr = v(xdut.xdac.vr)
+let vcm = v(xdut.xdac.vcm)
 let outcm = (v(outp) + v(outn)) / 2
-let sumcm = (v(xdut.sump) + v(xdut.sumn)) / 2
+let stagecm = (v(aoutp) + v(aoutn)) / 2
+let sumcm = (v(xdut.xdac.sump) + v(xdut.xdac.sumn)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat supply vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm outcm sumcm
+wrdata startup.dat supply vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm outcm stagecm sumcm
 .endc
 .end

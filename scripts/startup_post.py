@@ -14,7 +14,7 @@ from waveforms import MeasurementError, crossings, last_exit, read_table, signof
 
 PMOS_GATES = ["vbp", "vbpc", "vbtail", "vbcasp", "vbcmp"]
 NMOS_GATES = ["vbn", "vbnc", "vbcasn", "vbout", "vbload"]
-LINES = PMOS_GATES + NMOS_GATES + ["vr", "vcm", "outcm", "sumcm"]
+LINES = PMOS_GATES + NMOS_GATES + ["vr", "vcm", "outcm", "stagecm", "sumcm"]
 BAND = 0.01
 FINAL_WINDOW = 200e-9
 # a line counts as settled only if it moves less than half its band over this last stretch
@@ -56,7 +56,8 @@ def check_levels(table):
             misses.append(f"{name} ends at {level:.3f} V, within {above_ground} V of ground")
         if level > supply - below_supply:
             misses.append(f"{name} ends at {level:.3f} V, within {below_supply} V of the supply")
-    for name, reference, window in [("outcm", "vcm", OUTPUT_WINDOW), ("sumcm", "vr", SUMMING_WINDOW)]:
+    for name, reference, window in [("outcm", "vcm", OUTPUT_WINDOW), ("stagecm", "vcm", OUTPUT_WINDOW),
+                                    ("sumcm", "vr", SUMMING_WINDOW)]:
         offset = final_level(table, name) - final_level(table, reference)
         if abs(offset) > window:
             misses.append(f"{name} ends {1e3 * offset:.1f} mV from {reference}")

@@ -9,7 +9,7 @@ from waveforms import MeasurementError
 # final levels of a tt run
 LEVELS = {"vbp": 0.715, "vbpc": 0.468, "vbn": 0.299, "vbnc": 0.432, "vbtail": 0.717, "vbcasp": 0.336,
           "vbcasn": 0.538, "vbout": 0.307, "vbload": 0.31, "vbcmp": 0.738, "vr": 0.4, "vcm": 0.5,
-          "outcm": 0.5, "sumcm": 0.4}
+          "outcm": 0.5, "stagecm": 0.5, "sumcm": 0.4}
 PMOS_GATES = ["vbp", "vbpc", "vbtail", "vbcasp", "vbcmp"]
 NMOS_GATES = ["vbn", "vbnc", "vbcasn", "vbout", "vbload"]
 
@@ -30,7 +30,7 @@ def healthy(tau=0.3e-6):
 def dead_bias():
     """PMOS gates and the output common mode on the supply, NMOS gates at 0 V."""
     table = healthy()
-    for name in PMOS_GATES + ["outcm"]:
+    for name in PMOS_GATES + ["outcm", "stagecm"]:
         table[name] = table["supply"].copy()
     for name in NMOS_GATES:
         table[name] = np.zeros_like(table["time"])
