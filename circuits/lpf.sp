@@ -62,19 +62,30 @@ xmt tail vbtail vdd vdd sg13_lv_pmos w=6u l=1u m=4
 xm1 dn gp tail tail sg13_lv_pmos w=20u l=2u m=6
 xm2 dp gn tail tail sg13_lv_pmos w=20u l=2u m=6
 
-* first stage loads (10 uA), long for flicker noise, gates from the CMFB
-xmln dn cn vss vss sg13_lv_nmos w=2u l=8u m=4
-xmlp dp cn vss vss sg13_lv_nmos w=2u l=8u m=4
+* first stage loads (10 uA), gates from the CMFB, cascoded
+* The kit's NMOS keeps only a few volts of Early voltage at 0.15 to 0.3 V of
+* Vds, even at l=8u, so an uncascoded load held the first stage near 37 dB.
+* Loads wide for a low Vdsat under the cascodes, which sit about 0.16 V up.
+xmln kn cn vss vss sg13_lv_nmos w=16u l=2u
+xmlp kp cn vss vss sg13_lv_nmos w=16u l=2u
+xmkn dn vbc kn vss sg13_lv_nmos w=8u l=0.5u
+xmkp dp vbc kp vss sg13_lv_nmos w=8u l=0.5u
+
+* cascode gate, a half-current replica of the cascode over 5 uA in 40 kOhm
+xmbt vbc vbtail vdd vdd sg13_lv_pmos w=6u l=1u
+xmbc vbc vbc rb vss sg13_lv_nmos w=4u l=0.5u
+xrb rb vss vss rppd w=0.5u l=40u
 
 * class-AB output stage
-* Each NMOS driver (8 units) takes its gate from its own side. Its PMOS driver
-* mirrors (1:2) a 2-unit copy of the other side's NMOS driver, which moves the
-* opposite way. At rest the drivers' difference of 4 units equals the fixed
-* 10 uA source, so the drivers rest near 25 uA and 15 uA.
-xmnp outp dp vss vss sg13_lv_nmos w=4u l=0.5u m=8
-xmnn outn dn vss vss sg13_lv_nmos w=4u l=0.5u m=8
-xmxp qp dn vss vss sg13_lv_nmos w=4u l=0.5u m=2
-xmxn qn dp vss vss sg13_lv_nmos w=4u l=0.5u m=2
+* Each NMOS driver (4 units) takes its gate from its own side. Its PMOS driver
+* mirrors (1:2) a 1-unit copy of the other side's NMOS driver, which moves the
+* opposite way. At rest the drivers' difference of 2 units equals the fixed
+* 10 uA source, so the drivers rest near 20 uA and 10 uA.
+* l=1u lifts the first stage's outputs to about 0.32 V for the cascodes.
+xmnp outp dp vss vss sg13_lv_nmos w=4u l=1u m=4
+xmnn outn dn vss vss sg13_lv_nmos w=4u l=1u m=4
+xmxp qp dn vss vss sg13_lv_nmos w=4u l=1u
+xmxn qn dp vss vss sg13_lv_nmos w=4u l=1u
 xmqp qp qp vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
 xmqn qn qn vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
 xmpp outp qp vdd vdd sg13_lv_pmos w=4u l=0.5u m=8
@@ -101,5 +112,5 @@ xmc2 cx vcm ct vss sg13_lv_nmos w=10u l=0.5u
 xmcd cd cd vdd vdd sg13_lv_pmos w=2u l=1u m=2
 xmcx cx cx vdd vdd sg13_lv_pmos w=2u l=1u m=2
 xmcm cn cx vdd vdd sg13_lv_pmos w=2u l=1u m=2
-xmcn cn cn vss vss sg13_lv_nmos w=2u l=8u m=2
+xmcn cn cn vss vss sg13_lv_nmos w=8u l=2u
 .ends lpf
