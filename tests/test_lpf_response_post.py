@@ -41,9 +41,10 @@ def test_quality_and_droop_follow_a_peaked_response(tmp_path):
     figures = lpf_response_post.measure(str(tmp_path))
     assert figures["q_audio"] == pytest.approx(2.0, rel=1e-3)
     assert figures["q_wide"] == pytest.approx(0.5, rel=1e-3)
-    assert figures["gain_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-4)
-    exact = 20 * np.log10(np.abs(low_pass(100e3, 2.0, frequency=np.array([20e3]))[0]))
-    assert figures["droop_db"] == pytest.approx(exact, rel=0.02)
+    at = np.array([1e3, 20e3])
+    reference, edge = 20 * np.log10(np.abs(low_pass(100e3, 2.0, gain=-0.5, frequency=at)))
+    assert figures["gain_db"] == pytest.approx(reference, abs=1e-4)
+    assert figures["droop_db"] == pytest.approx(edge - reference, rel=0.02)
 
 
 def test_missing_mode_fails(tmp_path):
