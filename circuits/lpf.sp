@@ -94,9 +94,9 @@ xmfp outp vbtail vdd vdd sg13_lv_pmos w=6u l=1u m=2
 xmfn outn vbtail vdd vdd sg13_lv_pmos w=6u l=1u m=2
 
 * Miller compensation
-xccp dp zp cap_cmim w=30u l=30u m=4
+xccp dp zp cap_cmim w=30u l=30u m=2
 xrzp zp outp vss rppd w=1u l=2.45u
-xccn dn zn cap_cmim w=30u l=30u m=4
+xccn dn zn cap_cmim w=30u l=30u m=2
 xrzn zn outn vss rppd w=1u l=2.45u
 
 * CM sense, 100 kOhm each, with lead capacitors
