@@ -8,15 +8,25 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 all: logic layout
 
+# the kit's cell models, for the controller's clock gate
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
 logic: $(BUILD)/logic/dac_logic_cosim.vvp
 
+# Icarus warns about every edge-sensitive specify path of the cell models, so
+# its output goes to a log.
 $(BUILD)/logic/dac_logic_cosim.vvp: rtl/dac_logic.sv benches/dac_logic_cosim.sv
+	test -n "$(PDK_ROOT)"
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s dac_logic_cosim $^
+	iverilog -g2012 -o $@ -s dac_logic_cosim -l $(CELL_MODELS)/sg13g2_udp.v -l $(CELL_MODELS)/sg13g2_stdcell.v $^ \
+		>$(@D)/iverilog_cosim.log 2>&1 || { grep -v "sorry: ifnone" $(@D)/iverilog_cosim.log | tail -20; exit 1; }
 
-# elaborate the logic as the flow's front end does
+# Elaborate the logic as the flow's front end does, with the kit's cells read
+# from their liberty as black boxes first.
 lint:
-	yosys -q -p "read_slang rtl/dac_logic.sv; hierarchy -check -top dac_logic"
+	test -n "$(PDK_ROOT)"
+	yosys -q -p "read_liberty -lib $(CELL_LIBERTY); read_slang rtl/dac_logic.sv; hierarchy -check -top dac_logic"
 
 layout: $(BUILD)/layout/ota.gds
 

@@ -10,8 +10,18 @@ for tool in iverilog vvp; do
     command -v "$tool" >/dev/null || { echo "logic: $tool is not installed"; exit 1; }
 done
 
-iverilog -g2012 -o logic_tb.vvp -s logic_tb "$root/rtl/dac_logic.sv" "$root/model/dac_model.sv" "$root/benches/logic_tb.sv"
-iverilog -g2012 -o reset_tb.vvp -s reset_tb "$root/rtl/dac_logic.sv" "$root/benches/reset_tb.sv"
+# The controller's clock gate is the kit's cell, so its model comes from the kit.
+# Icarus warns about every edge-sensitive specify path of the cell models, so
+# its output goes to a log.
+cells="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+models=(-l "$cells/sg13g2_udp.v" -l "$cells/sg13g2_stdcell.v")
+for bench in logic_tb reset_tb; do
+    sources=("$root/rtl/dac_logic.sv")
+    [ "$bench" = logic_tb ] && sources+=("$root/model/dac_model.sv")
+    iverilog -g2012 -o "$bench.vvp" -s "$bench" "${models[@]}" "${sources[@]}" "$root/benches/$bench.sv" \
+        >"iverilog_$bench.log" 2>&1 \
+        || { grep -v "sorry: ifnone" "iverilog_$bench.log" | tail -20; echo "logic: $bench does not compile"; exit 1; }
+done
 vvp -n logic_tb.vvp >logic_tb.log
 vvp -n reset_tb.vvp >reset_tb.log
 cat logic_tb.log reset_tb.log

@@ -10,6 +10,7 @@ module logic_tb;
     // done on the 61st clock of the sequence, which begins two clocks after release
     localparam int DONE_EDGE = 63;
     localparam int DONE_LIMIT = 100;
+    localparam int AFTER_DONE = 150;
 
     // the integrator runs from int_rst falling at a rising edge to the strobe on the falling edge
     localparam real INTEGRATION = PERIOD / 2 * 1e-9;
@@ -83,6 +84,10 @@ module logic_tb;
         din_state = xorshift(din_state);
         din = din_state[16];
     end
+
+    // edges of the controller's gated clock, at the kit gate's output
+    int gated_edges = 0;
+    always @(dut.controller_gate.GCLK) gated_edges++;
 
     // checks
     int failures = 0;
@@ -213,7 +218,7 @@ module logic_tb;
     endtask
 
     task automatic one_run();
-        int done_edge, stop_after;
+        int done_edge, stop_after, edges_after_done;
         logic [29:0] final_trim;
 
         state = 32'h9e3779b9 ^ (run * 32'h85ebca6b + 1);
@@ -249,17 +254,23 @@ module logic_tb;
         for (int k = 0; k < 6; k++)
             check(code_of(k) == search_code(k), $sformatf("tap %0d: code %0d, search gives %0d", k, code_of(k), search_code(k)));
 
-        // after done: codes frozen under random cmp, data in order
+        // After done: codes frozen under random cmp, data in order, and the
+        // controller's clock stopped from the falling edge that turns the
+        // branches off.
         final_trim = trim;
         cmp_forced = 1'b1;
-        repeat (150) begin
+        for (int cycle = 0; cycle < AFTER_DONE; cycle++) begin
             @(negedge clk);
             #1 cmp_random = below(2);
+            if (cycle == 0) edges_after_done = gated_edges;
             check(trim === final_trim, $sformatf("trim %h moved from %h after done", trim, final_trim));
             check(cal === 6'b0 && ref_en === 3'b0 && cmp_en === 1'b0 && done === 1'b1,
                   $sformatf("after done: cal %b ref_en %b cmp_en %b done %b", cal, ref_en, cmp_en, done));
             check(d === din_taken, $sformatf("d %b, din of the last six edges %b", d, din_taken));
         end
+        check(gated_edges == edges_after_done,
+              $sformatf("controller's clock: %0d edges in the %0d clocks after done, none expected",
+                        gated_edges - edges_after_done, AFTER_DONE - 1));
         cmp_forced = 1'b0;
     endtask
 

@@ -3,7 +3,9 @@
 // 1, 4, 2, 3, five bits each and two clocks a bit: a clock that sets the trial bit
 // while the integrator is held at vr, then a clock whose comparison is strobed on
 // the falling edge and read at the next rising edge. done rises on the 61st clock
-// of the sequence, when the reference branches and the comparator turn off.
+// of the sequence, when the reference branches and the comparator turn off. From
+// then on the controller's clock is stopped by the kit's clock gate, and only the
+// reset synchronizer and the shift register keep the free clock.
 
 `timescale 1ns / 1ps
 
@@ -57,6 +59,14 @@ module dac_logic (
         endcase
     endfunction
 
+    // controller clock
+    // The kit's integrated gate latches the enable while clk is low, so the gated
+    // clock can't glitch. It is open from reset until done, and rst_n clears
+    // done at once, so a new reset always restarts the calibration.
+    logic clk_controller;
+
+    sg13g2_lgcp_1 controller_gate (.CLK(clk), .GATE(~done), .GCLK(clk_controller));
+
     logic       busy;
     logic [2:0] position;
     logic [2:0] bit_index;
@@ -66,7 +76,7 @@ module dac_logic (
 
     wire [2:0] tap = tap_at(position);
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk_controller or negedge rst_n)
         if (!rst_n) begin
             busy      <= 1'b0;
             done      <= 1'b0;
@@ -115,7 +125,8 @@ module dac_logic (
         end
 
     // reference branches switch on the falling edge, with the taps' cal latches
-    always_ff @(negedge clk or negedge rst_n)
+    // The falling edge right after done still passes the gate and turns them off.
+    always_ff @(negedge clk_controller or negedge rst_n)
         if (!rst_n) ref_en <= REF_PARK;
         else        ref_en <= ref_next;
 

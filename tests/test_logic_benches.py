@@ -8,11 +8,26 @@ RTL = os.path.join(ROOT, "rtl", "dac_logic.sv")
 MODEL = os.path.join(ROOT, "model", "dac_model.sv")
 
 
+def cell_models():
+    """The kit's cell models as Icarus library files, for the controller's clock gate."""
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set, so the clock gate has no model"
+    folder = os.path.join(pdk, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+    return ["-l", os.path.join(folder, "sg13g2_udp.v"), "-l", os.path.join(folder, "sg13g2_stdcell.v")]
+
+
 def run_bench(folder, top, rtl, *extra):
     binary = os.path.join(folder, f"{top}.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", binary, "-s", top, rtl, *extra,
-                    os.path.join(ROOT, "benches", f"{top}.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", binary, "-s", top, *cell_models(), rtl, *extra,
+                    os.path.join(ROOT, "benches", f"{top}.sv")], check=True, capture_output=True)
     return subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True).stdout
+
+
+def patched_rtl(folder, fault):
+    shutil.copytree(os.path.join(ROOT, "rtl"), os.path.join(folder, "rtl"))
+    with open(os.path.join(ROOT, "tests", "faults", fault)) as patch:
+        subprocess.run(["patch", "-s", "-p1"], stdin=patch, cwd=folder, check=True)
+    return os.path.join(folder, "rtl", "dac_logic.sv")
 
 
 def figure(output, name):
@@ -48,12 +63,34 @@ def test_controller_bench_catches_done_a_tap_early(tmp_path):
 
 
 def test_controller_bench_catches_the_planted_fault(tmp_path):
-    shutil.copytree(os.path.join(ROOT, "rtl"), tmp_path / "rtl")
-    with open(os.path.join(ROOT, "tests", "faults", "order_repeats_tap.patch")) as patch:
-        subprocess.run(["patch", "-s", "-p1"], stdin=patch, cwd=tmp_path, check=True)
-    output = run_bench(str(tmp_path), "logic_tb", str(tmp_path / "rtl" / "dac_logic.sv"), MODEL)
+    rtl = patched_rtl(str(tmp_path), "order_repeats_tap.patch")
+    output = run_bench(str(tmp_path), "logic_tb", rtl, MODEL)
     assert "tap 4 expected" in output
     assert figure(output, "failures") > 0
+
+
+def test_controller_clock_runs_until_done(tmp_path):
+    output = run_bench(str(tmp_path), "logic_tb", RTL, MODEL)
+    assert "controller's clock" not in output
+    assert figure(output, "failures") == 0
+
+
+def test_controller_bench_catches_a_clock_gate_left_open(tmp_path):
+    # The calibration is right, so the clock check alone fails, once a run:
+    # two edges a clock for the 149 clocks after the one that turns the branches off.
+    rtl = patched_rtl(str(tmp_path), "clock_gate_open.patch")
+    output = run_bench(str(tmp_path), "logic_tb", rtl, MODEL)
+    failed = re.findall(r"^FAIL .*$", output, re.M)
+    assert len(failed) == 50
+    assert all(line.endswith("controller's clock: 298 edges in the 149 clocks after done, none expected")
+               for line in failed)
+    assert figure(output, "failures") == 50
+
+
+def test_reset_test_passes_with_a_clock_gate_left_open(tmp_path):
+    # the outputs don't show the gate, so the reset test can't stand in for the clock check
+    rtl = patched_rtl(str(tmp_path), "clock_gate_open.patch")
+    assert figure(run_bench(str(tmp_path), "reset_tb", rtl), "unknown_outputs") == 0
 
 
 def test_reset_test_finds_no_unknown_on_the_rtl(tmp_path):
@@ -111,8 +148,8 @@ def test_controller_bench_catches_data_shifted_while_held(tmp_path):
 
 def test_reset_test_prints_the_figure_it_is_given(tmp_path):
     binary = os.path.join(str(tmp_path), "reset_tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", binary, "-s", "reset_tb", RTL,
-                    os.path.join(ROOT, "benches", "reset_tb.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", binary, "-s", "reset_tb", *cell_models(), RTL,
+                    os.path.join(ROOT, "benches", "reset_tb.sv")], check=True, capture_output=True)
     output = subprocess.run(["vvp", "-n", binary, "+figure=gate_unknown_outputs"], check=True,
                             capture_output=True, text=True).stdout
     assert figure(output, "gate_unknown_outputs") == 0
