@@ -18,6 +18,25 @@ read_spef $::env(RESULTS_DIR)/6_final.spef
 set_power_activity -input -activity 0.0
 set_power_activity -input_ports din -activity 0.5 -duty 0.5
 
+# done holds the controller's clock gate shut after calibration, so its enable
+# is low for good. We set that as an activity, which leaves the gated clock's
+# timing alone; a case analysis on the pin would drop those checks, and it
+# crashes this OpenROAD's power analysis.
+set gate_enable [get_pins -quiet controller_gate/GATE]
+if {[llength $gate_enable] != 1} {
+    error "no enable pin of the controller's clock gate controller_gate"
+}
+set_power_activity -pins $gate_enable -activity 0.0 -duty 0.0
+
+# registers whose clock still runs in that state
+set register_clocks [all_registers -edge_triggered -clock_pins]
+set clocked_registers 0
+foreach pin $register_clocks {
+    if {[lindex [get_property $pin activity] 0] > 0.0} {
+        incr clocked_registers
+    }
+}
+
 set block [ord::get_db_block]
 set core [$block getCoreArea]
 set dbu [$block getDbUnitsPerMicron]
@@ -72,6 +91,8 @@ foreach {key value} [list tap_hold_slack_ns $tap_slack tap_hold_required_ns $tap
     puts $out "$key [expr {$value eq "none" ? "none" : [format %.4f $value]}]"
 }
 puts $out "power_uw [format %.4f [expr {1e6 * [lindex $power 3]}]]"
+puts $out "registers [llength $register_clocks]"
+puts $out "clocked_registers $clocked_registers"
 puts $out "core_area_um2 [format %.2f $core_area]"
 puts $out "cell_area_um2 [format %.2f $cell_area]"
 close $out

@@ -32,7 +32,7 @@ for corner in slow fast typ; do
         || { tail -30 "$work/report_$corner.log"; echo "flow: the $corner report failed"; exit 1; }
 done
 python3 "$root/scripts/flow_post.py" "$report" "$logs/5_2_route.json"
-echo "logic power at typ (1.2 V, 25 C) after calibration: din half a transition a clock, cmp and rst_n still"
+echo "logic power at typ (1.2 V, 25 C) after calibration: the controller's clock stopped, din half a transition a clock, cmp and rst_n still"
 echo "logic area: the core's rectangle; the cell area counts every cell but the fillers"
 
 # The controller's bench on the routed netlist, without delays. Icarus warns

@@ -8,11 +8,15 @@ The timing report has one block a corner, written by flow/report.tcl:
     tap_hold_slack_ns 0.6120
     tap_hold_required_ns 0.5310
     power_uw 74.6452
+    registers 61
+    clocked_registers 8
     core_area_um2 13118.11
     cell_area_um2 7370.09
 
 The tap lines are the worst hold path into d[*] and cal[*], or none when either
-group has no constrained hold path.
+group has no constrained hold path. Power is that after calibration, with the
+controller's clock gate shut, and clocked_registers counts the registers whose
+clock still runs then.
 """
 
 import json
@@ -20,7 +24,8 @@ import math
 import sys
 
 KEYS = ("setup_slack_ns", "hold_slack_ns", "tap_hold_slack_ns", "tap_hold_required_ns",
-        "power_uw", "core_area_um2", "cell_area_um2")
+        "power_uw", "registers", "clocked_registers", "core_area_um2", "cell_area_um2")
+COUNT_KEYS = ("registers", "clocked_registers")
 TAP_KEYS = ("tap_hold_slack_ns", "tap_hold_required_ns")
 TIMED_CORNERS = ("slow", "fast")
 POWER_CORNER = "typ"
@@ -61,6 +66,11 @@ def read_corners(path):
             raise ReportError(f"{path}:{number}: {key} twice in corner")
         if key in TAP_KEYS and text == "none":
             current[key] = None
+            continue
+        if key in COUNT_KEYS:
+            if not text.isdigit():
+                raise ReportError(f"{path}:{number}: {key} is not a count: {text!r}")
+            current[key] = int(text)
             continue
         try:
             value = float(text)
@@ -112,6 +122,15 @@ def figures(timing_path, route_path):
     result["tap_hold_slack_ns"] = corners[worst]["tap_hold_slack_ns"]
     result["tap_hold_required_ns"] = corners[worst]["tap_hold_required_ns"]
     result["logic_power_uw"] = corners[POWER_CORNER]["power_uw"]
+    registers = corners[POWER_CORNER]["registers"]
+    clocked = corners[POWER_CORNER]["clocked_registers"]
+    if clocked > registers:
+        raise ReportError(f"{timing_path}: {clocked} clocked registers of {registers}")
+    if clocked == registers:
+        raise ReportError(f"{timing_path}: every register is clocked in the power report, "
+                          "so the controller's clock gate was not shut")
+    result["logic_registers"] = registers
+    result["logic_clocked_registers"] = clocked
     result["logic_area_um2"] = corners[POWER_CORNER]["core_area_um2"]
     result["logic_cell_area_um2"] = corners[POWER_CORNER]["cell_area_um2"]
     return result

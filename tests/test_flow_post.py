@@ -94,3 +94,54 @@ def test_a_figure_twice_in_a_corner_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(ReportError, match="twice"):
         flow_post.figures(str(path), case("flow_route.json"))
+
+
+def with_counts(tmp_path, corner, registers, clocked):
+    """flow_timing.rpt with the register counts of one corner replaced."""
+    blocks = open(case("flow_timing.rpt")).read().split("corner ")
+    for index, block in enumerate(blocks):
+        if block.startswith(corner + "\n"):
+            block = block.replace("registers 61\n", f"registers {registers}\n", 1)
+            blocks[index] = block.replace("clocked_registers 8\n", f"clocked_registers {clocked}\n", 1)
+    path = tmp_path / "timing.rpt"
+    path.write_text("corner ".join(blocks))
+    return str(path)
+
+
+def test_register_counts_of_a_known_run():
+    result = flow_post.figures(case("flow_timing.rpt"), case("flow_route.json"))
+    assert result["logic_registers"] == 61
+    assert result["logic_clocked_registers"] == 8
+
+
+def test_register_counts_come_from_the_power_corner(tmp_path):
+    # unequal counts at typ and slow, in both directions
+    result = flow_post.figures(with_counts(tmp_path, "slow", 61, 61), case("flow_route.json"))
+    assert result["logic_clocked_registers"] == 8
+    result = flow_post.figures(with_counts(tmp_path, "typ", 60, 10), case("flow_route.json"))
+    assert (result["logic_registers"], result["logic_clocked_registers"]) == (60, 10)
+
+
+def test_clock_gate_left_open_in_the_power_report_fails(tmp_path, capsys):
+    path = with_counts(tmp_path, "typ", 61, 61)
+    assert flow_post.main(["flow_post.py", path, case("flow_route.json")]) == 1
+    assert "controller's clock gate was not shut" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("registers, clocked, message", [
+    ("61", "62", "62 clocked registers of 61"),
+    ("61", "8.0", "not a count"),
+    ("61", "-1", "not a count"),
+    ("sixty", "8", "not a count"),
+])
+def test_bad_register_counts_fail(tmp_path, registers, clocked, message):
+    with pytest.raises(ReportError, match=message):
+        flow_post.figures(with_counts(tmp_path, "typ", registers, clocked), case("flow_route.json"))
+
+
+def test_missing_register_count_fails(tmp_path):
+    text = open(case("flow_timing.rpt")).read().replace("clocked_registers 8\n", "", 1)
+    path = tmp_path / "timing.rpt"
+    path.write_text(text)
+    with pytest.raises(ReportError, match="lacks clocked_registers"):
+        flow_post.figures(str(path), case("flow_route.json"))
