@@ -134,7 +134,7 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 | `model_blocks` | the model's taps and `tia` block runs alone, then the model at trim code 16 | the model's full scale |
 | `noise` | `.noise` on `tia` with six static taps at 101010, 000000 and 111111, the bias, 2 pF and the wire loads of `dac` | noise in 20 Hz to 20 kHz at each code, dynamic range with the bias lines weighted for an idle stream, full-scale SNR, contributors by group |
 | `logic` | the controller's self-checking bench around the model, each final code against the exact search, and the reset test, in Icarus | failed checks, unknown outputs |
-| `flow` | the stock OpenROAD flow on `dac_logic`, its timing at the slow and fast corners, the bench and the reset test on the routed netlist | routing violations, setup and hold slack, the hold path into d and cal, gate-level failures and unknown outputs, logic power and area |
+| `flow` | the stock OpenROAD flow on `dac_logic`, its timing at the slow and fast corners, the bench and the reset test on the routed netlist | routing violations, setup and hold slack, the hold path into d and cal, gate-level failures and unknown outputs, logic power after calibration with the controller's clock stopped, the registers still clocked then, and area |
 
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner.
 
@@ -184,7 +184,7 @@ rst_n must stay low until at least 5 us after the supply and the reference curre
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `bias`, `tap`, `ota`, `comparator`, `calpath`, the levels `tia` and `dac`, and `wires`, the wire loads between the blocks |
 | `layout/` | the amplifier's Magic script, the EXTBlock step for its GDS and the finger merge of its extraction |
-| `rtl/` | `dac_logic.sv`, the shift register and the calibration controller |
+| `rtl/` | `dac_logic.sv`, the shift register and the calibration controller, whose clock the kit's clock gate (sg13g2_lgcp_1) stops after calibration |
 | `model/` | `dac_model.sv`, the real-number model of the analog core, and the tt parameters that the model bench wrote |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the logic |
 | `benches/` | ngspice decks, the whole-circuit harness, shared includes and the d_cosim wrapper of the logic |
