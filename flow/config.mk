@@ -23,6 +23,14 @@ export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# The stock arguments, less the latency balancing across the controller's clock
+# gate. Balancing hangs three delay buffers and a tree of its own on the free
+# clock's eight registers, which run after calibration and cost 3 uW of the
+# logic's 23 uW. The only data crossing into the gated clock is the static held
+# line, so the skew costs no more than its hold buffers.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+	-sink_clustering_size $(CTS_CLUSTER_SIZE) -no_insertion_delay
+
 # The platform's tracks miss the cells' grid.
 export MAKE_TRACKS = $(CAPTAP_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(CAPTAP_FLOW)/fastroute.tcl
