@@ -20,8 +20,8 @@ set_power_activity -input_ports din -activity 0.5 -duty 0.5
 
 # done holds the controller's clock gate shut after calibration, so its enable
 # is low for good. We set that as an activity, which leaves the gated clock's
-# timing alone; a case analysis on the pin would drop those checks, and it
-# crashes this OpenROAD's power analysis.
+# timing alone. A case analysis on the pin would drop those checks, and the
+# installed OpenROAD crashes in its power analysis with one.
 set gate_enable [get_pins -quiet controller_gate/GATE]
 if {[llength $gate_enable] != 1} {
     error "no enable pin of the controller's clock gate controller_gate"

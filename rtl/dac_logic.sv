@@ -60,9 +60,9 @@ module dac_logic (
     endfunction
 
     // controller clock
-    // The kit's integrated gate latches the enable while clk is low, so the gated
-    // clock can't glitch. It is open from reset until done, and rst_n clears
-    // done at once, so a new reset always restarts the calibration.
+    // The kit's integrated gate latches its enable while clk is low, which keeps
+    // glitches off the gated clock. The gate is open from reset until done, and
+    // rst_n clears done at once, so a new reset restarts the calibration.
     logic clk_controller;
 
     sg13g2_lgcp_1 controller_gate (.CLK(clk), .GATE(~done), .GCLK(clk_controller));
