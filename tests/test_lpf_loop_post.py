@@ -1,0 +1,43 @@
+import numpy as np
+import pytest
+
+import lpf_loop_post
+from test_loop_post import exact_margin, two_pole, write_loop
+from waveforms import MeasurementError
+
+# 50 points a decade from 10 Hz to 1 GHz
+FREQUENCY = np.logspace(1, 9, 401)
+
+
+def write_modes(folder, loops):
+    """Both loops of both modes, each given as (gain, first pole, second pole)."""
+    for mode, (dm, cm) in loops.items():
+        write_loop(folder, "lpf", two_pole(*dm, FREQUENCY), two_pole(*cm, FREQUENCY), FREQUENCY)
+        for loop in ("dm", "cm"):
+            (folder / f"loop_lpf_{loop}.dat").rename(folder / f"lpf_loop_{mode}_{loop}.dat")
+
+
+def test_worst_mode_in_both_orders(tmp_path):
+    good = ((3e3, 1e3, 40e6), (1e3, 2e3, 40e6))
+    poor = ((3e3, 1e3, 6e6), (1e3, 2e3, 8e6))
+    for audio, wide in [(good, poor), (poor, good)]:
+        write_modes(tmp_path, {"audio": audio, "wide": wide})
+        figures = lpf_loop_post.measure(tmp_path)
+        assert figures["pm_deg"] == pytest.approx(exact_margin(*poor[0])[0], abs=1.0)
+        assert figures["cm_pm_deg"] == pytest.approx(exact_margin(*poor[1])[0], abs=1.0)
+        assert figures["pm_deg"] < exact_margin(*good[0])[0] - 10
+
+
+def test_loop_gain_at_1k(tmp_path):
+    loops = ((3e3, 1e3, 40e6), (1e3, 2e3, 40e6))
+    write_modes(tmp_path, {"audio": loops, "wide": loops})
+    figures = lpf_loop_post.measure(tmp_path)
+    expected = 20 * np.log10(abs(two_pole(3e3, 1e3, 40e6, np.array([1e3]))[0]))
+    assert figures["audio_gain_1k_db"] == pytest.approx(expected, abs=0.05)
+
+
+def test_missing_mode_fails(tmp_path):
+    loops = ((3e3, 1e3, 40e6), (1e3, 2e3, 40e6))
+    write_modes(tmp_path, {"audio": loops})
+    with pytest.raises((MeasurementError, OSError)):
+        lpf_loop_post.measure(tmp_path)
