@@ -73,30 +73,35 @@ xmrp vss vcm tr tr sg13_lv_pmos w=20u l=2u m=3
 xmrb vbcp vbcp tr vdd sg13_lv_pmos w=2u l=1u
 xmrc vbcp vbout vss vss sg13_lv_nmos w=4u l=1u
 
-* first stage loads, 10 uA fixed and 2.5 uA from the CMFB, cascoded
+* first stage loads, 10 uA fixed and 2.5 uA from the CMFB
 xmfr vbf vbl vdd vdd sg13_lv_pmos w=10u l=0.5u
 xmfd vbf vbf vss vss sg13_lv_nmos w=10u l=2u
 xmln kn vbf vss vss sg13_lv_nmos w=13u l=2u
 xmlp kp vbf vss vss sg13_lv_nmos w=13u l=2u
 xmgn kn cn vss vss sg13_lv_nmos w=8u l=2u
 xmgp kp cn vss vss sg13_lv_nmos w=8u l=2u
-xmkn dn vbc kn vss sg13_lv_nmos w=16u l=1u
-xmkp dp vbc kp vss sg13_lv_nmos w=16u l=1u
 
-* NMOS cascode gate, a half-current replica over 5 uA in 40 kOhm
-xmbt vbc vbtail vdd vdd sg13_lv_pmos w=6u l=1u
-xmbc vbc vbc rb vss sg13_lv_nmos w=4u l=0.5u
-xrb rb vss vss rppd w=0.5u l=50u
+* regulated NMOS cascodes
+* The kit's NMOS keeps gm/gds near 20 at 0.2 to 0.3 V of Vds whatever its
+* length, so a plain cascode held the first stage near 50 dB. Each cascode's
+* gate comes from a small common-source stage on its own source, which also
+* holds the loads' Vds near 0.25 V.
+xmkn dn rgn kn vss sg13_lv_nmos w=16u l=1u
+xmkp dp rgp kp vss sg13_lv_nmos w=16u l=1u
+xman rgn kn vss vss sg13_lv_nmos w=16u l=0.5u
+xmap rgp kp vss vss sg13_lv_nmos w=16u l=0.5u
+xmbn rgn vbl vdd vdd sg13_lv_pmos w=2.5u l=0.5u
+xmbp rgp vbl vdd vdd sg13_lv_pmos w=2.5u l=0.5u
 
 * output stage, push-pull across the two sides
 * Each NMOS driver (4 units) takes its gate from its own side. Its PMOS driver
 * mirrors (1:3) a 1-unit copy of the other side's NMOS driver. With the output
 * common mode held, the two copies share twice the fixed source (20 uA), so
 * each unit rests at 10 uA and an output can sink or source up to 70 uA.
-xmnp outp dp vss vss sg13_lv_nmos w=4u l=2u m=6
-xmnn outn dn vss vss sg13_lv_nmos w=4u l=2u m=6
-xmxp qp dn vss vss sg13_lv_nmos w=4u l=2u
-xmxn qn dp vss vss sg13_lv_nmos w=4u l=2u
+xmnp outp dp vss vss sg13_lv_nmos w=4u l=1u m=6
+xmnn outn dn vss vss sg13_lv_nmos w=4u l=1u m=6
+xmxp qp dn vss vss sg13_lv_nmos w=4u l=1u
+xmxn qn dp vss vss sg13_lv_nmos w=4u l=1u
 xmqp qp qp vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
 xmqn qn qn vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
 xmpp outp qp vdd vdd sg13_lv_pmos w=4u l=0.5u m=16
@@ -106,9 +111,18 @@ xmfn outn vbtail vdd vdd sg13_lv_pmos w=6u l=1u m=2
 xmgfp outp cf vdd vdd sg13_lv_pmos w=6u l=1u
 xmgfn outn cf vdd vdd sg13_lv_pmos w=6u l=1u
 
-* Miller compensation
-xccp kp outp cap_cmim w=30u l=45u
-xccn kn outn cap_cmim w=30u l=45u
+* compensation into the cascodes' sources, part switched out in the waveform mode
+* The waveform mode's loop gain dips where r shunts the smaller C2, and a
+* faster amplifier there keeps its corner near the passive one. The audio
+* mode keeps the larger capacitor for its margin.
+xccp kp outp cap_cmim w=30u l=22u
+xccn kn outn cap_cmim w=30u l=22u
+xcsp2 ksp outp cap_cmim w=30u l=30u
+xcsn2 ksn outn cap_cmim w=30u l=30u
+xmksp ksp wideb kp vss sg13_lv_nmos w=10u l=0.13u
+xmksn ksn wideb kn vss sg13_lv_nmos w=10u l=0.13u
+xmkhp ksp wide vss vss sg13_lv_nmos w=0.5u l=4u
+xmkhn ksn wide vss vss sg13_lv_nmos w=0.5u l=4u
 
 * CM sense, 100 kOhm each, with lead capacitors
 xrsp fbp cms vss rppd w=0.5u l=190u
@@ -127,4 +141,5 @@ xmcn cn cn vss vss sg13_lv_nmos w=8u l=2u
 xmcx cx cx vss vss sg13_lv_nmos w=8u l=2u
 xmcf cf cn vss vss sg13_lv_nmos w=8u l=2u
 xmcd cf cf vdd vdd sg13_lv_pmos w=6u l=1u
+xcdd dp dn cap_cmim w=13u l=13u
 .ends lpf
