@@ -20,18 +20,18 @@ xrfbp2 bfp fbp vss rppd w=2u l=55.4u
 xrgp xp gp vss rppd w=2u l=55.4u m=6
 
 * C2, 24 units of 1.35 pF a side: 5 always in, 19 switched at the virtual ground
-xc2wn fbn gn cap_cmim w=30u l=30u m=5
-xc2sn fbn sn cap_cmim w=30u l=30u m=19
-xc2wp fbp gp cap_cmim w=30u l=30u m=5
-xc2sp fbp sp cap_cmim w=30u l=30u m=19
+xc2wn fbn gn cap_cmim w=30u l=30.25u m=5
+xc2sn fbn sn cap_cmim w=30u l=29.95u m=19
+xc2wp fbp gp cap_cmim w=30u l=30.25u m=5
+xc2sp fbp sp cap_cmim w=30u l=29.95u m=19
 
 * C1 between xp and xn, 96 units: 20 always in, 76 switched at both plates
 * Each part is split in two halves of opposite orientation, so that both
 * sides see the same bottom-plate capacitance.
-xc1wa xp xn cap_cmim w=30u l=30u m=10
-xc1wb xn xp cap_cmim w=30u l=30u m=10
-xc1sa s1p s1n cap_cmim w=30u l=30u m=38
-xc1sb s1n s1p cap_cmim w=30u l=30u m=38
+xc1wa xp xn cap_cmim w=30u l=21.7u m=10
+xc1wb xn xp cap_cmim w=30u l=21.7u m=10
+xc1sa s1p s1n cap_cmim w=30u l=32.2u m=38
+xc1sb s1n s1p cap_cmim w=30u l=32.2u m=38
 
 * capacitor switches, on in the audio mode
 * 1.2 mm each for at most 20 Ohm at ss_cold, where the gate sees only
@@ -106,8 +106,8 @@ xmqp qp qp vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
 xmqn qn qn vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
 xmpp outp qp vdd vdd sg13_lv_pmos w=4u l=0.5u m=16
 xmpn outn qn vdd vdd sg13_lv_pmos w=4u l=0.5u m=16
-xmfp outp vbtail vdd vdd sg13_lv_pmos w=6u l=1u m=2
-xmfn outn vbtail vdd vdd sg13_lv_pmos w=6u l=1u m=2
+xmfp outp vbtail vdd vdd sg13_lv_pmos w=6u l=1u
+xmfn outn vbtail vdd vdd sg13_lv_pmos w=6u l=1u
 xmgfp outp cf vdd vdd sg13_lv_pmos w=6u l=1u
 xmgfn outn cf vdd vdd sg13_lv_pmos w=6u l=1u
 
@@ -139,7 +139,7 @@ xmc1 cn cms ct ct sg13_lv_pmos w=20u l=1u m=2
 xmc2 cx vcm ct ct sg13_lv_pmos w=20u l=1u m=2
 xmcn cn cn vss vss sg13_lv_nmos w=8u l=2u
 xmcx cx cx vss vss sg13_lv_nmos w=8u l=2u
-xmcf cf cn vss vss sg13_lv_nmos w=8u l=2u
+xmcf cf cn vss vss sg13_lv_nmos w=12u l=2u
 xmcd cf cf vdd vdd sg13_lv_pmos w=6u l=1u
 xcdd dp dn cap_cmim w=13u l=13u
 .ends lpf
