@@ -5,9 +5,11 @@
 xmwp wideb wide vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmwn wideb wide vss vss sg13_lv_nmos w=1u l=0.13u
 
-* MFB network, single-ended C1/C2 = 8, R = 12 r
-* rppd units of 7.2 kOhm; R is two in series and r six in parallel, so that
-* r/R holds whatever the sheet
+* MFB network, R 14.4 kOhm, r = R/12, single-ended C1 = 8 C2
+* The small-r solution for Q = 0.71 at n = 8 keeps C2 small, so the outputs
+* carry less load and the larger C1 shunts the feedthrough to the outputs.
+* rppd units of 7.2 kOhm. R is two units in series and r six in parallel, so
+* r/R holds whatever the sheet.
 xrinn1 inp ain vss rppd w=2u l=55.4u
 xrinn2 ain xn vss rppd w=2u l=55.4u
 xrfbn1 xn bfn vss rppd w=2u l=55.4u
@@ -20,18 +22,21 @@ xrfbp2 bfp fbp vss rppd w=2u l=55.4u
 xrgp xp gp vss rppd w=2u l=55.4u m=6
 
 * C2, 24 units of 1.35 pF a side: 5 always in, 19 switched at the virtual ground
-xc2wn fbn gn cap_cmim w=30u l=30.5u m=5
-xc2sn fbn sn cap_cmim w=30u l=29.85u m=19
-xc2wp fbp gp cap_cmim w=30u l=30.5u m=5
-xc2sp fbp sp cap_cmim w=30u l=29.85u m=19
+* C1's always-in part is sized off the unit, so the waveform mode runs at
+* Q near 0.85. Its corner then moves less with the amplifier's speed and
+* stays inside 1.6 to 2.5 MHz at the RC corners.
+xc2wn fbn gn cap_cmim w=30u l=30u m=5
+xc2sn fbn sn cap_cmim w=30u l=30u m=19
+xc2wp fbp gp cap_cmim w=30u l=30u m=5
+xc2sp fbp sp cap_cmim w=30u l=30u m=19
 
-* C1 between xp and xn, 96 units: 20 always in, 76 switched at both plates
+* C1 between xp and xn, 96 units: 14.3 always in, 81.7 switched at both plates
 * Each part is split in two halves of opposite orientation, so that both
 * sides see the same bottom-plate capacitance.
-xc1wa xp xn cap_cmim w=30u l=21.9u m=10
-xc1wb xn xp cap_cmim w=30u l=21.9u m=10
-xc1sa s1p s1n cap_cmim w=30u l=32.15u m=38
-xc1sb s1n s1p cap_cmim w=30u l=32.15u m=38
+xc1wa xp xn cap_cmim w=30u l=21.5u m=10
+xc1wb xn xp cap_cmim w=30u l=21.5u m=10
+xc1sa s1p s1n cap_cmim w=30u l=32.25u m=38
+xc1sb s1n s1p cap_cmim w=30u l=32.25u m=38
 
 * capacitor switches, on in the audio mode
 * 1.2 mm each for at most 20 Ohm at ss_cold, where the gate sees only
@@ -50,9 +55,9 @@ xmhp sp wide vcm vss sg13_lv_nmos w=0.5u l=4u
 xmh1n s1n wide vcm vss sg13_lv_nmos w=0.5u l=4u
 xmh1p s1p wide vcm vss sg13_lv_nmos w=0.5u l=4u
 
-* local tail reference, 10 uA from vbout into a wide diode
-* The vbtail finger is near 0.15 V of Vdsat at ss_cold, and the tail has only
-* vdd - vcm - |Vgs| there. Wide short fingers run in weak inversion instead.
+* local reference, 5 uA from vbout into a wide diode
+* The tail keeps only vdd - vcm - |Vgs| (0.13 V at ss_cold), too little for
+* the vbtail finger. Fingers of W/L 20 run in weak inversion instead.
 xmrs vbl vbout vss vss sg13_lv_nmos w=4u l=1u
 xmrd vbl vbl vdd vdd sg13_lv_pmos w=20u l=1u
 
@@ -65,15 +70,17 @@ xm2 sdp gn tail tail sg13_lv_pmos w=20u l=2u m=6
 xmcpn dn vbcp sdn vdd sg13_lv_pmos w=20u l=0.5u m=2
 xmcpp dp vbcp sdp vdd sg13_lv_pmos w=20u l=0.5u m=2
 
-* PMOS cascode gate, from a half-density replica of the pair on vcm
-* The narrow diode sits about 0.2 V above the cascodes' |Vgs|, which is
-* the pair's Vds, and both follow vcm.
+* PMOS cascode gate, from a replica of the pair on vcm
+* The narrow diode's |Vgs| exceeds the cascodes' by the pair's Vds (0.13 V),
+* and both follow vcm.
 xmrt tr vbl vdd vdd sg13_lv_pmos w=20u l=1u m=2
 xmrp vss vcm tr tr sg13_lv_pmos w=20u l=2u m=3
 xmrb vbcp vbcp tr vdd sg13_lv_pmos w=2u l=1u
 xmrc vbcp vbout vss vss sg13_lv_nmos w=4u l=1u
 
-* first stage loads, 10 uA fixed and 2.5 uA from the CMFB
+* first stage loads, about 5 uA fixed, the rest from the CMFB
+* The fixed part stays well below the pair's current at every corner. A fixed
+* part above it latches dn at ground with the outputs high.
 xmfr vbf vbl vdd vdd sg13_lv_pmos w=20u l=1u
 xmfd vbf vbf vss vss sg13_lv_nmos w=10u l=2u
 xmln kn vbf vss vss sg13_lv_nmos w=7.5u l=2u
@@ -85,7 +92,7 @@ xmgp kp cn vss vss sg13_lv_nmos w=16u l=2u
 * The kit's NMOS keeps gm/gds near 20 at 0.2 to 0.3 V of Vds whatever its
 * length, so a plain cascode held the first stage near 50 dB. Each cascode's
 * gate comes from a small common-source stage on its own source, which also
-* holds the loads' Vds near 0.25 V.
+* holds the loads' Vds at 0.15 to 0.28 V.
 xmkn dn rgn kn vss sg13_lv_nmos w=16u l=1u
 xmkp dp rgp kp vss sg13_lv_nmos w=16u l=1u
 xman rgn kn vss vss sg13_lv_nmos w=16u l=0.5u
@@ -94,10 +101,11 @@ xmbn rgn vbl vdd vdd sg13_lv_pmos w=5u l=1u
 xmbp rgp vbl vdd vdd sg13_lv_pmos w=5u l=1u
 
 * output stage, push-pull across the two sides
-* Each NMOS driver (4 units) takes its gate from its own side. Its PMOS driver
-* mirrors (1:3) a 1-unit copy of the other side's NMOS driver. With the output
-* common mode held, the two copies share twice the fixed source (20 uA), so
-* each unit rests at 10 uA and an output can sink or source up to 70 uA.
+* Each NMOS driver (6 units) takes its gate from its own side. Its PMOS driver
+* mirrors (1:4) a 1-unit copy of the other side's NMOS driver. With the output
+* common mode held, the two copies share the source F (10 uA fixed and about
+* 4 uA from the CMFB), so a unit rests near 8 uA and an output can swing
+* about 5 F of load current. The drivers rest at 40 to 55 uA a side.
 xmnp outp dp vss vss sg13_lv_nmos w=2u l=1u m=6
 xmnn outn dn vss vss sg13_lv_nmos w=2u l=1u m=6
 xmxp qp dn vss vss sg13_lv_nmos w=2u l=1u
@@ -112,17 +120,17 @@ xmgfp outp cf vdd vdd sg13_lv_pmos w=6u l=1u
 xmgfn outn cf vdd vdd sg13_lv_pmos w=6u l=1u
 
 * compensation into the cascodes' sources, part switched out in the waveform mode
-* The waveform mode's loop gain dips where r shunts the smaller C2, and a
-* faster amplifier there keeps its corner near the passive one. The audio
-* mode keeps the larger capacitor for its margin.
+* Without the extra part the waveform mode's amplifier is faster, which keeps
+* its loop gain up where r shunts the small C2. The switched plate is held
+* at its cascode source through about 1 MOhm, so the mode change makes no step.
 xccp kp outp cap_cmim w=30u l=22u
 xccn kn outn cap_cmim w=30u l=22u
 xcsp2 ksp outp cap_cmim w=30u l=30u
 xcsn2 ksn outn cap_cmim w=30u l=30u
 xmksp ksp wideb kp vss sg13_lv_nmos w=10u l=0.13u
 xmksn ksn wideb kn vss sg13_lv_nmos w=10u l=0.13u
-xmkhp ksp wide kp vss sg13_lv_nmos w=0.5u l=20u
-xmkhn ksn wide kn vss sg13_lv_nmos w=0.5u l=20u
+xmkhp ksp wide kp vss sg13_lv_nmos w=0.15u l=60u
+xmkhn ksn wide kn vss sg13_lv_nmos w=0.15u l=60u
 
 * CM sense, 100 kOhm each, with lead capacitors
 xrsp fbp cms vss rppd w=0.5u l=190u
@@ -130,10 +138,10 @@ xrsn fbn cms vss rppd w=0.5u l=190u
 xcsp fbp cms cap_cmim w=20u l=20u
 xcsn fbn cms cap_cmim w=20u l=20u
 
-* CMFB, PMOS pair straight into the loads' diode
-* One pole (cn) besides the amplifier's own. An output common mode stuck low
-* steers the whole tail into cn, which pulls dn and dp down and leaves the
-* fixed sources to lift the outputs, so there is no second stable state.
+* CMFB, degenerated PMOS pair into the loads' diode and the output sources
+* The slow path sets the first stage's loads, the fast one part of F.
+* The 40 kOhm resistors cut the loop's gain for its margin in the waveform
+* mode, and take 0.1 V of the tail's room at ss_cold.
 xmct ct vbl vdd vdd sg13_lv_pmos w=20u l=1u
 xrc1 ct c1 vss rppd w=0.5u l=40u
 xrc2 ct c2 vss rppd w=0.5u l=40u
@@ -143,5 +151,9 @@ xmcn cn cn vss vss sg13_lv_nmos w=8u l=2u
 xmcx cx cx vss vss sg13_lv_nmos w=8u l=2u
 xmcf cf cn vss vss sg13_lv_nmos w=8u l=2u
 xmcd cf cf vdd vdd sg13_lv_pmos w=6u l=1u
+
+* differential-mode capacitor between the first stage's outputs
+* It damps the complex poles of the cascode compensation in the audio mode
+* (margin 46 deg at ff_cold without it) and leaves the CM loop alone.
 xcdd dp dn cap_cmim w=13u l=13u
 .ends lpf
