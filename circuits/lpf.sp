@@ -48,7 +48,7 @@ xm1p s1p wideb xp vss sg13_lv_nmos w=10u l=0.13u m=120
 
 * holds, on in the waveform mode
 * Deliberately weak (tens of kOhm): the C2 parts still hang on the outputs,
-* and a strong hold would load them with 40 pF. Above 100 kHz the held plate
+* and a strong hold would load them with 26 pF. Above 100 kHz the held plate
 * follows the output, and its DC stays at vcm.
 xmhn sn wide vcm vss sg13_lv_nmos w=0.5u l=4u
 xmhp sp wide vcm vss sg13_lv_nmos w=0.5u l=4u
@@ -105,7 +105,7 @@ xmbp rgp vbl vdd vdd sg13_lv_pmos w=5u l=1u
 * mirrors (1:4) a 1-unit copy of the other side's NMOS driver. With the output
 * common mode held, the two copies share the source F (10 uA fixed and about
 * 4 uA from the CMFB), so a unit rests near 8 uA and an output can swing
-* about 5 F of load current. The drivers rest at 40 to 55 uA a side.
+* about 5 F of load current.
 xmnp outp dp vss vss sg13_lv_nmos w=2u l=1u m=6
 xmnn outn dn vss vss sg13_lv_nmos w=2u l=1u m=6
 xmxp qp dn vss vss sg13_lv_nmos w=2u l=1u
@@ -141,7 +141,7 @@ xcsn fbn cms cap_cmim w=20u l=20u
 * CMFB, degenerated PMOS pair into the loads' diode and the output sources
 * The slow path sets the first stage's loads, the fast one part of F.
 * The 40 kOhm resistors cut the loop's gain for its margin in the waveform
-* mode, and take 0.1 V of the tail's room at ss_cold.
+* mode. They leave the CMFB tail only 0.1 V at ss_cold.
 xmct ct vbl vdd vdd sg13_lv_pmos w=20u l=1u
 xrc1 ct c1 vss rppd w=0.5u l=40u
 xrc2 ct c2 vss rppd w=0.5u l=40u
