@@ -5,7 +5,7 @@
 
 * supply and reference; iref is an ideal, noiseless 10 uA
 vdd vdd 0 {vdd}
-iref vdd iref dc 10u
+iref vdd iref dc 10u ac 1
 xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vcm bias
 
 * amplifier, both loops closed as in dac
@@ -37,7 +37,7 @@ op
 
 * one summary point per frequency keeps every device's contribution; KLU
 * gives wrong .noise results, so the post script checks the log for SPARSE
-noise v(aoutp,aoutn) vdd dec 20 10 10meg 1
+noise v(aoutp,aoutn) iref dec 20 10 10meg 1
 setplot previous
 write lpf_noise.raw
 .endc

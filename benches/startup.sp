@@ -45,8 +45,8 @@ ccmp cmp 0 5f
 
 .control
 save v(vdd) v(outp) v(outn) v(aoutp) v(aoutn) v(xdut.xdac.sump) v(xdut.xdac.sumn) v(xdut.xdac.vbp) v(xdut.xdac.vbpc) v(xdut.xdac.vbn)
-+ v(xdut.xdac.vbnc) v(xdut.xdac.vbtail) v(xdut.xdac.vbcasp) v(xdut.xdac.vbcasn) v(xdut.xdac.vbout) v(xdut.xdac.vbload) v(xdut.xdac.vbcmp)
-+ v(xdut.xdac.vr) v(xdut.xdac.vcm)
++ v(xdut.xdac.vbnc) v(xdut.vbtail) v(xdut.xdac.vbcasp) v(xdut.xdac.vbcasn) v(xdut.vbout) v(xdut.xdac.vbload) v(xdut.xdac.vbcmp)
++ v(xdut.xdac.vr) v(xdut.vcm)
 tran 1n 10u 0 2n uic
 
 let supply = v(vdd)
@@ -54,14 +54,14 @@ let vbp = v(xdut.xdac.vbp)
 let vbpc = v(xdut.xdac.vbpc)
 let vbn = v(xdut.xdac.vbn)
 let vbnc = v(xdut.xdac.vbnc)
-let vbtail = v(xdut.xdac.vbtail)
+let vbtail = v(xdut.vbtail)
 let vbcasp = v(xdut.xdac.vbcasp)
 let vbcasn = v(xdut.xdac.vbcasn)
-let vbout = v(xdut.xdac.vbout)
+let vbout = v(xdut.vbout)
 let vbload = v(xdut.xdac.vbload)
 let vbcmp = v(xdut.xdac.vbcmp)
 let vr = v(xdut.xdac.vr)
-let vcm = v(xdut.xdac.vcm)
+let vcm = v(xdut.vcm)
 let outcm = (v(outp) + v(outn)) / 2
 let stagecm = (v(aoutp) + v(aoutn)) / 2
 let sumcm = (v(xdut.xdac.sump) + v(xdut.xdac.sumn)) / 2
