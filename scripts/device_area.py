@@ -7,7 +7,7 @@ import re
 import sys
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-NETLISTS = ["bias", "tap", "ota", "tia", "comparator", "calpath", "wires", "dac"]
+NETLISTS = ["bias", "tap", "ota", "tia", "comparator", "calpath", "wires", "dac", "lpf", "dac_audio"]
 
 # A MOS finger takes its gate plus source and drain contacts and the
 # diffusion's end caps, about 0.3 um on each side in both directions.
@@ -142,7 +142,7 @@ def main():
     options = parser.parse_args()
     try:
         subcircuits = read_subcircuits([os.path.join(ROOT, "circuits", f"{name}.sp") for name in NETLISTS])
-        rows = blocks(subcircuits)
+        rows = blocks(subcircuits, top="dac") + blocks(subcircuits, top="dac_audio")[1:]
         ota = 1e12 * area(subcircuits, "ota")
     except NetlistError as error:
         print(f"device_area: {error}")
