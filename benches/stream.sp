@@ -1,4 +1,4 @@
-* captap stream: calibration, a full-scale step, then a 40-bit stream
+* captap stream: calibration, a full-scale step, then a 40-bit stream through the stage
 
 .include benches/whole_circuit.inc
 
@@ -49,12 +49,14 @@ vdin din_source 0 pwl(0 0 3025n 0 3025.15n {vdd} 3075n {vdd} 3075.15n 0 3425n 0 
 + {stream_start+1700n} {vdd} {stream_start+1700.15n} 0 {stream_start+1750n} 0
 + {stream_start+1750.15n} {vdd} {stream_start+1950n} {vdd} {stream_start+1950.15n} 0) td={din_delay}
 .control
-save v(outp) v(outn) v(clk) v(d0) v(rst_n) v(vdd) i(vdd)
-* two clocks past the stream, so the last bit's settled output is in the record
-let stop = stream_start + (stream_bits + 2) * 50e-9
+save v(outp) v(outn) v(aoutp) v(aoutn) v(clk) v(d0) v(rst_n) v(vdd) i(vdd)
+* Two clocks past the stream bring the last bit's settled output into the record,
+* and 12 more (0.6 us) the stage's response to it, whose group delay is 0.54 us.
+let stop = stream_start + (stream_bits + 2 + 12) * 50e-9
 tran 0.05n $&stop 0 2n
 
 let vout = v(outp) - v(outn)
+let aout = v(aoutp) - v(aoutn)
 let clock = v(clk)
 let data = v(d0)
 let reset = v(rst_n)
@@ -65,6 +67,6 @@ let step_length = step_bits + 0 * time
 let stream_length = stream_bits + 0 * time
 set wr_singlescale
 set wr_vecnames
-wrdata stream.dat vout clock data reset supply supply_current step_at step_length stream_length
+wrdata stream.dat vout aout clock data reset supply supply_current step_at step_length stream_length
 .endc
 .end

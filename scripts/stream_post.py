@@ -1,4 +1,4 @@
-"""Full scale, stream error and supply power of a stream run."""
+"""Full scale, stream error and supply power of a stream run, and the stream at the reconstruction stage's outputs."""
 
 import os
 import sys
@@ -6,13 +6,16 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from fir import TAPS, ClockedRecord, errors_pct  # noqa: E402
-from waveforms import MeasurementError, read_table, report  # noqa: E402
+from fir import SETTLE_MARGIN, TAPS, ClockedRecord, errors_pct, ideal_output  # noqa: E402
+from second_order import fit_held, staircase_response  # noqa: E402
+from waveforms import MeasurementError, read_table, report, sample  # noqa: E402
 
-SIGNALS = ["vout", "clock", "data", "reset", "supply", "supply_current"]
+SIGNALS = ["vout", "aout", "clock", "data", "reset", "supply", "supply_current"]
 STIMULUS = ["step_at", "step_length", "stream_length"]
 # clock edges from the stimulus's step to its first bit at tap 0, through the logic
 LATENCY = 2
+# the stage's input and output are fitted on this grid
+FIT_INTERVAL = 0.25e-9
 
 
 def stimulus(table):
@@ -75,6 +78,43 @@ def supply_power(table, start, stop):
     return mean
 
 
+def fit_stage(table, start):
+    """The stage fitted from the amplifier's output (its input) and its own output, from start to the record's end.
+
+    The fit takes the step and the stream together, because the 450 ns step alone
+    holds too little of the stage's 0.5 us response to tell its gain from its corner
+    (an exact synthetic record fitted over the step gave the gain 1% off).
+    """
+    grid = np.arange(start, table["time"][-1] - FIT_INTERVAL, FIT_INTERVAL)
+    held = sample(table["time"], table["vout"], grid + FIT_INTERVAL / 2)
+    return fit_held(FIT_INTERVAL, held, sample(table["time"], table["aout"], grid))
+
+
+def audio_errors(table, record, stage, low, full_scale, first, stream_first, end):
+    """Error of the stage's output against the ideal FIR through the fitted stage, in % of full scale.
+
+    The ideal FIR is a staircase that changes at the falling edges from edge first on,
+    where the fitted stage starts from its fitted state. The errors are taken at the
+    settled instants from edge stream_first on, up to edge end and then for as many
+    edges as the stage's group delay at DC (1 / (Q w0)) spans.
+    """
+    levels = np.array([ideal_output(record, index, low, full_scale) for index in range(first, len(record.output))])
+    edges = record.edges[first:len(record.output)]
+    delay = 1 / (stage["q"] * stage["w0"])
+    last = end + int(np.ceil(delay / record.period))
+    if last > len(record.output):
+        raise MeasurementError(f"the record ends {last - len(record.output)} clocks before the stage's response "
+                               f"to the stream's last bit ({delay * 1e9:.0f} ns group delay)")
+
+    # The stage must not invert, so the ideal goes through the fitted gain's magnitude.
+    # A stage fitted with a negative gain then shows twice its signal as error.
+    instants = record.edges[stream_first + 1:last + 1] - SETTLE_MARGIN
+    ideal = staircase_response(instants, edges, levels, stage["w0"], stage["q"], stage["start_state"])
+    predicted = abs(stage["gain"]) * ideal + stage["offset"]
+    errors = 100 * (sample(table["time"], table["aout"], instants) - predicted) / (abs(stage["gain"]) * full_scale)
+    return errors
+
+
 def measure(path):
     table, record, times, low_index, high_index, end = read_stream(path)
     low, high = record.output[low_index], record.output[high_index]
@@ -87,8 +127,13 @@ def measure(path):
     # power over the step and the stream, after calibration
     stop = times["step_at"] + (times["step_length"] + times["stream_length"]) * record.period
     power = supply_power(table, times["step_at"], stop)
+
+    stage = fit_stage(table, record.edges[low_index])
+    audio = audio_errors(table, record, stage, low, full_scale, low_index, high_index + 1, end)
     return {"fs_vpp": full_scale, "stream_error_pct": float(np.max(np.abs(errors))),
-            "stream_cycles": len(errors), "power_mw": 1e3 * power}
+            "stream_cycles": len(errors), "power_mw": 1e3 * power,
+            "audio_error_pct": float(np.max(np.abs(audio))), "audio_cycles": len(audio),
+            "audio_fc_khz": stage["w0"] / (2e3 * np.pi), "audio_q": stage["q"], "audio_gain": stage["gain"]}
 
 
 def main():

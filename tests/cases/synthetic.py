@@ -67,3 +67,31 @@ def write_points(path, rows, scale="v(vdd)"):
         for row in rows:
             handle.write(" ".join([scale] + list(row)) + "\n")
             handle.write(" ".join(f"{value:.9e}" for value in [1.2] + list(row.values())) + "\n")
+
+
+def low_pass(time, value, w0, q, gain=1.0, offset=0.0, changes=()):
+    """value through gain w0^2 / (s^2 + s w0 / Q + w0^2) plus offset, at rest at its first value.
+
+    The input is held between samples. changes lists (time, w0, q, gain) from which
+    the stage takes other values, to stand for a stage that is not what was fitted.
+    """
+    def discrete(w0, q, gain, step):
+        matrix = np.array([[0.0, 1.0], [-w0 ** 2, -w0 / q]])
+        roots, vectors = np.linalg.eig(matrix)
+        transition = (vectors @ np.diag(np.exp(roots * step)) @ np.linalg.inv(vectors)).real
+        forcing = np.linalg.solve(matrix, (transition - np.eye(2)) @ np.array([0.0, gain * w0 ** 2]))
+        return transition, forcing
+
+    step = time[1] - time[0]
+    if np.ptp(np.diff(time)) > 1e-6 * step:
+        raise ValueError("low_pass needs a uniform time step")
+    stage = discrete(w0, q, gain, step)
+    pending = sorted(changes)
+    state = np.array([gain * value[0], 0.0])
+    output = np.empty_like(value)
+    for index, sample in enumerate(value):
+        while pending and time[index] >= pending[0][0]:
+            stage = discrete(*pending.pop(0)[1:], step)
+        output[index] = state[0] + offset
+        state = stage[0] @ state + stage[1] * sample
+    return output
