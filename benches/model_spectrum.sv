@@ -15,7 +15,9 @@ module model_spectrum;
     logic        int_rst = 1'b1;
     logic        cmp_en = 1'b0;
     logic        cmp;
+    logic        wide = 1'b0;
     real         vout;
+    real         aout;
 
     dac_model dut (.*);
 

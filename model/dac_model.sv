@@ -2,7 +2,8 @@
 // its trim code into sump, sumn or ical, as its latched bit and cal select, and
 // the differential output is the transimpedance times sump - sumn plus an
 // offset, reached through the amplifier's step response. ical integrates the cal
-// taps against the steered reference branch for the comparator.
+// taps against the steered reference branch for the comparator. The
+// reconstruction stage turns that output into the pins' output (aout).
 
 `timescale 1ns / 1ps
 
@@ -14,8 +15,10 @@ module dac_model (
     input  logic [2:0]  ref_en,
     input  logic        int_rst,
     input  logic        cmp_en,
+    input  logic        wide,
     output logic        cmp,
-    output real         vout
+    output real         vout,
+    output real         aout
 );
 
     localparam int TAPS = 6;
@@ -24,6 +27,7 @@ module dac_model (
     localparam int SETTLING_STEPS = 16;
     localparam int STEP_SHAPES = 3;
     localparam real UNIT_CURRENT = 0.5e-6;
+    localparam int STAGE_MODES = 2;
 
     // parameters, nominal from time 0
     // A bench overwrites them after time 0, hierarchically or with load_parameters,
@@ -41,6 +45,9 @@ module dac_model (
     real step_amplitude [0:STEP_SHAPES-1];
     real step_response [0:STEP_SHAPES-1][0:STEP_POINTS-1];
     real output_resolution;
+
+    // reconstruction stage
+    dac_stage stage (.wide, .in(vout), .out(aout));
 
     // state
     logic [5:0] d_latched;
@@ -299,13 +306,14 @@ module dac_model (
 
     // parameter file
     task automatic load_parameters(input string path);
-        int file, count, line_number, first, second, read;
+        int file, count, line_number, first, second, read, stage_given;
         string line, name, field1, field2, field3, extra;
         real value;
         wait (nominal_set);
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "dac_model: can't open %s", path);
         line_number = 0;
+        stage_given = 0;
         while ($fgets(line, file)) begin
             line_number++;
             count = $sscanf(line, "%s %s %s %s %s", name, field1, field2, field3, extra);
@@ -323,8 +331,13 @@ module dac_model (
                 $fatal(1, "dac_model: %s:%0d: can't read %s", path, line_number, line);
             if (!set_parameter(name, first, second, value))
                 $fatal(1, "dac_model: %s:%0d: no parameter %s with %0d indices", path, line_number, name, count - 2);
+            if (name.substr(0, 5) == "stage_") stage_given++;
         end
         $fclose(file);
+        // The stage's parameters come as a set from one block run, so a file with
+        // only some of them must not fall back on the nominal rest.
+        if (stage_given != 0 && stage_given != 3 * STAGE_MODES)
+            $fatal(1, "dac_model: %s: %0d of the stage's %0d parameters", path, stage_given, 3 * STAGE_MODES);
         if (step_points < 2 || step_points > STEP_POINTS)
             $fatal(1, "dac_model: %s: step_points %0d outside 2 to %0d", path, step_points, STEP_POINTS);
         update_output();
@@ -341,6 +354,9 @@ module dac_model (
         end else if (first >= 0) begin
             if (name == "branch_current" && first < 3) branch_current[first] = value;
             else if (name == "step_amplitude" && first < STEP_SHAPES) step_amplitude[first] = value;
+            else if (name == "stage_w0" && first < STAGE_MODES) stage.w0[first] = value;
+            else if (name == "stage_q" && first < STAGE_MODES) stage.q[first] = value;
+            else if (name == "stage_gain" && first < STAGE_MODES) stage.gain[first] = value;
             else return 0;
         end else if (name == "cint") cint = value;
         else if (name == "comparator_offset") comparator_offset = value;
@@ -353,5 +369,56 @@ module dac_model (
         else return 0;
         return 1;
     endfunction
+
+endmodule
+
+
+// The reconstruction stage as a second-order low-pass,
+//   y'' + (w0 / Q) y' + w0^2 y = gain w0^2 u,
+// integrated by the trapezoidal rule on a fixed step. The wide pin chooses the
+// waveform mode's w0, Q and gain (index 1) over the audio mode's (index 0).
+
+module dac_stage (
+    input  logic wide,
+    input  real  in,
+    output real  out
+);
+
+    localparam int MODES = 2;
+
+    // nominal: Butterworth at 420 kHz and 2 MHz, unity gain
+    real w0 [0:MODES-1] = '{2.0 * 3.14159265358979 * 420e3, 2.0 * 3.14159265358979 * 2e6};
+    real q [0:MODES-1] = '{0.7071, 0.7071};
+    real gain [0:MODES-1] = '{1.0, 1.0};
+    // 2 ns keeps w0 h at 0.025 in the waveform mode
+    real step = 2e-9;
+
+    real position, slope, previous_input;
+
+    initial begin
+        int mode;
+        real h, forcing, spring, damping, slope_before;
+        position = 0.0;
+        slope = 0.0;
+        previous_input = 0.0;
+        out = 0.0;
+        forever begin
+            #(step * 1e9);
+            mode = (wide === 1'b1) ? 1 : 0;
+            h = step;
+            spring = w0[mode] ** 2 * h / 2;
+            damping = w0[mode] / q[mode] * h / 2;
+            forcing = gain[mode] * (previous_input + in);
+
+            // y' at the step's end from the trapezoidal rule, y there eliminated
+            slope_before = slope;
+            slope = (slope * (1.0 - damping - spring * h / 2) + spring * (forcing - 2.0 * position))
+                    / (1.0 + damping + spring * h / 2);
+            position += h / 2 * (slope_before + slope);
+
+            previous_input = in;
+            out = position;
+        end
+    end
 
 endmodule

@@ -4,6 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
+import second_order
 from fir import notch_db
 from model_cases import UNIT_CURRENT
 from synthetic import UNITS
@@ -105,4 +106,51 @@ def test_unknown_parameter_fails(replay_build, tmp_path):
 
 def test_garbled_parameter_line_fails(replay_build, tmp_path):
     result = replay(replay_build, tmp_path, [0] * 8, currents(), extra="tap_current 0 1 2 3 4\n")
+    assert result.returncode != 0 or "FATAL" in result.stdout + result.stderr
+
+
+# the reconstruction stage
+
+@pytest.fixture(scope="module")
+def stage_build(tmp_path_factory):
+    build = tmp_path_factory.mktemp("stage") / "stage.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), "-s", "stage_tb",
+                    os.path.join(ROOT, "model/dac_model.sv"), os.path.join(ROOT, "tests/cases/stage_tb.sv")],
+                   check=True)
+    return build
+
+
+def stage_gain_db(build, folder, frequency, *options):
+    result = subprocess.run(["vvp", "-n", str(build), f"+frequency={frequency}", *options],
+                            cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0 and "FATAL" not in result.stdout, result.stdout + result.stderr
+    table = read_table(folder / "stage.dat", ["in", "out"], min_rows=100)
+    phase = 2 * np.pi * frequency * table["time"]
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    amplitudes = [np.hypot(*np.linalg.lstsq(basis, table[name], rcond=None)[0][:2]) for name in ("in", "out")]
+    return 20 * np.log10(amplitudes[1] / amplitudes[0])
+
+
+@pytest.mark.parametrize("mode, corner, quality, gain", [(0, 300e3, 1.3, 0.9), (1, 2e6, 0.6, 1.05)])
+def test_stage_follows_its_second_order_response(stage_build, tmp_path, mode, corner, quality, gain):
+    w0 = 2 * np.pi * corner
+    options = [f"+mode={mode}", f"+w0={w0}", f"+q={quality}", f"+gain={gain}"]
+    for frequency in (corner / 4, corner, 3 * corner):
+        expected = 20 * np.log10(abs(second_order.response(frequency, w0, quality, gain)))
+        assert stage_gain_db(stage_build, tmp_path, frequency, *options) == pytest.approx(expected, abs=0.1)
+
+
+def test_wide_pin_chooses_the_waveform_mode(stage_build, tmp_path):
+    # the nominal 420 kHz stage is 3 dB down at its corner and the 2 MHz one nearly flat
+    assert stage_gain_db(stage_build, tmp_path, 420e3, "+mode=0") == pytest.approx(-3.01, abs=0.1)
+    assert stage_gain_db(stage_build, tmp_path, 420e3, "+mode=1") == pytest.approx(0.0, abs=0.1)
+
+
+def test_stage_parameters_come_as_a_set(replay_build, tmp_path):
+    complete = "".join(f"stage_{name} {mode} {value}\n" for mode in (0, 1)
+                       for name, value in (("w0", 2.6e6), ("q", 0.7), ("gain", 1.0)))
+    result = replay(replay_build, tmp_path, [0] * 8, currents(), extra=complete)
+    assert result.returncode == 0 and "FATAL" not in result.stdout + result.stderr, result.stdout
+    missing = complete.replace("stage_q 1 0.7\n", "")
+    result = replay(replay_build, tmp_path, [0] * 8, currents(), extra=missing)
     assert result.returncode != 0 or "FATAL" in result.stdout + result.stderr
