@@ -1,5 +1,5 @@
-// Long delta-sigma record on dac_model: the settled output after every falling edge,
-// taken 1 ns before the next one.
+// Long delta-sigma record on dac_model: the amplifier's and the pins' outputs after
+// every falling edge, taken 1 ns before the next one.
 
 `timescale 1ns / 1ps
 
@@ -56,13 +56,13 @@ module model_spectrum;
             clk = 1'b1;
             d = {d[4:0], value[0]};
             #(PERIOD / 2 - 1.0);
-            if (clocks > 0) $fdisplay(output_file, "%.12e", vout);
+            if (clocks > 0) $fdisplay(output_file, "%.12e %.12e", vout, aout);
             #1.0 clk = 1'b0;
             #(PERIOD / 2);
             clocks++;
         end
         #(PERIOD / 2 - 1.0);
-        if (clocks > 0) $fdisplay(output_file, "%.12e", vout);
+        if (clocks > 0) $fdisplay(output_file, "%.12e %.12e", vout, aout);
         $fclose(input_file);
         $fclose(output_file);
         $display("model_clocks = %0d", clocks);

@@ -26,6 +26,8 @@ rt4 tl4 t4 2k
 xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbload vbn vbnc vcm tia
 cloadp outp 0 2p
 cloadn outn 0 2p
+* next stage, as in dac_audio
+.include benches/model_stage_load.inc
 
 * calibration path after calibration: reset closed, branches off
 vhigh high 0 {vdd}

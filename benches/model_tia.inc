@@ -9,6 +9,8 @@ xbias vdd 0 iref vbp vbpc vbn vbnc vbtail vbcasp vbcasn vbout vbload vbcmp vr vc
 xtia vdd 0 sump sumn outp outn outp outn cm cm vbtail vbcasp vbcasn vbout vbload vbn vbnc vcm tia
 cloadp outp 0 2p
 cloadn outn 0 2p
+* next stage, as in dac_audio
+.include benches/model_stage_load.inc
 
 * tap clock, 20 MHz through a kit buffer, falling at 25 ns and every 50 ns after
 vclk clkg 0 pulse(0 {vdd} 0 150p 150p 24.85n 50n)

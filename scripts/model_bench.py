@@ -14,6 +14,7 @@ from fir import TAPS, ClockedRecord, notch_db  # noqa: E402
 from model_compare import (calpath_parameters, comparator_offset, fitted_weights, full_scale, parameter_lines,  # noqa: E402
                            parse_value, settled_error_pct, tap_sweep, tia_parameters, waveform_error_pct,
                            weight_difference_pct)
+from second_order import fit_ac  # noqa: E402
 from waveforms import MeasurementError, crossings, midlevel, read_table, sample, signoff_dir  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -36,7 +37,11 @@ BLOCK_DECKS = {
     "tia": "transimpedance and steps of the tia with six taps",
     "cal": "integrator capacitance and reference branches",
     "offset": "comparator offset",
+    "lpf": "AC response of the reconstruction stage in both modes",
 }
+
+# the stage's modes in the order of the model's stage parameters
+STAGE_MODES = ("audio", "wide")
 
 
 class SimulationError(MeasurementError):
@@ -160,6 +165,32 @@ def output_parameters(folder):
     return {"tap_current": currents, **tia}
 
 
+def stage_fit(frequency, gain):
+    """w0, Q and gain of one mode, fitted up to twice the frequency where the stage is 3 dB down.
+
+    Above that the stage's own amplifier adds poles that a second-order fit should not chase.
+    """
+    magnitude = np.abs(gain)
+    if len(magnitude) < 8:
+        raise MeasurementError("the stage's AC record holds fewer than 8 points")
+    below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]
+    if not len(below) or below[0] < 4:
+        raise MeasurementError("the stage is not 3 dB down inside its AC record, or from its start")
+    use = frequency <= 2 * frequency[below[0]]
+    return fit_ac(frequency[use], gain[use])
+
+
+def stage_parameters(folder):
+    """The stage's w0, Q and gain in each mode from the lpf deck."""
+    finish(folder, "lpf", start(folder, "lpf"))
+    fits = []
+    for mode in STAGE_MODES:
+        table = read_table(os.path.join(folder, f"lpf_{mode}.dat"), ["gain_re", "gain_im"], min_rows=20,
+                           scale="frequency")
+        fits.append(stage_fit(table["frequency"], table["gain_re"] + 1j * table["gain_im"]))
+    return {f"stage_{name}": np.array([fit[name] for fit in fits]) for name in ("w0", "q", "gain")}
+
+
 def block_parameters(folder):
     """The model's parameters from the block decks, run one after another."""
     parameters = output_parameters(folder)
@@ -172,6 +203,7 @@ def block_parameters(folder):
         "branch_current": calpath["branch_current"],
         "cint": calpath["cint"],
         "comparator_offset": offset,
+        **stage_parameters(folder),
     }
 
 
@@ -268,6 +300,9 @@ def measure(folder):
         "output_common_mode_v": parameters["output_common_mode"],
         "cint_ff": 1e15 * parameters["cint"],
         "comparator_offset_mv": 1e3 * parameters["comparator_offset"],
+        **{f"{mode}_fc_khz": parameters["stage_w0"][index] / (2e3 * np.pi) for index, mode in enumerate(STAGE_MODES)},
+        **{f"{mode}_q": parameters["stage_q"][index] for index, mode in enumerate(STAGE_MODES)},
+        **{f"{mode}_gain": parameters["stage_gain"][index] for index, mode in enumerate(STAGE_MODES)},
         **{f"trim_code{tap}": code for tap, code in enumerate(codes)},
     }
 

@@ -1,4 +1,4 @@
-"""Spectrum of a long delta-sigma record on the real-number model."""
+"""Spectrum of a long delta-sigma record on the real-number model, at the amplifier and at the pins."""
 
 import argparse
 import os
@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fir import TAPS, UNITS  # noqa: E402
 from model_compare import CODES, parse_indexed, parse_value  # noqa: E402
+from second_order import response  # noqa: E402
 from waveforms import MeasurementError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -24,6 +25,9 @@ CLOCKS = 140_000
 SETTLE_CLOCKS = 20_000
 AMPLITUDE = 0.5
 BAND = 20e3
+# the stage's modes in the parameter file; the record runs in the audio mode
+STAGE_MODES = 2
+NOMINAL_STAGE = {"w0": 2 * np.pi * np.array([420e3, 2e6]), "q": np.array([0.7071, 0.7071]), "gain": np.ones(2)}
 
 
 def modulate(signal):
@@ -90,12 +94,15 @@ def fir_response_db(weights, frequencies):
 
 
 def read_parameters(path):
-    """Transimpedance and tap currents from a model parameter file; nominal without one."""
+    """Transimpedance, tap currents and the stage's w0, Q and gain from a model parameter file; nominal without one."""
     if not path:
-        return 1600.0, np.outer(UNITS * 0.5e-6, 0.92 + 0.005 * np.arange(CODES))
+        return 1600.0, np.outer(UNITS * 0.5e-6, 0.92 + 0.005 * np.arange(CODES)), NOMINAL_STAGE
     with open(path) as handle:
         text = handle.read()
-    return parse_value(text, "transimpedance"), parse_indexed(text, "tap_current", (TAPS, CODES))
+    stage = {name: parse_indexed(text, f"stage_{name}", (STAGE_MODES,)) for name in NOMINAL_STAGE}
+    if np.any(stage["w0"] <= 0) or np.any(stage["q"] <= 0):
+        raise MeasurementError(f"{path}: the stage's w0 and Q must be positive")
+    return parse_value(text, "transimpedance"), parse_indexed(text, "tap_current", (TAPS, CODES)), stage
 
 
 def read_codes(path):
@@ -128,22 +135,28 @@ def run_model(folder, bits, codes, parameters):
     notch = re.findall(r"^model_notch_db = (\S+)$", result.stdout, flags=re.MULTILINE)
     if len(notch) != 1:
         raise MeasurementError("the model printed no notch")
-    values = np.loadtxt(output)
-    if len(values) != len(bits):
-        raise MeasurementError(f"{len(values)} outputs for {len(bits)} clocks")
-    return float(notch[0]), values
+    values = np.loadtxt(output, ndmin=2)
+    if values.shape != (len(bits), 2):
+        raise MeasurementError(f"{values.shape[0]} outputs for {len(bits)} clocks, or not two a clock")
+    return float(notch[0]), values[:, 0], values[:, 1]
 
 
-def draw(path, output, full_scale, weights, notch):
+def draw(path, output, pins, full_scale, weights, notch, stage):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     frequencies, power = spectrum_dbfs(output, full_scale)
+    _, pins_power = spectrum_dbfs(pins, full_scale * abs(stage["gain"][0]))
+    fir = fir_response_db(weights, frequencies[1:])
+    with np.errstate(divide="ignore"):
+        stage_db = 20 * np.log10(np.abs(response(frequencies[1:], stage["w0"][0], stage["q"][0], 1.0)))
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    axes.semilogx(frequencies[1:], power[1:], linewidth=0.5, color="tab:blue", label="model output")
-    axes.semilogx(frequencies[1:], fir_response_db(weights, frequencies[1:]), color="tab:orange",
-                  label="FIR response (dB re DC)")
+    axes.semilogx(frequencies[1:], power[1:], linewidth=0.5, color="tab:blue", label="amplifier output")
+    axes.semilogx(frequencies[1:], pins_power[1:], linewidth=0.5, color="tab:green", label="pins (audio mode)")
+    axes.semilogx(frequencies[1:], fir, color="tab:orange", label="FIR response (dB re DC)")
+    axes.semilogx(frequencies[1:], fir + stage_db, color="tab:red", linestyle="--", linewidth=1,
+                  label="FIR and stage")
     axes.axvline(BAND, color="grey", linestyle=":", linewidth=1)
     axes.text(BAND * 1.1, -170, "20 kHz", fontsize=8, color="grey")
     axes.set_title(f"model, {TONE / 1e3:g} kHz at {20 * np.log10(AMPLITUDE):.0f} dBFS, "
@@ -173,16 +186,18 @@ def main():
     try:
         bits = modulate(tone())
         codes = read_codes(arguments.codes)
-        transimpedance, currents = read_parameters(arguments.parameters)
-        notch, output = run_model(arguments.folder, bits, codes, arguments.parameters)
+        transimpedance, currents, stage = read_parameters(arguments.parameters)
+        notch, output, pins = run_model(arguments.folder, bits, codes, arguments.parameters)
         tap_currents = np.array([currents[tap, code] for tap, code in enumerate(codes)])
         full_scale = 2 * transimpedance * np.sum(tap_currents)
-        output = output[SETTLE_CLOCKS:]
+        output, pins = output[SETTLE_CLOCKS:], pins[SETTLE_CLOCKS:]
         results = figures(output, full_scale)
+        pins_full_scale = full_scale * abs(stage["gain"][0])
+        results.update({f"pins_{name}": value for name, value in figures(pins, pins_full_scale).items()})
     except (MeasurementError, OSError, ValueError, subprocess.CalledProcessError) as error:
         print(f"model_spectrum: {error}")
         return 1
-    draw(arguments.image, output, full_scale, 2 * transimpedance * tap_currents, notch)
+    draw(arguments.image, output, pins, full_scale, 2 * transimpedance * tap_currents, notch, stage)
     stream = 2.0 * bits[SETTLE_CLOCKS:] - 1.0
     results["bitstream_floor_near_nyquist_dbfs"] = figures(stream, 2.0)["floor_near_nyquist_dbfs"]
     results["model_notch_db"] = notch
