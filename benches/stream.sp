@@ -51,8 +51,10 @@ vdin din_source 0 pwl(0 0 3025n 0 3025.15n {vdd} 3075n {vdd} 3075.15n 0 3425n 0 
 .control
 save v(outp) v(outn) v(aoutp) v(aoutn) v(clk) v(d0) v(rst_n) v(vdd) i(vdd)
 * Two clocks past the stream bring the last bit's settled output into the record,
-* and 12 more (0.6 us) the stage's response to it, whose group delay is 0.54 us.
-let stop = stream_start + (stream_bits + 2 + 12) * 50e-9
+* and 13 more (0.65 us) the stage's response to it. Its group delay at DC is
+* 0.54 us at 420 kHz, and 13 clocks still hold it with the RC product 20% high,
+* where stream_post would otherwise fail at the slow corners.
+let stop = stream_start + (stream_bits + 2 + 13) * 50e-9
 tran 0.05n $&stop 0 2n
 
 let vout = v(outp) - v(outn)

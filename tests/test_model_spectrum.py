@@ -78,8 +78,20 @@ def test_incomplete_or_garbled_codes_fail(tmp_path, text):
 
 
 def test_read_parameters_of_the_tt_run():
-    transimpedance, currents = model_spectrum.read_parameters(os.path.join(ROOT, "model", "tt_parameters.txt"))
+    transimpedance, currents, stage = model_spectrum.read_parameters(os.path.join(ROOT, "model", "tt_parameters.txt"))
     assert transimpedance == pytest.approx(1600, rel=0.01)
+    # the audio mode near 420 kHz, the waveform mode near 2 MHz
+    assert 300e3 < stage["w0"][0] / (2 * np.pi) < 600e3
+    assert 1.2e6 < stage["w0"][1] / (2 * np.pi) < 3e6
     # tap 2 at code 16 is 156 units of about 0.5 uA
     assert currents[2, 16] == pytest.approx(78e-6, rel=0.03)
     assert currents[0, 16] < currents[1, 16] < currents[2, 16]
+
+
+def test_parameters_without_a_stage_value_fail(tmp_path):
+    with open(os.path.join(ROOT, "model", "tt_parameters.txt")) as handle:
+        lines = [line for line in handle if not line.startswith("stage_q 1 ")]
+    path = tmp_path / "parameters.txt"
+    path.write_text("".join(lines))
+    with pytest.raises(MeasurementError, match="stage_q"):
+        model_spectrum.read_parameters(str(path))

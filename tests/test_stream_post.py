@@ -9,7 +9,7 @@ STEP = 78
 STEP_BITS = 8
 STREAM = STEP + STEP_BITS
 STREAM_BITS = 40
-EXTENSION = 12
+EXTENSION = 13
 # the stage: 420 kHz, Butterworth, slightly below unity gain, 2 mV of offset
 CORNER = 2 * np.pi * 420e3
 QUALITY = 1 / np.sqrt(2)
@@ -21,7 +21,7 @@ def stream_bits(stream=None):
     generator = np.random.default_rng(7)
     if stream is None:
         stream = generator.integers(0, 2, size=STREAM_BITS)
-    # as the deck runs past the stream, two clocks for the register and twelve for the stage
+    # as the deck runs past the stream, two clocks for the register and 13 for the stage
     return np.array([0] * 70 + [0] * 8 + [1] * STEP_BITS + list(stream) + [0] * (2 + EXTENSION))
 
 

@@ -116,7 +116,7 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 |---|---|---|
 | `calibrate` | whole circuit with the logic in d_cosim: reset, calibration, an impulse | tap error, notch, first valid cycle, trim codes, vr swing |
 | `calibrate_ramp` | `calibrate` after a 1 us supply ramp, reset released 5 us later | tap error |
-| `stream` | whole circuit: calibration, a full-scale step, a 40-bit stream | full scale, stream error, power |
+| `stream` | whole circuit with the reconstruction stage and the pins' load: calibration, a full-scale step, a 40-bit stream, then 0.65 us for the stage's response | full scale, stream error, power, and the stream's error at the pins against the ideal FIR through the stage fitted in the same run (with its corner and Q) |
 | `loop` | `tia` with six idle taps, bias, 2 pF and the wire loads of `dac`, opened at fbp/fbn, where Rf, Cf and the CM sense all hang, and driven in anti-phase and in phase | differential and common-mode return ratios by Tian's method, phase margins, crossover, DC loop gains |
 | `settle` | `tia` with six taps switched together, a buffer a tap, bias, 2 pF and the wire loads of `dac` | full-scale settling to 1% |
 | `cm_step` | `tia` at mid-scale: 20 mV on vcm in series with its source, then 10 uA into both summing nodes | common-mode overshoot |
@@ -130,7 +130,7 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 | `ota_gain` | `tia` with six taps, bias and 2 pF (`signoff/ota.toml`) | open-loop DC gain at three codes |
 | `untrimmed` | six taps at code 16 into `tia`, each against its reference branch in `calpath` | tap error and notch before trim, distance from the branch |
 | `tap_hold` | one tap into `tia` with the bias and the clock and data buffers, data moved after the rising edge | the latch's hold requirement |
-| `model` | block runs for the model's parameters, then a calibrated 100-cycle stream on the whole circuit and on the model | model error at the settled instants and over the waveform, fitted tap weights of both, both notches, CPU time |
+| `model` | block runs for the model's parameters (the amplifier's loaded by the stage, and an AC run of the stage alone in both modes), then a calibrated 100-cycle stream on the whole circuit and on the model | model error at the settled instants and over the waveform, fitted tap weights of both, both notches, the stage's corner, Q and gain in each mode, CPU time |
 | `model_blocks` | the model's taps and `tia` block runs alone, then the model at trim code 16 | the model's full scale |
 | `noise` | `.noise` on `tia` with six static taps at 101010, 000000 and 111111, the bias, 2 pF and the wire loads of `dac` | noise in 20 Hz to 20 kHz at each code, dynamic range with the bias lines weighted for an idle stream, full-scale SNR, contributors by group |
 | `logic` | the controller's self-checking bench around the model, each final code against the exact search, and the reset test, in Icarus | failed checks, unknown outputs |
@@ -155,7 +155,7 @@ The sign-off needs `signoff`, the project's sign-off tool, on the PATH, with ngs
 | `make sim BENCH=... CORNER=...` | one bench at one corner |
 | `make logic-bench`, `make reset-test` | the controller's bench around the model and the reset test in Icarus |
 | `make flow` | the stock OpenROAD flow on the logic into `build/flow` |
-| `make model-spectrum` | a long delta-sigma record on the model and its spectrum (`doc/img/model_spectrum.png`) |
+| `make model-spectrum` | a long delta-sigma record on the model and its spectrum at the amplifier and at the pins (`doc/img/model_spectrum.png`) |
 | `make plots` | the datasheet's plots from the last sign-off run (`RUN=` another run's `spec` folder) |
 | `make area` | the blocks' areas from their device area |
 | `signoff run signoff/dac.toml` | the sign-off: every bench at every corner, the mismatch samples and the three planted faults (the vr capacitor, the logic's calibration order, and the bias replica that the model's full scale must see) |
