@@ -1,6 +1,6 @@
 * calibrate record: waveforms and the trim lines at the end of the run
 .control
-save v(outp) v(outn) v(clk) v(d0) v(rst_n) v(done) v(xdut.vr) v(vdd)
+save v(outp) v(outn) v(clk) v(d0) v(rst_n) v(done) v(xdut.xdac.vr) v(vdd)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9)
 + v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19)
 + v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29)
@@ -10,7 +10,7 @@ let vout = v(outp) - v(outn)
 let clock = v(clk)
 let data = v(d0)
 let reset = v(rst_n)
-let vr = v(xdut.vr)
+let vr = v(xdut.xdac.vr)
 let done = v(done)
 set wr_singlescale
 set wr_vecnames
