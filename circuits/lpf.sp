@@ -70,6 +70,15 @@ xm2 sdp gn tail tail sg13_lv_pmos w=20u l=2u m=6
 xmcpn dn vbcp sdn vdd sg13_lv_pmos w=20u l=0.5u m=2
 xmcpp dp vbcp sdp vdd sg13_lv_pmos w=20u l=0.5u m=2
 
+* start-up path, off in normal operation
+* With the outputs near vdd the virtual grounds rise and cut the pair off,
+* the loads hold dn and dp at ground and the output sources hold the outputs
+* up. These two take the tail current whenever the pair's gates rise above
+* vbl and hand it to the cascodes, which lifts dn and dp. In normal operation
+* their gates sit 0.1 to 0.35 V above the pair's, so they leak below 0.1 uA.
+xmsun sdn vbl tail tail sg13_lv_pmos w=20u l=1u
+xmsup sdp vbl tail tail sg13_lv_pmos w=20u l=1u
+
 * PMOS cascode gate, from a replica of the pair on vcm
 * The narrow diode's |Vgs| exceeds the cascodes' by the pair's Vds (0.13 V),
 * and both follow vcm.
@@ -78,15 +87,18 @@ xmrp vss vcm tr tr sg13_lv_pmos w=20u l=2u m=3
 xmrb vbcp vbcp tr vdd sg13_lv_pmos w=2u l=1u
 xmrc vbcp vbout vss vss sg13_lv_nmos w=4u l=1u
 
-* first stage loads, about 5 uA fixed, the rest from the CMFB
-* The fixed part stays well below the pair's current at every corner. A fixed
-* part above it latches dn at ground with the outputs high.
+* first stage loads, about 3.5 uA fixed, the rest from the CMFB
+* Every NMOS mirror here is built of the same 8u/2u unit. The kit's NMOS at
+* 8 um and 16 um width differs by up to 50% in current at the same bias, and
+* the mirrors drawn that way left the output common mode 20 mV off vcm at the
+* ss corners. The fixed part is 5/9 of the reference, which centres the CMFB
+* pair at every corner.
 xmfr vbf vbl vdd vdd sg13_lv_pmos w=20u l=1u
-xmfd vbf vbf vss vss sg13_lv_nmos w=10u l=2u
-xmln kn vbf vss vss sg13_lv_nmos w=7.5u l=2u
-xmlp kp vbf vss vss sg13_lv_nmos w=7.5u l=2u
-xmgn kn cn vss vss sg13_lv_nmos w=16u l=2u
-xmgp kp cn vss vss sg13_lv_nmos w=16u l=2u
+xmfd vbf vbf vss vss sg13_lv_nmos w=8u l=2u m=9
+xmln kn vbf vss vss sg13_lv_nmos w=8u l=2u m=5
+xmlp kp vbf vss vss sg13_lv_nmos w=8u l=2u m=5
+xmgn kn cn vss vss sg13_lv_nmos w=8u l=2u m=3
+xmgp kp cn vss vss sg13_lv_nmos w=8u l=2u m=3
 
 * regulated NMOS cascodes
 * The kit's NMOS keeps gm/gds near 20 at 0.2 to 0.3 V of Vds whatever its
