@@ -63,18 +63,20 @@ xmrd vbl vbl vdd vdd sg13_lv_pmos w=20u l=1u
 
 * input pair, PMOS in deep weak inversion, cascoded
 * The virtual grounds sit at vcm, so the pair's source is fixed and a
-* telescopic stage fits. 240 um2 a side keeps the flicker noise low.
-xmt tail vbl vdd vdd sg13_lv_pmos w=20u l=1u m=4
-xm1 sdn gp tail tail sg13_lv_pmos w=20u l=2u m=6
-xm2 sdp gn tail tail sg13_lv_pmos w=20u l=2u m=6
+* telescopic stage fits. 320 um2 a side sets most of the stage's flicker
+* noise. 480 um2 left the differential loop at ff_cold without margin,
+* through the gate capacitance on the virtual grounds.
+* The tail is 6 units, of which the CMFB sink below takes about 2.
+xmt tail vbl vdd vdd sg13_lv_pmos w=20u l=1u m=6
+xm1 sdn gp tail tail sg13_lv_pmos w=20u l=2u m=8
+xm2 sdp gn tail tail sg13_lv_pmos w=20u l=2u m=8
 xmcpn dn vbcp sdn vdd sg13_lv_pmos w=20u l=0.5u m=2
 xmcpp dp vbcp sdp vdd sg13_lv_pmos w=20u l=0.5u m=2
 
 * start-up path, off in normal operation
-* With the outputs near vdd the virtual grounds rise and cut the pair off,
-* the loads hold dn and dp at ground and the output sources hold the outputs
-* up. These two take the tail current whenever the pair's gates rise above
-* vbl and hand it to the cascodes, which lifts dn and dp. In normal operation
+* With the outputs near vdd the virtual grounds rise and cut the pair off.
+* These two take the tail current whenever the pair's gates rise above vbl
+* and hand it to the cascodes, which lifts dn and dp. In normal operation
 * their gates sit 0.1 to 0.35 V above the pair's, so they leak below 0.1 uA.
 xmsun sdn vbl tail tail sg13_lv_pmos w=20u l=1u
 xmsup sdp vbl tail tail sg13_lv_pmos w=20u l=1u
@@ -87,18 +89,24 @@ xmrp vss vcm tr tr sg13_lv_pmos w=20u l=2u m=3
 xmrb vbcp vbcp tr vdd sg13_lv_pmos w=2u l=1u
 xmrc vbcp vbout vss vss sg13_lv_nmos w=4u l=1u
 
-* first stage loads, about 3.5 uA fixed, the rest from the CMFB
-* Every NMOS mirror here is built of the same 8u/2u unit. The kit's NMOS at
-* 8 um and 16 um width differs by up to 50% in current at the same bias, and
-* the mirrors drawn that way left the output common mode 20 mV off vcm at the
-* ss corners. The fixed part is 5/9 of the reference, which centres the CMFB
-* pair at every corner.
+* first stage loads, fixed, 15/8 of a reference unit a side
+* Large units in weak inversion keep the loads' flicker noise near a third of
+* the pair's. Each mirror is built of one unit size, because the kit's NMOS
+* at 8 um and 16 um width differs by up to 50% in current at the same bias.
 xmfr vbf vbl vdd vdd sg13_lv_pmos w=20u l=1u
-xmfd vbf vbf vss vss sg13_lv_nmos w=8u l=2u m=9
-xmln kn vbf vss vss sg13_lv_nmos w=8u l=2u m=5
-xmlp kp vbf vss vss sg13_lv_nmos w=8u l=2u m=5
-xmgn kn cn vss vss sg13_lv_nmos w=8u l=2u m=3
-xmgp kp cn vss vss sg13_lv_nmos w=8u l=2u m=3
+xmfd vbf vbf vss vss sg13_lv_nmos w=16u l=4u m=8
+xmln kn vbf vss vss sg13_lv_nmos w=16u l=4u m=15
+xmlp kp vbf vss vss sg13_lv_nmos w=16u l=4u m=15
+
+* CMFB sink on the tail, 4 units of the CMFB diode, cascoded
+* Acting on the tail keeps the CMFB devices' noise common-mode. The cascode's
+* gate comes from its own diode, so the sink's drain sits near cn and the
+* mirror holds its ratio over corners. A cascode gate on vcm lets a stage
+* whose inputs sit on vcm start with its outputs at ground.
+xmsk skd cn vss vss sg13_lv_nmos w=8u l=2u m=4
+xmsc tail sbias skd vss sg13_lv_nmos w=8u l=1u m=4
+xmsr sbias vbl vdd vdd sg13_lv_pmos w=20u l=1u
+xmsd sbias sbias vss vss sg13_lv_nmos w=2u l=3.5u
 
 * regulated NMOS cascodes
 * The kit's NMOS keeps gm/gds near 20 at 0.2 to 0.3 V of Vds whatever its
@@ -150,13 +158,13 @@ xrsn fbn cms vss rppd w=0.5u l=190u
 xcsp fbp cms cap_cmim w=20u l=20u
 xcsn fbn cms cap_cmim w=20u l=20u
 
-* CMFB, degenerated PMOS pair into the loads' diode and the output sources
-* The slow path sets the first stage's loads, the fast one part of F.
-* The 40 kOhm resistors cut the loop's gain for its margin in the waveform
-* mode. They leave the CMFB tail only 0.1 V at ss_cold.
+* CMFB, degenerated PMOS pair into the sink's diode and the output sources
+* The slow path sets the pair's share of the tail, the fast one part of F.
+* The 60 kOhm resistors cut the loop's gain for its margin in the waveform
+* mode at ss_hot. They leave the CMFB tail below 0.1 V at ss_cold.
 xmct ct vbl vdd vdd sg13_lv_pmos w=20u l=1u
-xrc1 ct c1 vss rppd w=0.5u l=40u
-xrc2 ct c2 vss rppd w=0.5u l=40u
+xrc1 ct c1 vss rppd w=0.5u l=60u
+xrc2 ct c2 vss rppd w=0.5u l=60u
 xmc1 cn cms c1 c1 sg13_lv_pmos w=20u l=1u m=2
 xmc2 cx vcm c2 c2 sg13_lv_pmos w=20u l=1u m=2
 xmcn cn cn vss vss sg13_lv_nmos w=8u l=2u
