@@ -74,12 +74,20 @@ xmcpn dn vbcp sdn vdd sg13_lv_pmos w=20u l=0.5u m=2
 xmcpp dp vbcp sdp vdd sg13_lv_pmos w=20u l=0.5u m=2
 
 * start-up path, off in normal operation
-* With the outputs near vdd the virtual grounds rise and cut the pair off.
-* These two take the tail current whenever the pair's gates rise above vbl
-* and hand it to the cascodes, which lifts dn and dp. In normal operation
-* their gates sit 0.1 to 0.35 V above the pair's, so they leak below 0.1 uA.
-xmsun sdn vbl tail tail sg13_lv_pmos w=20u l=1u
-xmsup sdp vbl tail tail sg13_lv_pmos w=20u l=1u
+* With the outputs near vdd the virtual grounds rise and cut the pair off,
+* the loads hold dn and dp at ground and the output sources hold the outputs
+* up. These two take the tail current whenever the pair's gates rise above
+* vbl and hand it to the cascodes, which lifts dn and dp. They must carry
+* more than the loads with the tail near vdd, hence W/L 320. In normal
+* operation their gates sit 0.1 to 0.35 V above the pair's, and they leak
+* below 1 uA (at the ss corners).
+* Their gates see vbl through a low-pass. Tied to vbl directly, their drain
+* capacitance couples the cascodes' sources into every source on vbl, and
+* the opened CM loop has a right-half-plane pole in the waveform mode.
+xmsun sdn sg tail tail sg13_lv_pmos w=10u l=0.5u m=16
+xmsup sdp sg tail tail sg13_lv_pmos w=10u l=0.5u m=16
+xrsg vbl sg vss rppd w=0.5u l=380u
+xcsg vdd sg cap_cmim w=20u l=20u
 
 * PMOS cascode gate, from a replica of the pair on vcm
 * The narrow diode's |Vgs| exceeds the cascodes' by the pair's Vds (0.13 V),
