@@ -409,3 +409,82 @@ broken, and their repairs:
      - the sign-off's total CPU time side by side: 298 CPU-minutes before,
        241 after (19% less, short of the aim of a third, because the benches
        that now drive the real next stage cost more); open
+
+The reconstruction stage and the controller's clock gate
+---------------------------------------------------------
+
+The plan's second-order stage was reviewed before it was built, and the built
+stage and the clock gate were read again against the rows. The faults and
+their repairs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 8 22 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A non-inverting stage cannot take the swing
+     - A unity-gain Sallen-Key's inputs swing 0.25 to 0.70 V at 1.08 V, and
+       the amplifier's inputs would follow them
+     - serious
+     - A differential multiple-feedback stage, whose virtual grounds stay at
+       vcm. The stage's noise budget is set by that topology: 200 pF and
+       96 dB at its outputs
+     - ``lpf_noise`` rows ``lpf_dynamic_range`` and ``lpf_own_noise`` at tt,
+       open in ``signoff/pending``
+   * - A class-A output breaks the power budget
+     - With resistors near 1.5 kOhm the stage carries 173 uA peak a side, a
+       class-A stage needs about 430 uA and the total reaches 2.60 mW. At
+       ss_hot the transimpedance amplifier's low output already sinks about
+       200 uA of its 350 uA
+     - serious
+     - A class-AB push-pull output, a network of 14.4 kOhm, the waveform mode
+       made by switching capacitors and not resistors, the controller's clock
+       stopped after calibration; ``settle``, ``loop``, ``oppoint`` and
+       ``cm_step`` hold the stage on the amplifier's outputs, and every
+       whole-circuit run holds ``dac_audio``
+     - ``supply_power`` (core and stage, ``stream``), the goal
+       ``total_power_mw`` with ``logic_power`` (``flow``), the locked
+       amplifier rows at every corner
+   * - No margin on the attenuation at 5 MHz
+     - An ideal Butterworth at 500 kHz gives exactly 40 dB at 5 MHz, 37.2 dB
+       with the RC product 15% low. The built stage then lost 2 to 6 dB more
+       through the passive path past a slow amplifier
+     - serious
+     - The corner near 420 kHz, C1/C2 of 8 so that C1 shunts X harder, and a
+       first stage with 67 to 76 dB of loop gain
+     - ``lpf_attenuation_5m`` and ``lpf_attenuation_2m5`` at every corner
+   * - The stage's CMFB had a second stable state
+     - At ss_cold, with the inputs on vcm and the supply ramped, both outputs
+       ended at 1.03 V with the pair cut off
+     - serious
+     - A start-up path from the tail to the pair's drains, off at tt and
+       ff_cold and below 1 uA a side at the ss corners
+     - ``startup`` judges the stage's output common mode within 20 mV of vcm
+       at every locked and crossed corner
+   * - The stage's own flicker noise
+     - The first built stage gave 21.3 uV of its own in the band at tt
+       (82.5 dB), its CMFB-driven loads and input pair leading
+     - serious
+     - The CMFB acts on the tail, where its noise is common-mode; the pair and
+       loads were enlarged. 13.2 uV (86.6 dB) after five attempts; the
+       network's resistors alone give 4.4 uV. Open
+     - ``lpf_own_noise``, open in ``signoff/pending``
+   * - A clock gate whose enable stays on would pass the controller's bench
+     - Every calibration check holds with the controller clocked after done;
+       only the flow's power shows it
+     - moderate
+     - The controller's bench counts edges of the gated clock after done, on
+       the RTL and on the routed netlist
+     - ``logic`` and ``flow`` (``gate_level_bench``); the planted fault
+       ``clock_gate_open`` (50 failures)
+   * - The waveform mode's corner spread
+     - The kit's RC corners move the audio corner from 324 to 502 kHz, a ratio
+       of 1.55, against the 1.6 to 2.5 MHz window of the waveform mode
+     - minor
+     - The waveform mode's always-in capacitors trimmed for a lower Q there
+     - ``lpf_wide_corner`` at every corner (1.638 MHz at ss_hot, 2.496 MHz at
+       ff_cold); the planted fault ``lpf_c2_split`` (0.673 MHz at tt)

@@ -143,6 +143,27 @@ def step(run, target):
     figure.savefig(target)
 
 
+# the stage's response in both modes at each corner
+def stage(run, target):
+    plt = pyplot()
+    from lpf_response_post import read_response
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner, colour in zip(CORNERS, ["C0", "C1", "C2", "C3"]):
+        for mode, style in [("audio", "-"), ("wide", "--")]:
+            frequency, gain = read_response(os.path.join(run, "lpf_response", corner, f"lpf_response_{mode}.dat"))
+            axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=colour, ls=style,
+                          label=corner if mode == "audio" else None)
+    for frequency, floor in [(2.5e6, -25), (5e6, -40)]:
+        axes.plot([frequency], [floor], "kv", ms=5)
+    axes.set_ylim(-80, 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("reconstruction stage, audio (solid) and waveform (dashed) mode")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 # layout, drawn by KLayout's own Python
 def layout(gds, target):
     import klayout.lay as lay
@@ -171,6 +192,7 @@ def main():
         stream(options.run, os.path.join(options.out, "stream.png"))
         loop(options.run, os.path.join(options.out, "loop_gain.png"))
         step(options.run, os.path.join(options.out, "step.png"))
+        stage(options.run, os.path.join(options.out, "stage_response.png"))
     except (MeasurementError, OSError) as error:
         print(f"plots: {error}")
         return 1

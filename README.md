@@ -2,12 +2,15 @@
 
 captap is a self-calibrating semi-digital FIR reconstruction DAC for IHP SG13G2 at 1.2 V. It takes the 1-bit stream of a microcontroller's delta-sigma modulator at 20 MHz and turns it into a differential voltage. A six-stage shift register drives six PMOS current taps weighted 16:79:156:156:79:16 (502 units of 0.5 uA), which sum in the virtual grounds of a fully differential transimpedance amplifier. The filtering happens in the current domain, before any analog filter. Because the taps are symmetric and even in number, the response has a zero at fs/2 (10 MHz), and its depth is set only by the mismatch inside the pairs (0,5), (1,4) and (2,3). After reset a successive-approximation loop trims every tap against a reference branch of its nominal weight, so that the notch is deep.
 
+A second-order low-pass stage after the amplifier (`lpf`) removes most of the modulator's shaped noise that the six taps leave below 5 MHz. It has a corner near 400 kHz for audio and a waveform mode near 2 MHz, chosen by the static `wide` pin, and drives the pins `aoutp`/`aoutn`. After calibration the controller's clock is stopped by the kit's clock gate, and only the shift register keeps it.
+
 ```
  din --> shift register (6) --d[5:0]--> tap0 tap1 tap2 tap3 tap4 tap5 --sump/sumn--> TIA (ota, Rf, Cf) --> outp/outn
             cal controller --trim[29:0], cal[5:0]-->  |  (cal switch of each tap)
                  ^     +--ref_en[2:0], int_rst--> calpath: Cint, reset, branches 16/79/156 <-- ical
                  +------------ cmp <-- comparator (preamplifier + StrongARM) <-- ical, vr
  iref --> bias (cascoded mirrors) --> vbp vbpc vbn vbnc, amplifier and comparator bias, vr, vcm
+ outp/outn --> lpf (MFB low-pass, 400 kHz, or 2 MHz with wide high) --> aoutp/aoutn
 ```
 
 The datasheet, with the pins, the operating conditions, every figure with its source, the tap errors before and after trim, power, area and plots, is [doc/datasheet.md](doc/datasheet.md).
@@ -68,6 +71,33 @@ The common-mode margin is read with the loop broken at the outputs, where Rf, Cf
 
 At ff_cold, where one mismatch draw used to stop the simulator, other draws run through too. `signoff sim signoff/dac.toml calibrate --seed 7 --corner ff_cold` ran all five draws (tap error 0.18 to 1.08%, notch 51.8 to 93.9 dB), and seeds 8, 9 and 10 with two draws each (`--samples 2`) gave tap errors of 0.60 to 1.30% and notches of 55.2 to 76.2 dB.
 
+## The reconstruction stage
+
+`circuits/lpf.sp` is a fully differential multiple-feedback low-pass of second order. Each side has an input resistor R from the amplifier's output to a node X, a resistor r from X to its amplifier's virtual ground, a resistor R from X back to the output and C2 from the output to the virtual ground. C1 sits between the two X nodes. With R = 12 r and C1 eight times C2 (single-ended), Q is 0.71 and the gain is exactly 1 whatever the sheet, because every ratio is one of matched rppd units or cap_cmim units. R is 14.4 kOhm and the capacitors add up to about 194 pF. The stage is non-inverting (aoutp - aoutn follows outp - outn).
+
+A large C1 shunts X hard, so little of the input reaches the output past the amplifier at 5 MHz, where the amplifier's loop gain is low. With C1 only four times C2 that path took 2 to 6 dB off the 40 dB at 5 MHz. The larger ratio raises R, though, and the resistors then give about 4.4 uV of the stage's noise.
+
+The waveform mode (`wide` high) switches out most of C1 and C2, at plates that sit at the virtual grounds or at X, which carry only a few mV in the band. The switches are 1.2 mm NMOS devices (at most 20 Ohm at ss_cold), and a switched-out capacitor's plate is held at vcm by a weak device, so a mode change only moves the outputs briefly. `wide` is a static pin, set before reset release. The outputs settle within 1 mV in at most 3.0 us after a change (`lpf_mode`, ff_cold), inside the 5 us that rst_n is held after the supply.
+
+The amplifier has a telescopic first stage with a PMOS pair in weak inversion (320 um2 a side), because the virtual grounds sit at vcm (0.45 V at 1.08 V), where the pair's tail keeps only about 50 mV over its saturation voltage at ss_cold. The NMOS cascodes are regulated, because the kit's NMOS keeps gm/gds near 20 at low Vds whatever its length. The output stage is push-pull across the two sides. Each NMOS driver takes its gate from its own side, and each PMOS driver mirrors a copy of the other side's NMOS driver, so an output can source or sink about 70 uA while a driver unit rests near 8 uA. The common-mode feedback acts through a cascoded sink on the pair's tail, where its devices' noise is common-mode, and through part of the output sources. A start-up path from the tail to the pair's drains removes a second stable state with both outputs at vdd, which the first cut had at ss_cold. The stage draws 222 uA at tt (180 to 272 uA over the corners).
+
+Figures of the stage, from `signoff sim signoff/dac.toml BENCH --corner C` on its schematic, with its load of 10 kOhm differential and 20 pF a pin and its inputs through 20 Ohm:
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.013 dB | -0.014 dB | -0.016 dB |
+| Droop to 20 kHz, audio / waveform mode | at most 0.05 dB | 0.005 / 0.002 dB | 0.005 / 0.003 dB | 0.008 / 0.006 dB | 0.003 / 0.001 dB |
+| Attenuation at 2.5 MHz | at least 25 dB | 33.0 dB | 35.9 dB | 36.7 dB | 29.1 dB |
+| Attenuation at 5 MHz | at least 40 dB | 44.3 dB | 47.2 dB | 47.5 dB | 40.7 dB |
+| Corner, waveform mode | 1.6 to 2.5 MHz | 2.01 MHz | 1.66 MHz | 1.64 MHz | 2.50 MHz |
+| Differential / common-mode phase margin, worse mode | at least 55 deg | 73.6 / 66.7 deg | 71.9 / 66.7 deg | 83.1 / 58.1 deg | 66.0 / 71.3 deg |
+| THD at 1 kHz and full scale, worse mode | at most -90 dB | -112.6 dB | -110.4 dB | -100.7 dB | -119.7 dB |
+| Settling after a mode change | at most 5 us | 0.53 us | 0.28 us | 0.61 us | 3.04 us |
+
+The corner spreads with the kit's RC product, from 324 kHz at ss_hot to 502 kHz at ff_cold in the audio mode. The waveform mode's corner therefore sits close to both ends of its window. The stage's own noise is 13.2 uV in the band at tt (`lpf_noise`), 86.6 dB of dynamic range against the 96 dB goal, from the input pair (7.6 uV a device), the loads (4.0 uV) and the resistors (about 4.4 uV in all). At the pins the transimpedance amplifier's 47.8 uV still dominates, so the dynamic range there is 75.1 dB. Both rows are open in `signoff/pending`.
+
+The whole circuit runs through the stage in every transient bench: `dac_audio` holds `dac` and `lpf`, and the harness loads the pins. `loop`, `settle`, `oppoint` and `cm_step` hold the stage on the amplifier's outputs too (`benches/stage_load.inc`). At the pins, the `stream` bench compares the stage's outputs over the stream with the ideal FIR passed through a second-order response fitted on the same run's amplifier output and pins.
+
 ## The drawn amplifier
 
 `layout/ota.tcl` draws the amplifier with its common-mode feedback from the kit's generators in about 0.024 mm2 (23,651 um2, 163 x 145 um). The input pair is common-centroid in two rows (ABBA over BAAB) with a dummy at each row end, the two halves are mirror images, and the input common-mode sinks are interdigitated. Each 100 kOhm sense resistor is five straight segments in series. `signoff run signoff/ota.toml` passes DRC in the kit's KLayout deck and LVS, and holds one row on the amplifier alone, its open-loop DC gain in `tia` with the taps, the bias and 2 pF: at least 46 dB, which keeps the summing nodes within 2 mV at a 0.4 V differential output. The extracted gain is 56.4 dB at tt and 51.9 dB at ss_hot, the lowest corner (the same CI run). Extraction adds about 1.7 pF of wiring capacitance, most of it the input sinks' gate tracks on vbn.
@@ -117,12 +147,12 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 | `calibrate` | whole circuit with the logic in d_cosim: reset, calibration, an impulse | tap error, notch, first valid cycle, trim codes, vr swing |
 | `calibrate_ramp` | `calibrate` after a 1 us supply ramp, reset released 5 us later | tap error |
 | `stream` | whole circuit with the reconstruction stage and the pins' load: calibration, a full-scale step, a 40-bit stream, then 0.65 us for the stage's response | full scale, stream error, power, and the stream's error at the pins against the ideal FIR through the stage fitted in the same run (with its corner and Q) |
-| `loop` | `tia` with six idle taps, bias, 2 pF and the wire loads of `dac`, opened at fbp/fbn, where Rf, Cf and the CM sense all hang, and driven in anti-phase and in phase | differential and common-mode return ratios by Tian's method, phase margins, crossover, DC loop gains |
-| `settle` | `tia` with six taps switched together, a buffer a tap, bias, 2 pF and the wire loads of `dac` | full-scale settling to 1% |
-| `cm_step` | `tia` at mid-scale: 20 mV on vcm in series with its source, then 10 uA into both summing nodes | common-mode overshoot |
-| `startup` | analog core with the supply (through 1 Ohm) and the reference ramped from zero | time until every bias line is within 1%, with each final level judged against its window |
+| `loop` | `tia` with six idle taps, bias, 2 pF, the stage on its outputs and the wire loads of `dac`, opened at fbp/fbn, where Rf, Cf and the CM sense all hang, and driven in anti-phase and in phase | differential and common-mode return ratios by Tian's method, phase margins, crossover, DC loop gains |
+| `settle` | `tia` with six taps switched together, a buffer a tap, bias, 2 pF, the stage on its outputs and the wire loads of `dac` | full-scale settling to 1% |
+| `cm_step` | `tia` at mid-scale with the stage on its outputs: 20 mV on vcm in series with its source, then 10 uA into both summing nodes | common-mode overshoot |
+| `startup` | analog core with the stage (`dac_audio`), the supply (through 1 Ohm) and the reference ramped from zero | time until every bias line and both output common modes are within 1%, with each final level judged against its window |
 | `tia_codes` | `tia` with six taps over all 64 codes | summing-node split, input pair's share |
-| `oppoint` | `tia` at both full-scale codes | output headroom, saturation margins |
+| `oppoint` | `tia` at both full-scale codes, the stage on its outputs | output headroom, saturation margins |
 | `tap_cal` | taps of 16, 79 and 156 units with cal high, into `tia` and `calpath` | current left in the summing nodes |
 | `trim_sweep` | taps of 16, 79 and 156 units into `tia`, codes 0 to 31 | smallest and largest trim step |
 | `tap_ratio` | each tap at code 16 against its reference branch in `calpath`, the tap row in `tia` | systematic ratio error |
@@ -133,6 +163,11 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 | `model` | block runs for the model's parameters (the amplifier's loaded by the stage, and an AC run of the stage alone in both modes), then a calibrated 100-cycle stream on the whole circuit and on the model | model error at the settled instants and over the waveform, fitted tap weights of both, both notches, the stage's corner, Q and gain in each mode, CPU time |
 | `model_blocks` | the model's taps and `tia` block runs alone, then the model at trim code 16 | the model's full scale |
 | `noise` | `.noise` on `tia` with six static taps at 101010, 000000 and 111111, the bias, 2 pF and the wire loads of `dac` | noise in 20 Hz to 20 kHz at each code, dynamic range with the bias lines weighted for an idle stream, full-scale SNR, contributors by group |
+| `lpf_response` | the stage alone with the bias and its load, inputs through 20 Ohm, both modes | gain, droop, attenuation at 2.5 and 5 MHz, corners and Q |
+| `lpf_loop` | the stage opened at fbp/fbn, both modes | differential and common-mode phase margins, crossovers, loop gain at 1 kHz |
+| `lpf_noise` | `.noise` of `tia` and the stage at 101010, at the pins | noise in 20 Hz to 20 kHz, the stage's own part and devices, dynamic range |
+| `lpf_thd` | the stage alone, a 1 kHz full-scale sine, both modes | THD from harmonics 2 to 9 |
+| `lpf_mode` | the stage alone at a DC input while `wide` changes | step at a mode change, settling to 1 mV |
 | `logic` | the controller's self-checking bench around the model, each final code against the exact search, and the reset test, in Icarus | failed checks, unknown outputs |
 | `flow` | the stock OpenROAD flow on `dac_logic`, its timing at the slow and fast corners, the bench and the reset test on the routed netlist | routing violations, setup and hold slack, the hold path into d and cal, gate-level failures and unknown outputs, logic power after calibration with the controller's clock stopped, the registers still clocked then, and area |
 
@@ -158,7 +193,7 @@ The sign-off needs `signoff`, the project's sign-off tool, on the PATH, with ngs
 | `make model-spectrum` | a long delta-sigma record on the model and its spectrum at the amplifier and at the pins (`doc/img/model_spectrum.png`) |
 | `make plots` | the datasheet's plots from the last sign-off run (`RUN=` another run's `spec` folder) |
 | `make area` | the blocks' areas from their device area |
-| `signoff run signoff/dac.toml` | the sign-off: every bench at every corner, the mismatch samples and the three planted faults (the vr capacitor, the logic's calibration order, and the bias replica that the model's full scale must see) |
+| `signoff run signoff/dac.toml` | the sign-off: every bench at every corner, the mismatch samples and the five planted faults (the vr capacitor, the logic's calibration order, the bias replica that the model's full scale must see, the controller's clock gate left open, and the stage's C2 parts swapped on one side) |
 | `signoff run signoff/ota.toml` | the drawn amplifier: DRC, LVS, extraction, its gain at every corner and the planted layout fault |
 | `signoff run signoff/crossed.toml` | the short benches' rows at the crossed corners |
 
@@ -173,7 +208,9 @@ The sign-off needs `signoff`, the project's sign-off tool, on the PATH, with ngs
 | clk | input | 20 MHz clock; the register moves on the rising edge, the taps on the falling edge |
 | rst_n | input | asynchronous reset, released on the clock; calibration starts two clocks after release |
 | din | input | 1-bit stream, sampled on the rising edge |
-| outp, outn | output | differential output, 0.80 V peak to peak at full scale around vcm (0.50 V), loads up to 2 pF each |
+| outp, outn | output | the amplifier's differential output, 0.80 V peak to peak at full scale around vcm (0.50 V), loaded by the stage and up to 2 pF each |
+| wide | input | static; low for the audio mode (corner near 400 kHz), high for the waveform mode (near 2 MHz); set before reset release |
+| aoutp, aoutn | output | the stage's differential output, unity gain, around vcm; loads up to 10 kOhm differential and 20 pF each |
 | done | output | calibration finished; the output is valid from the next falling edge |
 
 rst_n must stay low until at least 5 us after the supply and the reference current are valid. The bias lines settle within that time at every corner, and a calibration that starts earlier freezes trim codes taken against a bias that is still moving.
@@ -182,7 +219,7 @@ rst_n must stay low until at least 5 us after the supply and the reference curre
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: `bias`, `tap`, `ota`, `comparator`, `calpath`, the levels `tia` and `dac`, and `wires`, the wire loads between the blocks |
+| `circuits/` | one SPICE subcircuit a block: `bias`, `tap`, `ota`, `comparator`, `calpath`, `lpf`, the levels `tia`, `dac` and `dac_audio`, and `wires`, the wire loads between the blocks |
 | `layout/` | the amplifier's Magic script, the EXTBlock step for its GDS and the finger merge of its extraction |
 | `rtl/` | `dac_logic.sv`, the shift register and the calibration controller, whose clock the kit's clock gate (sg13g2_lgcp_1) stops after calibration |
 | `model/` | `dac_model.sv`, the real-number model of the analog core, and the tt parameters that the model bench wrote |

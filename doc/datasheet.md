@@ -2,6 +2,8 @@
 
 captap is a self-calibrating semi-digital FIR reconstruction DAC for IHP SG13G2 at 1.2 V. It turns the 1-bit stream of a microcontroller's delta-sigma modulator at 20 MHz into a differential voltage of 0.8 V peak to peak. A six-stage shift register drives six PMOS current taps weighted 16:79:156:156:79:16 (502 units of 0.5 uA), which sum in the virtual grounds of a fully differential transimpedance amplifier. The taps form a six-tap FIR filter in the current domain, so most of the modulator's out-of-band noise is removed before any analog filter. Because the taps are symmetric and even in number, the response has a zero at fs/2 (10 MHz), and its depth depends only on the matching inside the pairs (0,5), (1,4) and (2,3). After reset a successive-approximation controller trims every tap against a reference branch of its nominal weight. Both taps of a pair meet the same branch and the same comparator, so the branch's error and the comparator's offset fall on both and leave the notch alone.
 
+A second-order low-pass stage after the amplifier takes out most of the shaped noise that the taps leave below 5 MHz and drives the pins. Its corner is near 400 kHz in the audio mode and near 2 MHz in the waveform mode, chosen by the static `wide` pin.
+
 ## Block diagram
 
 ```
@@ -10,9 +12,10 @@ captap is a self-calibrating semi-digital FIR reconstruction DAC for IHP SG13G2 
                  ^     +--ref_en[2:0], int_rst--> calpath: Cint, reset, branches 16/79/156 <-- ical
                  +------------ cmp <-- comparator (preamplifier + StrongARM) <-- ical, vr
  iref --> bias (cascoded mirrors) --> vbp vbpc vbn vbnc, amplifier and comparator bias, vr, vcm
+ outp/outn --> lpf (MFB low-pass, 400 kHz, or 2 MHz with wide high) --> aoutp/aoutn
 ```
 
-The logic (`dac_logic`) holds the shift register and the calibration controller. The analog core (`dac`) holds the bias, the six taps, the amplifier with its feedback (`tia`), the integrating calibration path and the comparator.
+The logic (`dac_logic`) holds the shift register and the calibration controller, whose clock the kit's clock gate stops after calibration. The analog core (`dac`) holds the bias, the six taps, the amplifier with its feedback (`tia`), the integrating calibration path and the comparator. `dac_audio` adds the reconstruction stage (`lpf`).
 
 ## Pins
 
@@ -23,7 +26,9 @@ The logic (`dac_logic`) holds the shift register and the calibration controller.
 | clk | input | 20 MHz clock; the register moves on the rising edge, the taps on the falling edge |
 | rst_n | input | asynchronous reset, released on the clock |
 | din | input | 1-bit stream, sampled on the rising edge |
-| outp, outn | output | differential output around vcm (0.50 V), up to 2 pF each |
+| outp, outn | output | the amplifier's differential output around vcm (0.50 V), loaded by the stage and up to 2 pF each |
+| wide | input | static; low for the audio mode, high for the waveform mode; set before reset release |
+| aoutp, aoutn | output | the stage's differential output around vcm, unity gain |
 | done | output | calibration finished; the output is valid from the next falling edge |
 
 ## Operating conditions
@@ -34,7 +39,8 @@ The logic (`dac_logic`) holds the shift register and the calibration controller.
 | Junction temperature | -40 | 27 | 105 | C |
 | Clock | | 20 | | MHz |
 | Reference current | | 10 | | uA |
-| Load on each output | | | 2 | pF |
+| Load on each amplifier output, besides the stage | | | 2 | pF |
+| Load on the pins aoutp, aoutn | 10 (differential) | | 20 (each) | kOhm, pF |
 | Reset held after supply and reference are valid | 5 | | | us |
 
 ## Operation

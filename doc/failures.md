@@ -123,3 +123,28 @@ The rows `dynamic_range` (100 dB) and `full_scale_snr` (94 dB) are open. Three a
 - **Attempt 3, the amplifier resized within its margins (drawn, not kept).** The top sources, the CMFB sinks and their diodes at l=0.5u, and the input pair at eight 14 um fingers a side gave 28.5 uV (79.8 dB) on the schematic. Drawn and extracted, with the two compensation changes below, it gave 28.5 uV at 101010 at tt (79.8 dB, 77.9 dB at full scale) and 34.3 uV at ss_hot (78.3 dB), and every locked and own row of `signoff/dac.toml` was met. The leading devices were then the top sources and the input pair (11.3 uV each) and the CMFB sinks (8.9 uV each). It was taken back, because with it the operating point of `tap_cal` failed at the crossed corner ff_hot (1.32 V, 105 C): dynamic and true gmin stepping and source stepping all failed, and more gmin or source steps, a larger iteration limit and 1 TOhm shunts on every node did not help. The tree keeps the amplifier of the landing. Four times the area gave 18.7 uV (83.3 dB) on the schematic but 50 degrees of common-mode margin. With a noiseless amplifier the sinks, taps and Rf alone give 9.5 uV (89.5 dB), so 100 dB is out of reach by sizing the amplifier alone.
 - **The longer top sources made the common mode overshoot.** With the top sources and their diode at 0.5 um, the outputs overshot a 20 mV step on vcm by 35% at ff_cold and 26% at tt, because the CMFB's fast path through cmd is slower. A shorter top source (0.4 um) or narrower top sources helped little. Fix: CM lead capacitors of 14 um a side and 1.7 pF Miller capacitors, which gave 18.4% at ff_cold (`cm_step`, extracted amplifier).
 - **The wider input pair cost differential margin.** At eight fingers a side the pair's gm raised the crossover, and the phase margin at ff_cold fell from 71.1 to 59.2 degrees. Fix: 1.7 pF Miller capacitors, which gave 62.5 degrees, with settling at most 19.5 ns (ff_hot_wcs). A 1.8 pF capacitor no longer fitted beside the nulling resistor and shorted zp to cms in the layout.
+
+## Reconstruction stage
+
+Every figure here is from `signoff sim signoff/dac.toml BENCH --corner C` on the stage's schematic, with the amplifier of `tia` extracted where a bench holds it.
+
+- **A first amplifier of 45 dB.** A PMOS pair with long NMOS loads and a push-pull output gave about 37 dB in the first stage, and the second stage drives about 2.6 kOhm (the pins' 10 kOhm differential in parallel with the network), so it added almost nothing. The gain missed its 0.1 dB window at tt and ss_hot, THD read -19 dB at every corner and the common-mode margin was 16 to 33 degrees. The kit's NMOS keeps gm/gds near 20 at 0.2 to 0.3 V of Vds at any length, so longer loads did not help. Fix: a telescopic PMOS-pair first stage with regulated NMOS cascodes. The loop gain is 67 to 76 dB at 1 kHz and THD -100.7 dB at worst (ss_hot).
+- **40 dB at 5 MHz missed by 2 to 6 dB.** The input reaches the output past the amplifier, through R, the node X and R again, and with a 3 to 6 MHz crossover the amplifier's output impedance at 5 MHz was high. Fix: C1/C2 raised from 4 to 8 (single-ended), with R = 12 r, the low-r solution for Q = 0.71. C1 shunts X harder and C2 loads the outputs less. att_5m is 40.7 dB at worst (ff_cold).
+- **The common-mode loop through C2.** With the CMFB on the first stage's loads, the margin stayed near 20 degrees whatever the lead capacitors. Splitting the loads into a fixed and a CMFB part gave 71 degrees, but its devices carried the largest flicker noise (below). Fix: the CMFB acts through a cascoded sink on the pair's tail, where its noise is common-mode. The margin is 58.1 degrees at worst (ss_hot).
+- **A 20 mV output common-mode error.** The kit's NMOS at 16 um width carried 3.1 times the current of an 8 um device at the same bias, where 2 was meant. Fix: every NMOS mirror repeats one unit. The error is -11 to +11 mV over the corners.
+- **A second operating point with both outputs at vdd.** At ss_cold, with the inputs on vcm and the supply ramped from zero, the pair was cut off and the fixed output sources held the outputs at 1.03 V. Fix: a start-up path from the tail to the pair's drains, whose gates see vbl through about 200 kOhm and a capacitor to vdd. It leaks below 1 uA a side at the ss corners and is off at tt and ff_cold. A transient started in that state now recovers, and `startup` comes up at every corner (2.06 us at worst, ss_cold).
+- **A noise bench that never ran its analysis.** With vdd named as the noise input source, ngspice's noise analysis gave up on its own operating point, although the operating point before it converged. Fix: iref carries the AC unit and is the input source, as in the `noise` bench.
+- **Probes lost inside dac_audio.** The start-up and calibration decks probed `xdut.vr` and the bias lines, which sit one level down once dac_audio holds dac. Fix: `xdut.xdac.NET`, and `xdut.NET` for vcm, vbtail and vbout, which are dac's ports.
+
+The stage's own noise is open (`lpf_own_noise`, 96 dB at tt). Five attempts, each run with `lpf_noise` at tt:
+
+- **Attempt 1.** The first amplifier on the n = 8 network gave 21.3 uV (82.5 dB): the CMFB part of the loads 9.6 uV a device, the input pair 8.7, the fixed loads 6.8.
+- **Attempt 2.** Every NMOS mirror unit at 16u/4u: 12.2 uV, but the common-mode margin fell to 30.6 degrees at ss_cold (a pole on the CMFB line).
+- **Attempt 3.** Only the fixed loads enlarged and the pair at 12 fingers: 15.5 uV, with the CMFB part of the loads the largest contributor (7.8 uV).
+- **Attempt 4.** The CMFB moved to a sink on the tail, the pair at 12 fingers: 11.6 to 11.8 uV, but the differential margin at ff_cold fell to 58.6 degrees or lost its meaning (a right-half-plane pole). A pair of 20u/4u at six fingers gave 13.0 uV with less margin.
+- **Attempt 5 (kept).** The CMFB on the tail, the pair at 20u/2u and eight fingers (320 um2 a side), fixed loads of 15 units of 16u/4u: 13.2 uV (86.6 dB). The pair gives 7.6 uV a device and the loads 4.0. The network's resistors alone give about 4.4 uV (96.1 dB), because R is 14.4 kOhm in the n = 8 network, so 96 dB for the stage would need an amplifier of about 1 uV. The amplifier's white noise alone is 2.5 to 3.5 uV at this current. More capacitance (the noise falls as its square root) or a chopped stage is the way on.
+
+## Controller clock gate
+
+- **The clock tree balanced the free clock against the gated one.** The stock flow's clock tree put three delay buffers and a tree of their own on the free clock to match the gate's insertion delay, which cost 3.3 uW (23.1 uW in all). Only the static reset-release line crosses into the gated clock. Fix: the tree is built without insertion delay. The logic draws 19.8 uW after calibration (`flow`), against 91.1 uW with the clock running.
+- **set_case_analysis on the gate's enable crashed the power report.** The installed OpenROAD stopped in its power analysis, and the case would also have dropped the gated clock's timing checks. Fix: the enable pin gets activity 0 and duty 0 for the power report only.
