@@ -8,6 +8,9 @@
 * the supply through 1 Ohm of source resistance, as a regulator and its wiring give it
 vsupply supply_source 0 pwl(0 0 1u {vdd})
 rsupply supply_source vdd 1
+* 100 pF of decoupling on the supply; with the bare 1 Ohm, ff_cold with a
+* slow vr stopped on a step too small at 0.4 us, in the ramp
+csupply vdd 0 100p
 iref vdd iref pwl(0 0 1u 10u)
 
 * clock held low through its kit buffer, so the taps' latches stay transparent

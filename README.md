@@ -29,16 +29,16 @@ The table below is the sign-off run `signoff run signoff/dac.toml` that `bash .c
 | Full scale, differential peak to peak | 0.64 to 0.96 V | 0.802 V | 0.722 to 0.889 V | transistors, extracted amplifier | met |
 | Stream error, typical | at most 1% of full scale | 0.12% | | transistors, extracted amplifier | met |
 | Stream error over corners | at most 2% of full scale | 0.12% | 0.17% | transistors, extracted amplifier | met |
-| Supply power after calibration | at most 2.4 mW | 2.02 mW | | transistors, extracted amplifier | met |
-| Start-up from a 1 us supply ramp | at most 5 us | 1.28 us | 1.49 us | transistors, extracted amplifier | met |
-| Full-scale settling to 1% | at most 25 ns | 12.5 ns | 18.0 ns | extracted amplifier | met |
-| Differential loop phase margin | at least 55 deg | 76.3 deg | 71.1 deg | extracted amplifier | met |
-| Common-mode loop phase margin, broken at the outputs | at least 55 deg | 77.1 deg | 73.4 deg | extracted amplifier | met |
+| Supply power after calibration, core and reconstruction stage | at most 2.4 mW | 2.28 mW | | transistors, extracted amplifier, schematic stage | met |
+| Start-up from a 1 us supply ramp, with the stage | at most 5 us | 1.28 us | 2.06 us | transistors, extracted amplifier | met |
+| Full-scale settling to 1%, the stage on the outputs | at most 25 ns | 12.8 ns | 18.1 ns | extracted amplifier | met |
+| Differential loop phase margin, the stage on the outputs | at least 55 deg | 76.6 deg | 71.6 deg | extracted amplifier | met |
+| Common-mode loop phase margin, broken at the outputs, the stage on the outputs | at least 55 deg | 77.1 deg | 73.4 deg | extracted amplifier | met |
 | Model against transistors, 100 settled instants | at most 2% of full scale | 0.14% | tt only | model and transistors, extracted amplifier | met |
-| Controller bench around the model | no failed check | 0 of 35,900 | no corners | RTL and model | met |
+| Controller bench around the model | no failed check | 0 of 35,950 | no corners | RTL and model | met |
 | Reset test in Icarus | no unknown output | 0 | no corners | RTL | met |
 | Routing violations of the logic | none | 0 | | stock OpenROAD flow | met |
-| Setup and hold slack, slow and fast, 5% derate | at least 0 | | 3.56 ns setup (slow), 0.092 ns hold (fast) | routed logic | met |
+| Setup and hold slack, slow and fast, 5% derate | at least 0 | | 3.21 ns setup (slow), 0.129 ns hold (fast) | routed logic | met |
 
 The project's own rows, in the same run:
 
@@ -49,7 +49,7 @@ The project's own rows, in the same run:
 | Output distance from either rail, full-scale codes | at least 0.15 V | 0.29 V | 0.24 V | met |
 | Output stage Vds over Vdsat | at least 50 mV | 158 mV | 78 mV | met |
 | Input-pair tail Vds over Vdsat | at least 0 mV | 207 mV | 76 mV | met |
-| Common-mode overshoot, 20 mV on vcm and 10 uA into both summing nodes | at most 25% | 16.4% | 22.0% | met |
+| Common-mode overshoot, 20 mV on vcm and 10 uA into both summing nodes, the stage on the outputs | at most 25% | 7.2% | 8.1% | met |
 | Current left in the summing nodes with cal high | at most 0.05% | 0.0001% | 0.0017% | met |
 | Smallest and largest trim step | 0.375 to 0.625% | 0.49 to 0.51% | 0.44 to 0.57% | met |
 | Comparator offset, 5 samples a corner | at most 3.5 mV | 1.02 mV | 1.02 mV | met |
@@ -61,11 +61,23 @@ The project's own rows, in the same run:
 | Model's fitted tap weights against the transistors' | at most 0.25% of full scale | 0.018% | tt only | met |
 | Model's full scale at code 16 from its block runs | 0.64 to 0.96 V | 0.805 V | tt only | met |
 | Controller bench and reset test on the routed netlist | no failed check, no unknown output | 0, 0 | | met |
-| Hold path into the tap latches, slack and required time | at least 0, at least 0.5 ns | | 0.092 ns, 0.55 ns (fast) | met |
+| Hold path into the tap latches, slack and required time | at least 0, at least 0.5 ns | | 0.238 ns, 0.55 ns (fast) | met |
 | Dynamic range in 20 Hz to 20 kHz (`.noise` estimate) | at least 100 dB | 75.4 dB | 73.7 dB | open |
 | SNR at full scale in 20 Hz to 20 kHz (`.noise` estimate) | at least 94 dB | 74.6 dB | 73.1 dB | open |
+| Logic power after calibration, controller's clock stopped | at most 45 uW | 19.8 uW | | met |
+| Core, stage and logic together (goal `total_power_mw`) | at most 2.4 mW | 2.30 mW | | met |
+| Stage gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.016 dB | met |
+| Stage droop to 20 kHz, audio / waveform mode | at most 0.05 dB | 0.005 / 0.002 dB | 0.008 / 0.006 dB | met |
+| Stage attenuation at 2.5 MHz / 5 MHz, audio mode | at least 25 / 40 dB | 33.0 / 44.3 dB | 29.0 / 40.7 dB | met |
+| Stage corner, waveform mode | 1.6 to 2.5 MHz | 2.01 MHz | 1.64 to 2.50 MHz | met |
+| Stage phase margins, differential / common mode, worse mode | at least 55 deg | 73.6 / 66.7 deg | 66.0 / 58.1 deg | met |
+| Stage THD at 1 kHz, full scale, worse mode | at most -90 dB | -112.6 dB | -100.7 dB | met |
+| Stage settling after a mode change | at most 5 us | 0.53 us | 3.04 us | met |
+| Stream at the pins against the ideal FIR through the fitted stage | at most 1% of full scale | 0.49% | tt only | met |
+| Dynamic range at the pins, `tia` and stage at mid-scale (`.noise` estimate) | at least 96 dB | 75.1 dB | tt only | open |
+| Dynamic range of the stage's own noise (`.noise` estimate) | at least 96 dB | 86.6 dB | tt only | open |
 
-The noise rows are goals of the project, open in `signoff/pending`. They are estimates from `.noise` on `tia` with the six taps at static codes, because ngspice has no periodic noise analysis and its devices are silent in transient. Flicker noise of the amplifier's top sources, CMFB sinks and input pair sets the mid-scale figure (47.8 uV rms in the band at tt), and the bias reference and the tap replica add to it at the full-scale codes (52.5 uV). The datasheet lists every contributor.
+The noise rows are goals of the project, open in `signoff/pending`. The stage's rows are from its schematic. They are estimates from `.noise` on `tia` with the six taps at static codes, because ngspice has no periodic noise analysis and its devices are silent in transient. Flicker noise of the amplifier's top sources, CMFB sinks and input pair sets the mid-scale figure (47.8 uV rms in the band at tt), and the bias reference and the tap replica add to it at the full-scale codes (52.5 uV). The datasheet lists every contributor.
 
 The common-mode margin is read with the loop broken at the outputs, where Rf, Cf and the CM sense all hang, because a break at the CMFB amplifier's input left a second, positive path through Rf and the input pair's tail closed, and that reading was not a Bode margin. `scripts/loop_post.py` computes Tian's return ratio from the probes' voltages and currents and refuses a loop that is positive at low frequency or whose 1 + T circles the origin.
 
@@ -127,18 +139,18 @@ Every short bench ran once at every crossed corner on this design (`signoff sim 
 | Summing-node difference | at most 2 mV | 1.48 mV, ff_hot_wcs | 0.99 mV, ss_hot |
 | Smaller input device's share | at least 10% | 49.5%, ff_hot_wcs | 49.7%, ss_hot |
 | Output from either rail | at least 0.15 V | 0.250 V, sf_cold | 0.241 V, ss_cold |
-| Output stage Vds over Vdsat | at least 50 mV | 82.6 mV, ff_hot_wcs | 78.1 mV, ss_hot |
+| Output stage Vds over Vdsat | at least 50 mV | 141.5 mV, sf_cold (82.6 mV, ff_hot_wcs, before the stage loaded the outputs) | 78.1 mV, ss_hot |
 | Input-pair tail Vds over Vdsat | at least 0 mV | 72.0 mV, ss_cold_bcs | 76.1 mV, ss_hot |
 | Tap against its branch at code 16 | at most 3% | 0.60%, ff_hot | |
 | Current left with cal high | at most 0.05% | 0.0026%, ff_hot | 0.0017%, ss_hot |
 | Trim steps | 0.375 to 0.625% | 0.462 to 0.527% | 0.439 to 0.567% |
 | Comparator offset, 5 samples | at most 3.5 mV | 2.02 mV, ff_hot | 1.02 mV, ss_hot |
-| Full-scale settling, extracted amplifier | at most 25 ns | 17.9 ns, ff_hot_wcs | 18.0 ns, ss_cold |
-| Differential phase margin, extracted amplifier | at least 55 deg | 67.1 deg, ff_hot | 71.1 deg, ff_cold |
-| Common-mode phase margin at the outputs, extracted amplifier | at least 55 deg | 69.8 deg, ss_cold_bcs | 73.4 deg, ff_cold |
-| Start-up | at most 5 us | 2.06 us, sf_hot | 1.49 us, ss_hot |
+| Full-scale settling, extracted amplifier | at most 25 ns | 18.2 ns, ff_hot_wcs | 18.0 ns, ss_cold |
+| Differential phase margin, extracted amplifier | at least 55 deg | 67.6 deg, ff_hot | 71.1 deg, ff_cold |
+| Common-mode phase margin at the outputs, extracted amplifier | at least 55 deg | 69.9 deg, ss_cold_bcs | 73.4 deg, ff_cold |
+| Start-up, with the stage | at most 5 us | 1.83 us, ss_cold_bcs | 2.06 us, ss_cold |
 
-The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the sf and fs corners, and each other row at its worst crossed corner, with the comparator's offset over 5 samples at ff_hot. It takes about 13 CPU-minutes. The comparator's nominal offset at the hot, high-supply corners comes from the testbench's unequal source impedances on its two inputs (20 kOhm against 5 kOhm with 4 pF). With equal impedances it drops to 0.04 mV.
+The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the sf and fs corners, and each other row at its worst crossed corner, with the comparator's offset over 5 samples at ff_hot. With the stage on the amplifier's outputs it took 1,565 CPU-seconds (about 26 CPU-minutes) in the CI run. The start-up figures with the stage come from `signoff sim signoff/crossed.toml startup --corner C` at each of the seven corners (1.46 to 1.83 us), because the configuration holds no start-up row. The comparator's nominal offset at the hot, high-supply corners comes from the testbench's unequal source impedances on its two inputs (20 kOhm against 5 kOhm with 4 pF). With equal impedances it drops to 0.04 mV.
 
 ## Benches
 

@@ -49,6 +49,8 @@ While rst_n is low the logic holds every trim code at 16, the reference branches
 
 In operation every tap steers its current to `sump` for a one and to `sumn` for a zero, so the two summing nodes always share 502 units. The output is 2 Rf times the difference, 0.80 V peak to peak at tt, and the common mode of the inputs stays constant whatever the data.
 
+The reconstruction stage follows the amplifier with unity gain. In the audio mode (`wide` low) it is a Butterworth-like low-pass near 400 kHz, which takes at least 25 dB off at 2.5 MHz and 40 dB at 5 MHz on top of the FIR. In the waveform mode (`wide` high) most of its capacitors are switched out and the corner moves to about 2 MHz, for waveforms that need the bandwidth and can live with more of the modulator's noise. `wide` is meant to be set before reset release. The outputs settle within 1 mV in at most 3.0 us after it changes.
+
 ## Results
 
 Every figure names its view and the run that made it. "Extracted amplifier" means the amplifier as drawn and extracted (capacitance only) with the other blocks as schematic netlists with estimated wire loads. "Model" means the real-number SystemVerilog model. The sign-off run is `signoff run signoff/dac.toml`, made by `bash .ci/run` in a clean clone; its tables are `build/signoff/dac/spec/table.md` and `values.csv`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with 5 fixed-seed mismatch samples at each corner where a row has samples.
@@ -106,6 +108,25 @@ The kit's mismatch on taps of this size is small. Before trim no tap is more tha
 
 The notch depth is the FIR equation evaluated on the calibrated transistor weights. The `calibrate` bench reads the six weights from the impulse response of the whole circuit at the end of the run, and the notch is |w0 - w1 + w2 - w3 + w4 - w5| against w0 + ... + w5, in dB. It is a model figure in that sense, but its weights come from transistors.
 
+## Reconstruction stage
+
+A differential multiple-feedback low-pass of second order with its own two-stage amplifier (telescopic PMOS-pair first stage, push-pull output, common-mode feedback through the pair's tail). All figures are from `signoff sim signoff/dac.toml BENCH --corner C` on the stage's schematic, loaded by 10 kOhm differential and 20 pF a pin and driven through 20 Ohm.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.013 dB | -0.014 dB | -0.016 dB | `lpf_response` |
+| Droop to 20 kHz, audio / waveform mode | at most 0.05 dB | 0.005 / 0.002 dB | 0.005 / 0.003 dB | 0.008 / 0.006 dB | 0.003 / 0.001 dB | `lpf_response` |
+| Attenuation at 2.5 MHz, audio mode | at least 25 dB | 33.0 dB | 35.9 dB | 36.7 dB | 29.1 dB | `lpf_response` |
+| Attenuation at 5 MHz, audio mode | at least 40 dB | 44.3 dB | 47.2 dB | 47.5 dB | 40.7 dB | `lpf_response` |
+| -3 dB corner, waveform mode | 1.6 to 2.5 MHz | 2.01 MHz | 1.66 MHz | 1.64 MHz | 2.50 MHz | `lpf_response` |
+| Differential phase margin, worse mode | at least 55 deg | 73.6 deg | 71.9 deg | 83.1 deg | 66.0 deg | `lpf_loop` |
+| Common-mode phase margin, worse mode | at least 55 deg | 66.7 deg | 66.7 deg | 58.1 deg | 71.3 deg | `lpf_loop` |
+| THD at 1 kHz, full scale, worse mode | at most -90 dB | -112.6 dB | -110.4 dB | -100.7 dB | -119.7 dB | `lpf_thd` |
+| Settling after a mode change, to 1 mV | at most 5 us | 0.53 us | 0.28 us | 0.61 us | 3.04 us | `lpf_mode` |
+| Stage current | | 222 uA | 180 uA | 189 uA | 272 uA | operating point of the stage alone |
+
+![Stage response](img/stage_response.png)
+
 ## Long records on the model
 
 Records too long for the whole circuit run on the model. `make model-spectrum` drives it in Icarus with a second-order delta-sigma modulator (Python, no dither) playing a 1 kHz sine at -6 dBFS, and analyses 140,000 clocks after 20,000 clocks of start-up, seven whole periods, so the tone falls on one bin. The model's parameters and trim codes are those that the `model` bench wrote at tt (`model/tt_parameters.txt`, `model/tt_codes.txt`), so the weights carry no mismatch.
@@ -116,6 +137,10 @@ Records too long for the whole circuit run on the model. `make model-spectrum` d
 | SNDR from DC to 20 kHz, quantization noise through a noiseless model | 113.7 dB |
 | Noise floor near fs/2 | -113.0 dBFS a bin, against -44.2 dBFS for the bit stream itself |
 | fs/2 notch of the weights | 120 dB (the floor of the measurement; the pairs match exactly without mismatch) |
+| SNDR to 20 kHz at the pins, audio mode | 98.3 dB |
+| Noise floor near fs/2 at the pins | -158.2 dBFS a bin |
+
+The model's stage is a second-order low-pass whose natural frequency, Q and gain come from an AC run of the stage at the same corner (at tt 362 kHz, Q 0.78 in the audio mode, and 1.73 MHz, Q 0.75 in the waveform mode). At the pins the stage integrates the whole waveform, including each step's settling, which the model takes from the amplifier's block runs for three step sizes and blends by the step's size. That shape's area does not scale exactly with the data, and it is the likely reason for the in-band floor of about -125 dBFS at the pins that the settled samples at the amplifier do not show. It was not analysed further.
 
 With mismatch the notch follows the calibrated weights, 53.8 dB in the worst of the 20 sign-off samples, and the noise near fs/2 rises with it.
 
@@ -148,16 +173,19 @@ Both goals are open (`signoff/pending`). The spectrum falls as 1/f across the ba
 
 At mid-scale the bias lines move both summing nodes alike and cancel. At the full-scale codes every tap copies the bias replica's noise into one side. The replica runs at 40 uA with twice the area it had, which halved its share. A resized amplifier (longer top sources and CMFB sinks, twice the input pair's fingers, larger Miller and lead capacitors) was drawn and reached 79.8 dB with every amplifier row met, but it is not in this release, because with it the operating point of `tap_cal` failed at the crossed corner ff_hot. With a noiseless amplifier the sinks, taps and Rf alone would give 89.5 dB.
 
+At the pins (`lpf_noise`: `tia` and the stage at 101010, audio mode, the same estimate at a static code) the noise at tt is 49.6 uV, a dynamic range of 75.1 dB against the goal of 96 dB. The stage's own devices give 13.2 uV of it (86.6 dB on their own): the input pair 7.6 uV a device, the first-stage loads 4.0 uV a device and the network's resistors about 4.4 uV in all. Both goals are open. The resistors alone allow about 96 dB with the 194 pF of the stage, so the stage needs more capacitance or a quieter amplifier before its own figure can meet 96 dB.
+
 ## Power
 
 | Part | Power at tt | Source |
 |---|---|---|
-| Core: bias, taps, amplifier, interface buffers | 2.02 mW | transistors, extracted amplifier (`stream`, supply current after calibration) |
+| Core and stage: bias, taps, amplifier, interface buffers, reconstruction stage | 2.26 mW | transistors, extracted amplifier, schematic stage (`stream`, supply current after calibration) |
+| of which the stage | about 0.27 mW | 222 uA, operating point of the stage alone |
 | Reference current | 12 uW | 10 uA at 1.2 V, drawn from its own supply |
-| Logic | 91 uW | the flow's power report at the typical corner (1.2 V, 25 C) after calibration, din with half a transition a clock |
-| All | 2.12 mW | |
+| Logic | 19.8 uW | the flow's power report at the typical corner (1.2 V, 25 C) after calibration, the controller's clock gate shut, din with half a transition a clock |
+| All | 2.29 mW | |
 
-The comparator and the reference branches are off after calibration. The logic's figure counts the clock tree and its 61 flip-flops, which toggle every clock.
+The comparator and the reference branches are off after calibration. After calibration the clock reaches only the shift register and the reset synchronizer (8 of 61 flip-flops). With the controller's clock running the logic drew 91.1 uW. The core, the stage and the logic together are held to 2.4 mW by the sign-off's goal `total_power_mw`.
 
 ## Area
 
@@ -170,9 +198,10 @@ The comparator and the reference branches are off after calibration. The logic's
 | Calibration path | 20,200 um2 | estimate |
 | Comparator | 700 um2 | estimate |
 | Analog core | 111,700 um2 | layout and estimates |
+| Reconstruction stage | 146,200 um2 of devices, 135,000 of them MIM plates; 410,000 um2 with the amplifier's ratio | estimate, an upper bound |
 | Logic | 13,100 um2 | the flow's core area (6,200 um2 of cells) |
 
-The estimates are each block's device area times the ratio that the drawn amplifier shows between its layout and its device area (2.81). A MOS device counts its gate with 0.3 um on every side for the contacts and the diffusion, resistors and capacitors their drawn size. `make area` (`scripts/device_area.py`) prints the table from the netlists. The bias is large for its current because of the 40 x 40 um capacitor on vr and the tap replica of 80 long units, and the calibration path because its reference branches are long NMOS devices.
+The estimates are each block's device area times the ratio that the drawn amplifier shows between its layout and its device area (2.81). A MOS device counts its gate with 0.3 um on every side for the contacts and the diffusion, resistors and capacitors their drawn size. `make area` (`scripts/device_area.py`) prints the table from the netlists. The stage's estimate with the amplifier's ratio is an upper bound, because an array of MIM capacitors packs close to its plate area. The bias is large for its current because of the 40 x 40 um capacitor on vr and the tap replica of 80 long units, and the calibration path because its reference branches are long NMOS devices.
 
 ## Plots
 
@@ -192,4 +221,4 @@ The estimates are each block's device area times the ratio that the drawn amplif
 
 ## Not covered
 
-The noise is an estimate at static codes, as said above. Only the amplifier is drawn. The other blocks are schematic netlists with estimated wire loads, and their areas are estimates.
+The noise is an estimate at static codes, as said above. Only the amplifier is drawn. The reconstruction stage is simulated as its schematic, and no stage figure is from an extracted layout. The other blocks are schematic netlists with estimated wire loads, and their areas are estimates.
