@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fir import TAPS, UNITS, ClockedRecord, errors_pct, impulse_weights  # noqa: E402
 from stream_post import read_stream  # noqa: E402
+import untrimmed_post  # noqa: E402
 from waveforms import MeasurementError, read_table  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -39,16 +40,6 @@ def weight_error_pct(weights):
     return 100 * (weights / weights.sum() * UNITS.sum() / UNITS - 1)
 
 
-def untrimmed_currents(run_log):
-    """The six tap currents that the untrimmed bench prints, in uA."""
-    with open(run_log) as handle:
-        text = handle.read()
-    rows = re.findall(r"^([0-5])\t(\S+)\t\S+\t\S+", text, re.MULTILINE)
-    if len(rows) != TAPS:
-        raise MeasurementError(f"{run_log}: {len(rows)} tap rows, expected {TAPS}")
-    return np.array([float(value) for _, value in rows])
-
-
 def calibrated_weights(folder):
     table = read_table(os.path.join(folder, "calibrate.dat"), ["vout", "clock", "data", "reset"])
     return impulse_weights(ClockedRecord(table))[1]
@@ -69,7 +60,7 @@ def impulse(run, target):
     left.legend(fontsize=7, loc="lower center")
 
     for number, folder in enumerate(samples(os.path.join(run, "untrimmed"), "tt")):
-        before = weight_error_pct(untrimmed_currents(os.path.join(folder, "run.log")))
+        before = weight_error_pct(untrimmed_post.currents(os.path.join(folder, "untrimmed.dat"))[0])
         right.plot(taps - 0.12, before, "s", mfc="none", color="C3", label="code 16" if number == 0 else None)
     for number, folder in enumerate(samples(os.path.join(run, "calibrate"), "tt")):
         after = weight_error_pct(calibrated_weights(folder))
@@ -110,10 +101,14 @@ def stream(run, target):
 # loop gain, differential and common mode
 def loop(run, target):
     plt = pyplot()
-    from loop_post import read_loop
+    from loop_post import MODES, read_probes, return_ratio
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(SIZE[0], 4.4), dpi=DPI, sharex=True)
     for corner, colour in zip(CORNERS, ["C0", "C1", "C2", "C3"]):
-        frequency, differential, common = read_loop(os.path.join(run, "loop", corner, "loop_101010.dat"))
+        ratios = {}
+        for mode, sign in MODES.items():
+            frequency, probes = read_probes(os.path.join(run, "loop", corner, f"loop_101010_{mode}.dat"))
+            ratios[mode] = return_ratio(probes, sign)
+        differential, common = ratios["dm"], ratios["cm"]
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(differential)), color=colour, label=corner)
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(common)), color=colour, ls="--")
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(differential))), color=colour)

@@ -15,7 +15,8 @@ BRANCHES = ["vr16", "vr79", "vr156", "vr156", "vr79", "vr16"]
 HALVES = [0, 0, 0, 1, 1, 1]
 
 
-def measure(path):
+def currents(path):
+    """Each tap's current and the current of the branch it meets, in A."""
     names = [f"tap{index}" for index in range(len(UNITS))]
     rows = read_points(path, ["second"] + names + sorted(set(BRANCHES)), count=2)
     if list(rows["second"]) != [0, 1]:
@@ -27,6 +28,11 @@ def measure(path):
         branches[index] = taps[index] + rows[branch][half]
     if np.any(taps <= 0) or np.any(branches <= 0):
         raise MeasurementError("a tap or a branch carries no current")
+    return taps, branches
+
+
+def measure(path):
+    taps, branches = currents(path)
     return {"tap_error_pct": tap_error_pct(taps),
             "ratio_error_pct": 100 * float(np.max(np.abs(taps / branches - 1))),
             "notch_db": notch_db(taps)}

@@ -91,9 +91,9 @@ A large C1 shunts X hard, so little of the input reaches the output past the amp
 
 The waveform mode (`wide` high) switches out most of C1 and C2, at plates that sit at the virtual grounds or at X, which carry only a few mV in the band. The switches are 1.2 mm NMOS devices (at most 20 Ohm at ss_cold), and a switched-out capacitor's plate is held at vcm by a weak device, so a mode change only moves the outputs briefly. `wide` is a static pin, set before reset release. The outputs settle within 1 mV in at most 3.0 us after a change (`lpf_mode`, ff_cold), inside the 5 us that rst_n is held after the supply.
 
-The amplifier has a telescopic first stage with a PMOS pair in weak inversion (320 um2 a side), because the virtual grounds sit at vcm (0.45 V at 1.08 V), where the pair's tail keeps only about 50 mV over its saturation voltage at ss_cold. The NMOS cascodes are regulated, because the kit's NMOS keeps gm/gds near 20 at low Vds whatever its length. The output stage is push-pull across the two sides. Each NMOS driver takes its gate from its own side, and each PMOS driver mirrors a copy of the other side's NMOS driver, so an output can source or sink about 70 uA while a driver unit rests near 8 uA. The common-mode feedback acts through a cascoded sink on the pair's tail, where its devices' noise is common-mode, and through part of the output sources. A start-up path from the tail to the pair's drains removes a second stable state with both outputs at vdd, which the first cut had at ss_cold. The stage draws 222 uA at tt (180 to 272 uA over the corners).
+The amplifier has a telescopic first stage with a PMOS pair in weak inversion (320 um2 a side), because the virtual grounds sit at vcm (0.45 V at 1.08 V), where the pair's tail keeps only about 50 mV over its saturation voltage at ss_cold. The NMOS cascodes are regulated, because the kit's NMOS keeps gm/gds near 20 at low Vds whatever its length. The output stage is push-pull across the two sides. Each NMOS driver takes its gate from its own side, and each PMOS driver mirrors a copy of the other side's NMOS driver, so an output can source or sink about 70 uA while a driver unit rests near 8 uA. The common-mode feedback acts through a cascoded sink on the pair's tail, where its devices' noise is common-mode, and through part of the output sources. A start-up path from the tail to the pair's drains removes a second stable state with both outputs at vdd, which the first cut had at ss_cold. The stage draws 222 uA at tt (180 to 272 uA over the corners, from an operating point of the stage alone).
 
-Figures of the stage, from `signoff sim signoff/dac.toml BENCH --corner C` on its schematic, with its load of 10 kOhm differential and 20 pF a pin and its inputs through 20 Ohm:
+Figures of the stage, from the sign-off run `signoff run signoff/dac.toml` of `bash .ci/run` on its schematic, with its load of 10 kOhm differential and 20 pF a pin and its inputs through 20 Ohm:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|

@@ -62,10 +62,13 @@ Every figure names its view and the run that made it. "Extracted amplifier" mean
 | Calibration done and first valid output | at most 100 cycles | 62.8 | 62.8 | transistors with the logic, extracted amplifier | `calibrate` |
 | Full scale, differential peak to peak | 0.64 to 0.96 V | 0.802 V | 0.722 to 0.889 V | transistors, extracted amplifier | `stream` |
 | Stream error against the ideal FIR, settled | at most 1% (tt), 2% | 0.12% | 0.17% (ss_cold) | transistors, extracted amplifier | `stream` |
-| Supply power of the core after calibration | at most 2.4 mW | 2.02 mW | | transistors, extracted amplifier | `stream` |
-| Full-scale settling to 1% | at most 25 ns | 12.5 ns | 18.0 ns (ss_cold) | extracted amplifier | `settle` |
-| Differential loop phase margin | at least 55 deg | 76.3 deg | 71.1 deg (ff_cold) | extracted amplifier | `loop` |
-| Common-mode loop phase margin, broken at the outputs | at least 55 deg | 77.1 deg | 73.4 deg (ff_cold) | extracted amplifier | `loop` |
+| Supply power of the core and the stage after calibration | at most 2.4 mW | 2.28 mW | | transistors, extracted amplifier, schematic stage | `stream` |
+| Core, stage and logic together | at most 2.4 mW | 2.30 mW | | `stream` and the flow's power report | goal `total_power_mw` |
+| Stream at the pins against the ideal FIR through the fitted stage | at most 1% | 0.49% | | transistors, schematic stage | `stream` |
+| Full-scale settling to 1%, the stage on the outputs | at most 25 ns | 12.8 ns | 18.1 ns (ss_cold) | extracted amplifier | `settle` |
+| Differential loop phase margin, the stage on the outputs | at least 55 deg | 76.6 deg | 71.6 deg (ff_cold) | extracted amplifier | `loop` |
+| Common-mode loop phase margin, broken at the outputs, the stage on the outputs | at least 55 deg | 77.1 deg | 73.4 deg (ff_cold) | extracted amplifier | `loop` |
+| Start-up from a 1 us supply ramp, stage included | at most 5 us | 1.28 us | 2.06 us (ss_cold) | transistors, extracted amplifier, schematic stage | `startup` |
 | Common-mode overshoot, 20 mV on vcm and 10 uA into the summing nodes | at most 25% | 16.4% | 22.0% (ff_cold) | extracted amplifier | `cm_step` |
 | Start-up from a 1 us supply ramp | at most 5 us | 1.28 us | 1.49 us (ss_hot) | transistors, extracted amplifier | `startup` |
 | Noise in 20 Hz to 20 kHz, dynamic range | at least 100 dB (goal, open) | 75.4 dB | 73.7 dB (ss_hot) | `.noise` at static codes, extracted amplifier | `noise` |
@@ -110,7 +113,7 @@ The notch depth is the FIR equation evaluated on the calibrated transistor weigh
 
 ## Reconstruction stage
 
-A differential multiple-feedback low-pass of second order with its own two-stage amplifier (telescopic PMOS-pair first stage, push-pull output, common-mode feedback through the pair's tail). All figures are from `signoff sim signoff/dac.toml BENCH --corner C` on the stage's schematic, loaded by 10 kOhm differential and 20 pF a pin and driven through 20 Ohm.
+A differential multiple-feedback low-pass of second order with its own two-stage amplifier (telescopic PMOS-pair first stage, push-pull output, common-mode feedback through the pair's tail). All figures are from the sign-off run on the stage's schematic, except its current, which is from an operating point of the stage alone, loaded by 10 kOhm differential and 20 pF a pin and driven through 20 Ohm.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|

@@ -148,3 +148,7 @@ The stage's own noise is open (`lpf_own_noise`, 96 dB at tt). Five attempts, eac
 
 - **The clock tree balanced the free clock against the gated one.** The stock flow's clock tree put three delay buffers and a tree of their own on the free clock to match the gate's insertion delay, which cost 3.3 uW (23.1 uW in all). Only the static reset-release line crosses into the gated clock. Fix: the tree is built without insertion delay. The logic draws 19.8 uW after calibration (`flow`), against 91.1 uW with the clock running.
 - **set_case_analysis on the gate's enable crashed the power report.** The installed OpenROAD stopped in its power analysis, and the case would also have dropped the gated clock's timing checks. Fix: the enable pin gets activity 0 and duty 0 for the power report only.
+
+## Datasheet plots
+
+- **`make plots` had gone stale.** It read the untrimmed taps from lines that the deck no longer prints, and the loop gain through a reader that the loop's post script no longer has, since both figures moved into tested post scripts. Fix: the plots use the post scripts' own readers (`untrimmed_post.currents`, `loop_post.read_probes` and `return_ratio`), and the stage's response plot reads `lpf_response`'s records the same way. The plots in `doc/img` are drawn from the CI's sign-off run of this step.
