@@ -187,9 +187,17 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 
 ## CI
 
-`bash .ci/run` in a clean clone with an empty HOME took 33 minutes on 8 cores (1981 s), with SIGNOFF PASS on the crossed corners and the drawn amplifier and SIGNOFF OPEN on `signoff/dac.toml`, whose only failed rows are the two noise goals listed in `signoff/pending`. CI prints each sign-off's wall and CPU time. `signoff/dac.toml` took 1726 s of wall time and 11,600 CPU-seconds (193 CPU-minutes, user and system together, the rows and the three planted faults), the crossed corners 171 s and 900 CPU-seconds, the drawn amplifier 23 s and 75 CPU-seconds.
+`bash .ci/run` in a clean clone with an empty HOME took CI_MIN minutes on 8 cores (CI_S s), with SIGNOFF PASS on the crossed corners and the drawn amplifier and SIGNOFF OPEN on `signoff/dac.toml`, whose only failed rows are the four noise goals listed in `signoff/pending`. CI prints each sign-off's wall and CPU time (user and system together):
 
-The whole-circuit runs keep ngspice's trtol at 7 (`set xtrtol=7` in the configuration's start-up lines), where the logic's XSPICE bridges would drop it to 1 for the whole circuit. That takes 30% off each `calibrate`, `stream` and `model` run, and the settled outputs of `calibrate` moved by less than 1 uV. The model's planted fault reruns the short `model_blocks` bench instead of the whole `model` bench. Measured side by side on one machine, `signoff run signoff/dac.toml` of the tree before these repairs took 298 CPU-minutes and this tree's 241 (both runs at once, with a third job beside them, so both figures are above the 193 of the CI run alone), 19% less. That is short of the aim of a third, because the benches that now drive the real amplifier and calibration path cost more: `tap_hold` runs its ten bisection steps, `trim_sweep` its 32 operating points and `untrimmed` its 20 samples each with `tia` in the circuit, and the model's calibration deck drives the real calibration path. Those benches and the CI time stay open.
+| Configuration | Wall | CPU |
+|---|---|---|
+| `signoff/dac.toml`, rows and five planted faults | DAC_WALL s | DAC_CPU CPU-s |
+| `signoff/crossed.toml` | CROSSED_WALL s | CROSSED_CPU CPU-s |
+| `signoff/ota.toml` | OTA_WALL s | OTA_CPU CPU-s |
+
+Before the reconstruction stage, `signoff/dac.toml` took 1726 s and 11,600 CPU-seconds. The stage sits in every whole-circuit run and in the amplifier benches, because it is the amplifier's real load, and that is most of the increase: each `calibrate` took about 400 s of wall time against 280 to 340 s before, each `stream` about 610 s. The stage's own benches take about 200 s in all over the four corners. On a machine of two cores the sign-off would now take about three hours, beyond CI's two, so its CPU time is the next thing to cut.
+
+The whole-circuit runs keep ngspice's trtol at 7 (`set xtrtol=7` in the configuration's start-up lines), where the logic's XSPICE bridges would drop it to 1 for the whole circuit. That takes 30% off each `calibrate`, `stream` and `model` run, and the settled outputs of `calibrate` moved by less than 1 uV. The model's planted fault reruns the short `model_blocks` bench instead of the whole `model` bench.
 
 ## Running it
 

@@ -130,7 +130,7 @@ Every figure here is from `signoff sim signoff/dac.toml BENCH --corner C` on the
 
 - **A first amplifier of 45 dB.** A PMOS pair with long NMOS loads and a push-pull output gave about 37 dB in the first stage, and the second stage drives about 2.6 kOhm (the pins' 10 kOhm differential in parallel with the network), so it added almost nothing. The gain missed its 0.1 dB window at tt and ss_hot, THD read -19 dB at every corner and the common-mode margin was 16 to 33 degrees. The kit's NMOS keeps gm/gds near 20 at 0.2 to 0.3 V of Vds at any length, so longer loads did not help. Fix: a telescopic PMOS-pair first stage with regulated NMOS cascodes. The loop gain is 67 to 76 dB at 1 kHz and THD -100.7 dB at worst (ss_hot).
 - **40 dB at 5 MHz missed by 2 to 6 dB.** The input reaches the output past the amplifier, through R, the node X and R again, and with a 3 to 6 MHz crossover the amplifier's output impedance at 5 MHz was high. Fix: C1/C2 raised from 4 to 8 (single-ended), with R = 12 r, the low-r solution for Q = 0.71. C1 shunts X harder and C2 loads the outputs less. att_5m is 40.7 dB at worst (ff_cold).
-- **The common-mode loop through C2.** With the CMFB on the first stage's loads, the margin stayed near 20 degrees whatever the lead capacitors. Splitting the loads into a fixed and a CMFB part gave 71 degrees, but its devices carried the largest flicker noise (below). Fix: the CMFB acts through a cascoded sink on the pair's tail, where its noise is common-mode. The margin is 58.1 degrees at worst (ss_hot).
+- **The common-mode loop through C2.** With the CMFB on the first stage's loads, the margin stayed near 20 degrees with larger lead capacitors on the CM sense too. Splitting the loads into a fixed and a CMFB part gave 71 degrees, but its devices carried the largest flicker noise (below). Fix: the CMFB acts through a cascoded sink on the pair's tail, where its noise is common-mode. The margin is 58.1 degrees at worst (ss_hot).
 - **A 20 mV output common-mode error.** The kit's NMOS at 16 um width carried 3.1 times the current of an 8 um device at the same bias, where 2 was meant. Fix: every NMOS mirror repeats one unit. The error is -11 to +11 mV over the corners.
 - **A second operating point with both outputs at vdd.** At ss_cold, with the inputs on vcm and the supply ramped from zero, the pair was cut off and the fixed output sources held the outputs at 1.03 V. Fix: a start-up path from the tail to the pair's drains, whose gates see vbl through about 200 kOhm and a capacitor to vdd. It leaks below 1 uA a side at the ss corners and is off at tt and ff_cold. A transient started in that state now recovers, and `startup` comes up at every corner (2.06 us at worst, ss_cold).
 - **A noise bench that never ran its analysis.** With vdd named as the noise input source, ngspice's noise analysis gave up on its own operating point, although the operating point before it converged. Fix: iref carries the AC unit and is the input source, as in the `noise` bench.
