@@ -187,13 +187,13 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 
 ## CI
 
-`bash .ci/run` in a clean clone with an empty HOME took CI_MIN minutes on 8 cores (CI_S s), with SIGNOFF PASS on the crossed corners and the drawn amplifier and SIGNOFF OPEN on `signoff/dac.toml`, whose only failed rows are the four noise goals listed in `signoff/pending`. CI prints each sign-off's wall and CPU time (user and system together):
+`bash .ci/run` in a clean clone with an empty HOME took 59 minutes on 8 cores (3545 s), with SIGNOFF PASS on the crossed corners and the drawn amplifier and SIGNOFF OPEN on `signoff/dac.toml`, whose only failed rows are the four noise goals listed in `signoff/pending`. CI prints each sign-off's wall and CPU time (user and system together):
 
 | Configuration | Wall | CPU |
 |---|---|---|
-| `signoff/dac.toml`, rows and five planted faults | DAC_WALL s | DAC_CPU CPU-s |
-| `signoff/crossed.toml` | CROSSED_WALL s | CROSSED_CPU CPU-s |
-| `signoff/ota.toml` | OTA_WALL s | OTA_CPU CPU-s |
+| `signoff/dac.toml`, rows and five planted faults | 3041 s | 20,865 CPU-s |
+| `signoff/crossed.toml` | 259 s | 1,444 CPU-s |
+| `signoff/ota.toml` | 33 s | 113 CPU-s |
 
 Before the reconstruction stage, `signoff/dac.toml` took 1726 s and 11,600 CPU-seconds. The stage sits in every whole-circuit run and in the amplifier benches, because it is the amplifier's real load, and that is most of the increase: each `calibrate` took about 400 s of wall time against 280 to 340 s before, each `stream` about 610 s. The stage's own benches take about 200 s in all over the four corners. On a machine of two cores the sign-off would now take about three hours, beyond CI's two, so its CPU time is the next thing to cut.
 
