@@ -16,13 +16,18 @@ FIRST_EDGE_NS = 100.0
 CODES = [16, 17, 15, 18, 16, 14]
 
 
-@pytest.fixture(scope="module")
-def replay_build(tmp_path_factory):
-    build = tmp_path_factory.mktemp("model") / "replay.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(build), "-s", "model_replay",
-                    os.path.join(ROOT, "model/dac_model.sv"), os.path.join(ROOT, "benches/model_replay.sv")],
+def compile_model(folder, top, bench):
+    """The model with one bench, compiled by Icarus into folder."""
+    build = folder / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), "-s", top,
+                    os.path.join(ROOT, "model/dac_model.sv"), os.path.join(ROOT, bench)],
                    check=True)
     return build
+
+
+@pytest.fixture(scope="module")
+def replay_build(tmp_path_factory):
+    return compile_model(tmp_path_factory.mktemp("model"), "model_replay", "benches/model_replay.sv")
 
 
 def currents(mismatch=1.0):
@@ -113,11 +118,7 @@ def test_garbled_parameter_line_fails(replay_build, tmp_path):
 
 @pytest.fixture(scope="module")
 def stage_build(tmp_path_factory):
-    build = tmp_path_factory.mktemp("stage") / "stage.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(build), "-s", "stage_tb",
-                    os.path.join(ROOT, "model/dac_model.sv"), os.path.join(ROOT, "tests/cases/stage_tb.sv")],
-                   check=True)
-    return build
+    return compile_model(tmp_path_factory.mktemp("stage"), "stage_tb", "tests/cases/stage_tb.sv")
 
 
 def stage_gain_db(build, folder, frequency, *options):
