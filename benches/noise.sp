@@ -30,8 +30,17 @@ vd4 d4s 0 0
 vd5 d5s 0 0
 .include benches/static_taps.inc
 
+* Rf's value and the temperature for the post script's thermal floor
+* The replica has a source across it, so its noise never reaches the outputs.
+vrfr rfr 0 0.1
+xrfr rfr 0 0 rppd w=1u l=5.95u
+btemp tk 0 v=temper+273.15
+
 .control
 set filetype=binary
+set wr_singlescale
+set wr_vecnames
+set appendwrite
 op
 let x = v(vdd)
 set vsup = "$&x"
@@ -58,6 +67,17 @@ foreach name 101010 000000 111111
     alter vd4 dc=$vsup
     alter vd5 dc=$vsup
   end
+
+  * levels at this code, one row each in noise_op.dat
+  op
+  let code = $name
+  let supply = v(vdd)
+  let out_p = v(outp)
+  let out_n = v(outn)
+  let common = v(vcm)
+  let rf_ohm = 0.1 / abs(i(vrfr))
+  let temp_k = v(tk)
+  wrdata noise_op.dat code supply out_p out_n common rf_ohm temp_k
 
   * one summary point per frequency keeps every device's contribution
   * KLU gives wrong .noise results, so the post script checks the log for SPARSE

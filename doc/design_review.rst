@@ -488,3 +488,31 @@ their repairs:
      - The waveform mode's always-in capacitors trimmed for a lower Q there
      - ``lpf_wide_corner`` at every corner (1.638 MHz at ss_hot, 2.496 MHz at
        ff_cold); the planted fault ``lpf_c2_split`` (0.673 MHz at tt)
+
+Repairs of the measurements
+---------------------------
+
+Slips planted in scratch copies of the circuits and records showed measurements
+that passed a broken circuit or a broken run. Each measurement now refuses the
+case below, and a test holds a record of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 8 22 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The noise bench passed a dead amplifier
+     - With the first stage's devices four times longer and wider, the
+       outputs sit at 1.17 V, Rf gives 0.013 uV and the dynamic range read
+       98.7 dB
+     - serious
+     - The bench records each code's output levels, vcm, Rf and the
+       temperature. The outputs' common mode must lie within 20 mV of vcm and
+       each output within 0.26 V of it, and Rf must give at least 0.9 of its
+       two resistors' 4kTR (1.03 uV at tt)
+     - ``tests/test_noise_post.py`` with the dead run of
+       ``tests/faults/ota_first_stage_4x.patch`` and the real run at tt

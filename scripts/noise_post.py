@@ -17,6 +17,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ota_view import ROOT, is_schematic  # noqa: E402
+from points import read_points  # noqa: E402
 from waveforms import MeasurementError, signoff_dir  # noqa: E402
 
 BAND = (20.0, 20e3)
@@ -26,6 +27,20 @@ MID_SCALE = "101010"
 FULL_SCALE_CODES = ("000000", "111111")
 CODES = (MID_SCALE,) + FULL_SCALE_CODES
 IDLE_FILE = os.path.join(ROOT, "model", "idle_mean_square.txt")
+LEVELS = ["code", "supply", "out_p", "out_n", "common", "rf_ohm", "temp_k"]
+BOLTZMANN = 1.380649e-23
+
+# Rf's part must reach this share of the two resistors' 4kTR at the outputs.
+# A loop gain of 9 in the band still gives 0.9 of it. A dead amplifier gives
+# almost nothing, because its railed outputs no longer follow Rf's noise.
+RF_FLOOR_SHARE = 0.9
+
+# output windows at the operating point
+# Each output may leave vcm by 0.24 V, half the largest full-scale swing that
+# the specification allows (0.96 V peak to peak differential), plus the 20 mV
+# that the output common mode may sit from vcm, as in the start-up bench.
+COMMON_WINDOW = 0.02
+OUTPUT_WINDOW = 0.24 + COMMON_WINDOW
 SPECTRUM = "Noise Spectral Density Curves"
 
 # group names and the short names of their figures
@@ -327,6 +342,46 @@ def figures(results, idle_mean_square):
     return out
 
 
+def read_levels(path):
+    """Operating point of each code's run: code name to its row of LEVELS."""
+    rows = read_points(path, LEVELS, count=len(CODES))
+    levels = {}
+    for index in range(len(CODES)):
+        row = {name: float(rows[name][index]) for name in LEVELS}
+        code = f"{int(round(row['code'])):06d}"
+        if code not in CODES or code in levels:
+            raise MeasurementError(f"{path}: code {code} is not one of {', '.join(CODES)} or comes twice")
+        if not (row["supply"] > 0 and row["rf_ohm"] > 0 and 200 < row["temp_k"] < 450):
+            raise MeasurementError(f"{path}: code {code} has no supply, a Rf of {row['rf_ohm']:g} Ohm "
+                                   f"or a temperature of {row['temp_k']:g} K")
+        levels[code] = row
+    return levels
+
+
+def rf_floor(row, band=BAND):
+    """Thermal noise power of the two Rf resistors at the differential output, in V^2."""
+    return 2 * 4 * BOLTZMANN * row["temp_k"] * row["rf_ohm"] * (band[1] - band[0])
+
+
+def check_levels(results, levels):
+    """Refuse a run whose outputs are off vcm or whose Rf noise lies under its thermal floor."""
+    for code in CODES:
+        row = levels[code]
+        common = 0.5 * (row["out_p"] + row["out_n"])
+        if abs(common - row["common"]) > COMMON_WINDOW:
+            raise MeasurementError(f"code {code}: the outputs' common mode is {common:.3f} V, "
+                                   f"{1e3 * (common - row['common']):+.1f} mV from vcm")
+        for side in ("out_p", "out_n"):
+            if abs(row[side] - row["common"]) > OUTPUT_WINDOW:
+                raise MeasurementError(f"code {code}: {side} is {row[side]:.3f} V, outside vcm "
+                                       f"+- {OUTPUT_WINDOW:.2f} V")
+        floor = rf_floor(row)
+        rf = results[code][1]["Rf"]
+        if rf < RF_FLOOR_SHARE ** 2 * floor:
+            raise MeasurementError(f"code {code}: Rf gives {1e6 * np.sqrt(rf):.3g} uV, under its thermal floor "
+                                   f"of {1e6 * np.sqrt(floor):.3g} uV; the loop is not closed")
+
+
 def contributor_table(code, total, groups, each, count=12):
     """Text table of one code's groups and leading devices, largest first."""
     lines = [f"code {code}: {1e6 * np.sqrt(total):.3f} uV rms in {BAND[0]:g} Hz to {BAND[1]:g} Hz"]
@@ -358,6 +413,7 @@ def main():
             total, groups, each = code_noise(os.path.join(folder, f"noise_{code}.raw"), amplifier)
             results[code] = (total, groups)
             tables.append(contributor_table(code, total, groups, each))
+        check_levels(results, read_levels(os.path.join(folder, "noise_op.dat")))
         out = figures(results, read_idle_mean_square())
     except MeasurementError as error:
         print(f"noise_post: {error}")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import noise_post
-from noise_cases import sweep, write_raw
+from noise_cases import sweep, write_levels, write_raw
 from waveforms import MeasurementError
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -206,21 +206,27 @@ def test_idle_mean_square_file(tmp_path):
 
 
 def test_whole_run_folder(tmp_path, monkeypatch, capsys):
-    # a schematic run: 10 uV white on the input pair, vbp only at the full-scale codes
+    # a schematic run: 10 uV white on the input pair, 1.1 uV on each Rf, vbp
+    # only at the full-scale codes
     frequency = sweep()
     with open(os.path.join(ROOT, "circuits", "ota.sp")) as handle:
         (tmp_path / "cells.spice").write_text(handle.read())
     white = 1e-6 / np.sqrt(19980)
     for code, vbp in [("101010", 0.0), ("000000", 3 * white), ("111111", 4 * white)]:
         write_raw(tmp_path / f"noise_{code}.raw", frequency,
-                  {"n.xtia.xota.xm1.nsg13_lv_pmos": 10 * white, "n.xbias.xmp.nsg13_lv_pmos": vbp})
+                  {"n.xtia.xota.xm1.nsg13_lv_pmos": 10 * white, "n.xbias.xmp.nsg13_lv_pmos": vbp,
+                   "n.xtia.xrfp.nr1": 1.1 * white, "n.xtia.xrfn.nr1": 1.1 * white})
+    write_levels(tmp_path / "noise_op.dat", [(101010, 1.2, 0.5, 0.5, 0.5, 1600.0, 300.15),
+                                             (0, 1.2, 0.3, 0.7, 0.5, 1600.0, 300.15),
+                                             (111111, 1.2, 0.7, 0.3, 0.5, 1600.0, 300.15)])
     (tmp_path / "run.log").write_text("Using SPARSE 1.3 as Direct Linear Solver\n" * 4)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise_post.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["noise_101010_uv"]) == pytest.approx(10.0, rel=1e-5)
-    assert float(printed["noise_111111_uv"]) == pytest.approx(np.hypot(10.0, 4.0), rel=1e-5)
-    assert float(printed["dr_static_db"]) == pytest.approx(20 * np.log10(0.283 / 10e-6), abs=1e-4)
+    own = np.sqrt(100 + 2 * 1.1 ** 2)
+    assert float(printed["noise_101010_uv"]) == pytest.approx(own, rel=1e-5)
+    assert float(printed["noise_111111_uv"]) == pytest.approx(np.hypot(own, 4.0), rel=1e-5)
+    assert float(printed["dr_static_db"]) == pytest.approx(20 * np.log10(0.283 / (1e-6 * own)), abs=1e-4)
     assert (tmp_path / "noise_contributors.txt").read_text().startswith("amplifier: schematic")
 
     (tmp_path / "noise_000000.raw").unlink()
@@ -255,3 +261,86 @@ def test_solver_from_the_log(tmp_path):
 def test_an_instance_in_two_groups_fails():
     with pytest.raises(MeasurementError):
         noise_post.table_groups({"Rf": "xtia.xrfp", "iref": "xbias.xmn xtia.xrfp"})
+
+
+def run_record(tmp_path, monkeypatch, capsys, case, levels=None):
+    """noise_post on a stored run, optionally with its operating-point rows edited; exit code and printout."""
+    import shutil
+
+    folder = tmp_path / case
+    shutil.copytree(os.path.join(HERE, "cases", case), folder)
+    shutil.copy(os.path.join(ROOT, "circuits", "ota.sp"), folder / "cells.spice")
+    if levels is not None:
+        lines = (folder / "noise_op.dat").read_text().splitlines()
+        (folder / "noise_op.dat").write_text("\n".join(levels(line) for line in lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = noise_post.main()
+    return code, capsys.readouterr().out
+
+
+def test_rf_thermal_floor():
+    # two 1.6 kOhm resistors at 300.15 K give 1.03 uV in 20 Hz to 20 kHz
+    row = {"rf_ohm": 1600.0, "temp_k": 300.15}
+    assert 1e6 * np.sqrt(noise_post.rf_floor(row)) == pytest.approx(1.0295, rel=1e-4)
+    assert noise_post.rf_floor({"rf_ohm": 3200.0, "temp_k": 300.15}) == pytest.approx(2 * noise_post.rf_floor(row))
+    assert noise_post.rf_floor({"rf_ohm": 1600.0, "temp_k": 233.15}) < 0.8 * noise_post.rf_floor(row)
+
+
+def test_good_run_passes(tmp_path, monkeypatch, capsys):
+    # the noise bench at tt on the extracted amplifier, Rf and the rest of each spectrum kept
+    code, out = run_record(tmp_path, monkeypatch, capsys, "noise_good_tt")
+    assert code == 0, out
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    assert float(printed["dr_db"]) == pytest.approx(75.404, abs=0.002)
+    assert float(printed["rf_101010_uv"]) == pytest.approx(2.222, abs=0.002)
+
+
+def test_dead_amplifier_fails(tmp_path, monkeypatch, capsys):
+    # the same bench with tests/faults/ota_first_stage_4x.patch on the schematic: the outputs
+    # sit at 1.17 V and Rf gives 0.013 uV, and the run read 98.7 dB of dynamic range
+    code, out = run_record(tmp_path, monkeypatch, capsys, "noise_dead_tt")
+    assert code == 1
+    assert "common mode" in out
+
+
+def test_dead_amplifier_fails_on_rf_alone(tmp_path, monkeypatch, capsys):
+    # the dead run's outputs moved onto vcm, so that only Rf's floor can refuse it
+    def centred(line):
+        fields = line.split()
+        if fields[0] == "vdd":
+            return line
+        fields[3] = fields[4] = fields[5]
+        return " ".join(fields)
+    code, out = run_record(tmp_path, monkeypatch, capsys, "noise_dead_tt", centred)
+    assert code == 1
+    assert "thermal floor" in out
+
+
+def test_outputs_off_vcm_fail(tmp_path, monkeypatch, capsys):
+    # the good run with one output moved out of its window at one code, each side in turn
+    # the other output mirrors it, so the common mode stays on vcm
+    for column in (3, 4):
+        def moved(line, column=column):
+            fields = line.split()
+            if fields[0] == "vdd" or float(fields[1]) != 0:
+                return line
+            common = float(fields[5])
+            fields[column] = f"{common + 0.3:.6e}"
+            fields[7 - column] = f"{common - 0.3:.6e}"
+            return " ".join(fields)
+        code, out = run_record(tmp_path / str(column), monkeypatch, capsys, "noise_good_tt", moved)
+        assert code == 1
+        assert "outside vcm" in out
+
+
+def test_missing_or_short_levels_fail(tmp_path, monkeypatch, capsys):
+    code, out = run_record(tmp_path / "short", monkeypatch, capsys, "noise_good_tt",
+                           lambda line: "" if line.split()[1].startswith("0.") else line)
+    assert code == 1
+    folder = tmp_path / "none"
+    import shutil
+    shutil.copytree(os.path.join(HERE, "cases", "noise_good_tt"), folder)
+    shutil.copy(os.path.join(ROOT, "circuits", "ota.sp"), folder / "cells.spice")
+    (folder / "noise_op.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert noise_post.main() == 1

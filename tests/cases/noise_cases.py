@@ -42,3 +42,40 @@ def write_raw(path, frequency, devices, plotname=SPECTRUM, generators=True, tota
 def sweep(start=10.0, stop=10e6, per_decade=20):
     decades = np.log10(stop / start)
     return start * 10 ** (np.arange(int(round(decades * per_decade)) + 1) / per_decade)
+
+
+def write_levels(path, rows):
+    """noise_op.dat as the bench writes it, from (code, supply, out_p, out_n, vcm, Rf, kelvin) rows."""
+    with open(path, "w") as handle:
+        for row in rows:
+            handle.write(" vdd code supply out_p out_n common rf_ohm temp_k\n")
+            handle.write(" " + " ".join(f"{value:.10e}" for value in (row[1],) + tuple(row)) + "\n")
+
+
+def reduce_run(source, target, stop=100e3):
+    """A small copy of a noise run for tests/cases: the sweep up to stop, the devices outside the amplifier and the rest as one.
+
+    The rest is the total less the kept devices, under the name onoise_rest,
+    which the post script puts in its group "other".
+    """
+    import os
+    import shutil
+
+    import noise_post
+
+    keep = " ".join(noise_post.OUTSIDE.values()).split()
+    os.makedirs(target, exist_ok=True)
+    for code in noise_post.CODES:
+        name = f"noise_{code}.raw"
+        frequency, total, devices = noise_post.device_spectra(*noise_post.read_raw(os.path.join(source, name)))
+        inside = frequency <= stop
+        kept = {f"n.{device}": density[inside] for device, density in devices.items()
+                if any(device.startswith(prefix + ".") for prefix in keep)}
+        rest = total[inside] ** 2 - sum(density ** 2 for density in kept.values())
+        kept["rest"] = np.sqrt(np.maximum(rest, 0.0))
+        write_raw(os.path.join(target, name), frequency[inside], kept, generators=False, total=total[inside])
+    shutil.copy(os.path.join(source, "noise_op.dat"), target)
+    with open(os.path.join(source, "run.log"), errors="replace") as handle:
+        solvers = [line for line in handle if line.startswith("Using ")]
+    with open(os.path.join(target, "run.log"), "w") as handle:
+        handle.writelines(solvers)
