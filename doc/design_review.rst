@@ -516,3 +516,12 @@ case below, and a test holds a record of it.
        two resistors' 4kTR (1.03 uV at tt)
      - ``tests/test_noise_post.py`` with the dead run of
        ``tests/faults/ota_first_stage_4x.patch`` and the real run at tt
+   * - A stuck comparator passed ``calibrate_post``
+     - Every code at 31, or every code at 0, keeps the taps' ratios, so the
+       tap error read 0.13% and the notch 92 dB, and only the trim-range row
+       failed
+     - moderate
+     - The 30 trim bits are the comparator's decisions (a kept trial bit is a
+       low cmp). A run whose decisions are all the same is refused
+     - ``tests/test_calibrate_post.py`` (all 31, all 0, and codes with a
+       single differing decision)

@@ -65,6 +65,21 @@ def trim_codes(levels):
     return codes
 
 
+def check_decisions(codes):
+    """Refuse a calibration whose comparator gave the same answer at every strobe.
+
+    The controller keeps a trial bit on a low cmp and drops it on a high one,
+    so the 30 trim bits at the end are the comparator's 30 decisions. A stuck
+    comparator leaves every code at 31 or at 0, where the taps keep their
+    ratios and the tap error and notch still look good.
+    """
+    bits = {(code >> bit) & 1 for code in codes for bit in range(TRIM_BITS)}
+    if len(bits) != 2:
+        state = "low" if bits == {1} else "high"
+        raise MeasurementError(f"the comparator was {state} at all {TAPS * TRIM_BITS} decisions "
+                               f"(codes {', '.join(map(str, codes))})")
+
+
 def trim_margin(codes):
     """Distance of the nearest code from either end of the range."""
     top = 2 ** TRIM_BITS - 1
@@ -97,6 +112,7 @@ def measure(folder):
     done = float(done_edges[0])
 
     codes = trim_codes(read_levels(os.path.join(folder, "trim.txt")))
+    check_decisions(codes)
     return {
         "tap_error_pct": tap_error_pct(weights),
         "notch_db": notch_db(weights),

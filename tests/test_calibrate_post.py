@@ -146,3 +146,22 @@ def test_done_must_rise_once(tmp_path):
     write_run(tmp_path, table)
     with pytest.raises(MeasurementError):
         calibrate_post.measure(str(tmp_path))
+
+
+def test_stuck_comparator_fails(tmp_path):
+    # every trial bit kept (cmp stuck low) or every one dropped (stuck high):
+    # the weights are still good, so only the decisions can tell
+    for code, state in [(31, "low"), (0, "high")]:
+        write_run(tmp_path, calibrating(valid_from=64), codes=(code,) * 6)
+        with pytest.raises(MeasurementError, match=state):
+            calibrate_post.measure(str(tmp_path))
+
+
+def test_comparator_that_changes_once_passes(tmp_path):
+    # one dropped bit among 30, in the first tap and in the last
+    for codes in [(30, 31, 31, 31, 31, 31), (31, 31, 31, 31, 31, 15), (1, 0, 0, 0, 0, 0)]:
+        write_run(tmp_path, calibrating(valid_from=64), codes=codes)
+        figures = calibrate_post.measure(str(tmp_path))
+        assert [figures[f"trim_code{k}"] for k in range(6)] == list(codes)
+    write_run(tmp_path, calibrating(valid_from=64), codes=(16, 15, 17, 16, 14, 16))
+    assert calibrate_post.measure(str(tmp_path))["trim_margin"] == 14
