@@ -525,3 +525,13 @@ case below, and a test holds a record of it.
        low cmp). A run whose decisions are all the same is refused
      - ``tests/test_calibrate_post.py`` (all 31, all 0, and codes with a
        single differing decision)
+   * - A stream sampled half a clock early passed
+     - An output that settles with a 6 ns time constant reads 0.009% on time
+       and 0.57% half a clock early, both inside the 1% row
+     - moderate
+     - ``stream_post`` refuses a record whose output moves by more than 0.1%
+       of full scale in the 5 ns before its sampling instants. The stream runs
+       at tt and ss_cold moved by 0.0017% and 0.0024%
+     - ``tests/test_stream_post.py`` (the 6 ns output on time, with the
+       instant moved half a clock early, and with the clock recorded half a
+       clock ahead)

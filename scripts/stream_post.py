@@ -16,6 +16,12 @@ STIMULUS = ["step_at", "step_length", "stream_length"]
 LATENCY = 2
 # the stage's input and output are fitted on this grid
 FIT_INTERVAL = 0.25e-9
+# The output must have stopped moving at the sampling instants. Over the 5 ns
+# before each instant it may move by a tenth of the stream row's 1%, which an
+# instant half a clock early, in a step that settles with a 6 ns time
+# constant, exceeds many times over.
+SETTLED_WINDOW = 5e-9
+SETTLED_PCT = 0.1
 
 
 def stimulus(table):
@@ -62,6 +68,14 @@ def read_stream(path):
     times = stimulus(table)
     low_index, high_index, end = step_edges(record, times)
     return table, record, times, low_index, high_index, end
+
+
+def settling_pct(table, record, first, end, full_scale):
+    """Largest movement of the output over the window before the sampling instants of edges first to end - 1."""
+    instants = record.edges[first + 1:end + 1] - SETTLE_MARGIN
+    moved = sample(table["time"], table["vout"], instants) - sample(table["time"], table["vout"],
+                                                                       instants - SETTLED_WINDOW)
+    return float(100 * np.max(np.abs(moved)) / full_scale)
 
 
 def supply_power(table, start, stop):
@@ -123,6 +137,10 @@ def measure(path):
         raise MeasurementError("the all-ones output is not above the all-zeros output")
     _, errors = errors_pct(record, low, full_scale, first=low_index)
     errors = errors[:end - low_index]
+    moving = settling_pct(table, record, low_index, end, full_scale)
+    if moving > SETTLED_PCT:
+        raise MeasurementError(f"the output still moves by {moving:.3f}% of full scale in the "
+                               f"{SETTLED_WINDOW * 1e9:g} ns before its sampling instants")
 
     # power over the step and the stream, after calibration
     stop = times["step_at"] + (times["step_length"] + times["stream_length"]) * record.period
@@ -131,7 +149,7 @@ def measure(path):
     stage = fit_stage(table, record.edges[low_index])
     audio = audio_errors(table, record, stage, low, full_scale, low_index, high_index + 1, end)
     return {"fs_vpp": full_scale, "stream_error_pct": float(np.max(np.abs(errors))),
-            "stream_cycles": len(errors), "power_mw": 1e3 * power,
+            "stream_cycles": len(errors), "stream_settling_pct": moving, "power_mw": 1e3 * power,
             "audio_error_pct": float(np.max(np.abs(audio))), "audio_cycles": len(audio),
             "audio_fc_khz": stage["w0"] / (2e3 * np.pi), "audio_q": stage["q"], "audio_gain": stage["gain"]}
 

@@ -122,8 +122,37 @@ def test_inverted_output_fails(tmp_path):
 
 
 def test_slow_output_shows_as_error(tmp_path):
-    # a 15 ns time constant leaves e^-3.3 of each step at the sample
-    assert measure(tmp_path, stream_table(stream_bits(), tau=15e-9))["stream_error_pct"] > 1.0
+    # a 15 ns time constant leaves e^-3.3 of each step at the sample, and the
+    # output still moves there
+    with pytest.raises(MeasurementError, match="still moves"):
+        measure(tmp_path, stream_table(stream_bits(), tau=15e-9))
+
+
+def test_output_sampled_on_time_and_half_a_clock_early(tmp_path, monkeypatch):
+    # a 6 ns time constant leaves e^-8.2 of each step at the settled instant
+    # (0.009% of full scale) and e^-4 of it half a clock earlier (0.57%)
+    table = stream_table(stream_bits(), tau=6e-9)
+    figures = measure(tmp_path, table)
+    assert figures["stream_error_pct"] == pytest.approx(0.0089, abs=0.0005)
+    assert figures["stream_settling_pct"] < 0.02
+
+    import fir
+    early = fir.SETTLE_MARGIN + PERIOD / 2
+    monkeypatch.setattr(fir, "SETTLE_MARGIN", early)
+    monkeypatch.setattr(stream_post, "SETTLE_MARGIN", early)
+    with pytest.raises(MeasurementError, match="still moves"):
+        measure(tmp_path, table)
+
+
+def test_clock_recorded_half_a_clock_ahead_fails(tmp_path):
+    # clock, data and reset half a period ahead of the output, so every instant
+    # lands half a clock early on the output
+    table = stream_table(stream_bits(), tau=6e-9)
+    time = table["time"]
+    for name in ("clock", "data", "reset"):
+        table[name] = np.interp(time + PERIOD / 2, time, table[name])
+    with pytest.raises(MeasurementError, match="still moves"):
+        measure(tmp_path, table)
 
 
 def test_power_over_the_step_and_the_stream(tmp_path):
