@@ -42,8 +42,10 @@ let outcm = (v(outp) + v(outn)) / 2
 let sumcm = (v(sump) + v(sumn)) / 2
 let vstep = v(vcm) - v(vcmb)
 let istep = i(vstepp)
+let out_p = v(outp)
+let out_n = v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata cm_step.dat outcm sumcm vstep istep
+wrdata cm_step.dat outcm sumcm vstep istep out_p out_n
 .endc
 .end

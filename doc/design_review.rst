@@ -535,3 +535,15 @@ case below, and a test holds a record of it.
      - ``tests/test_stream_post.py`` (the 6 ns output on time, with the
        instant moved half a clock early, and with the clock recorded half a
        clock ahead)
+   * - The common-mode current step was judged where Rf hides the outputs
+     - 10 uA into both summing nodes moves them by 16 mV through Rf, while
+       the outputs kick by 1.75 mV and creep by 0.3 to 0.5 mV, which the
+       summing nodes' overshoot never shows
+     - moderate
+     - ``cm_step`` records both outputs. Each output's overshoot on the vcm
+       step and its kick and creep on the current step, in % of the summing
+       nodes' step, join the worst figure. The row stays met: 10.9% at tt and
+       at most 11.9% (ss_hot) over the four corners, against 8.1% before
+       (``signoff sim signoff/dac.toml cm_step``, extracted amplifier)
+     - ``tests/test_cm_step_post.py`` (a kick and a creep on the outputs
+       alone, each side and edge, and an output ringing on the vcm step)
