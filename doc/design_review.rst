@@ -547,3 +547,15 @@ case below, and a test holds a record of it.
        (``signoff sim signoff/dac.toml cm_step``, extracted amplifier)
      - ``tests/test_cm_step_post.py`` (a kick and a creep on the outputs
        alone, each side and edge, and an output ringing on the vcm step)
+   * - A loop with an open-loop right-half-plane pole read 176 degrees
+     - T = 2000 / ((1 - s/2pi 10 kHz) (1 + s/2pi 1 kHz) (1 + s/2pi 200 MHz)^2)
+       is positive at DC and 1 + T never circles the origin, yet the closed
+       loop has a pole near 146 kHz in the right half plane
+     - serious
+     - ``loop_post`` (and ``lpf_loop_post``, which shares it) computes the
+       minimum-phase phase from the magnitude by Bode's gain-phase relation
+       and refuses a loop whose phase misses it by more than 10 degrees
+       anywhere from 316 Hz to a decade below crossover. ``loop`` and
+       ``lpf_loop`` at the four corners keep within 0.8 and 2.4 degrees
+     - ``tests/test_loop_post.py`` (the loop above, the same magnitude with a
+       stable pole, a delay, known minimum-phase loops)

@@ -15,6 +15,15 @@ CODES = ["101010", "000000", "111111"]
 MODES = {"dm": -1, "cm": 1}
 QUANTITIES = ["outp", "outn", "fbp", "fbn", "iprbp", "iprbn"]
 
+# Bode's gain-phase relation is judged from half a decade above the record's
+# start, where the extrapolated low end no longer matters, to a decade below
+# crossover, away from the excess phase of the high-frequency poles and zeros.
+# The loop and stage benches keep within 2.4 degrees of it at the four corners,
+# and an open-loop right-half-plane pole below crossover misses it by tens.
+BODE_START = np.sqrt(10)
+BODE_STOP = 0.1
+BODE_TOLERANCE = 10.0
+
 
 def read_probes(path):
     """Frequency and the complex probe quantities of one mode's two runs."""
@@ -60,6 +69,60 @@ def check_nyquist(gain):
                                "right-half-plane pole and its phase margin is not a margin")
 
 
+def bode_weight(x):
+    """Integral of ln coth(|t| / 2) from 0 to x, odd in x; it tends to pi^2 / 4."""
+    x = np.asarray(x, dtype=float)
+    size = np.abs(x)
+    result = np.empty_like(size)
+
+    # below 1 from the series of -1 / sinh(t), the integrand's derivative,
+    # above it from ln coth(t / 2) = 2 (e^-t + e^-3t / 3 + e^-5t / 5 + ...)
+    near = size < 1
+    t = np.maximum(size[near], 1e-300)
+    result[near] = np.where(size[near] > 0, t * np.log(2 / t) + t + t ** 3 / 36 - 7 * t ** 5 / 7200
+                            + 31 * t ** 7 / 635040 - 127 * t ** 9 / 43545600, 0.0)
+    odd = np.arange(1, 40, 2, dtype=float)
+    result[~near] = np.pi ** 2 / 4 - 2 * (np.exp(-np.outer(size[~near], odd)) / odd ** 2).sum(axis=1)
+    return np.sign(x) * result
+
+
+def minimum_phase(frequency, magnitude, at):
+    """Phase in degrees at the frequencies at of the minimum-phase loop with this magnitude.
+
+    ln|T| is taken as straight between points in log frequency and carried on
+    with its end slopes beyond the record.
+    """
+    logs = np.log(frequency)
+    slopes = np.diff(np.log(magnitude)) / np.diff(logs)
+    weights = bode_weight(logs[None, :] - np.log(np.atleast_1d(at))[:, None])
+    total = np.diff(weights, axis=1) @ slopes
+    total += slopes[0] * (weights[:, 0] + np.pi ** 2 / 4) + slopes[-1] * (np.pi ** 2 / 4 - weights[:, -1])
+    return np.degrees(total / np.pi)
+
+
+def check_gain_phase(frequency, gain):
+    """Refuse a loop whose phase below crossover is not the one its magnitude gives.
+
+    An open-loop right-half-plane pole without an encirclement of -1 leaves
+    the winding count at zero, but it turns the phase the wrong way for the
+    magnitude's slope. Returns the largest difference in degrees.
+    """
+    crossing, _ = crossover(frequency, gain)
+    judged = (frequency >= BODE_START * frequency[0]) & (frequency <= BODE_STOP * crossing)
+    if np.count_nonzero(judged) < 2:
+        raise MeasurementError(f"the record starts too close to the crossover at {crossing:.3g} Hz "
+                               "to judge the phase against the magnitude")
+    expected = minimum_phase(frequency, np.abs(gain), frequency[judged])
+    actual = np.degrees(np.unwrap(np.angle(gain)))[judged]
+    worst = int(np.argmax(np.abs(actual - expected)))
+    difference = float(actual[worst] - expected[worst])
+    if abs(difference) > BODE_TOLERANCE:
+        raise MeasurementError(f"the phase at {frequency[judged][worst]:.3g} Hz is {actual[worst]:.1f} degrees "
+                               f"where the magnitude's slope gives {expected[worst]:.1f}: the loop is not "
+                               "minimum-phase, and its margin is not a margin")
+    return difference
+
+
 def crossover(frequency, gain):
     """Frequency and phase (degrees) of the first downward 0 dB crossing."""
     magnitude = np.abs(gain)
@@ -82,6 +145,7 @@ def crossover(frequency, gain):
 def phase_margin(frequency, gain):
     """180 degrees plus the phase at the crossing, taken in (-360, 0]."""
     check_nyquist(gain)
+    check_gain_phase(frequency, gain)
     _, phase = crossover(frequency, gain)
     wrapped = phase - 360 * np.ceil(phase / 360)
     return 180 + wrapped

@@ -191,3 +191,61 @@ def test_main_refuses_the_schematic(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert loop_post.main() == 1
     assert "schematic" in capsys.readouterr().out
+
+
+def test_bode_weight_limits():
+    # the whole weight is pi^2 / 2, so a constant slope of -20 dB a decade gives -90 degrees
+    assert loop_post.bode_weight(np.array([50.0]))[0] == pytest.approx(np.pi ** 2 / 4, abs=1e-12)
+    # both series agree where they meet
+    below, above = loop_post.bode_weight(np.array([1 - 1e-9, 1.0]))
+    assert above == pytest.approx(below, abs=1e-6)
+    assert loop_post.bode_weight(np.array([-0.5]))[0] == pytest.approx(-1.19659, abs=1e-5)
+
+
+def test_minimum_phase_of_known_loops():
+    # one pole at 5 kHz, and two poles with a zero
+    at = np.array([500.0, 5e3, 50e3, 1e6])
+    loop = two_pole(1e4, 5e3, 60e6)
+    assert np.allclose(loop_post.minimum_phase(FREQUENCY, np.abs(loop), at),
+                       -np.degrees(np.arctan(at / 5e3) + np.arctan(at / 60e6)), atol=0.5)
+    s = 2j * np.pi * FREQUENCY
+    loop = 1e3 * (1 + s / (2 * np.pi * 1e5)) / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e4)))
+    expected = np.degrees(np.arctan(at / 1e5) - np.arctan(at / 1e3) - np.arctan(at / 1e4))
+    assert np.allclose(loop_post.minimum_phase(FREQUENCY, np.abs(loop), at), expected, atol=0.5)
+
+
+def test_open_loop_right_half_plane_pole_without_encirclement_fails():
+    # T = 2000 / ((1 - s/w1) (1 + s/w2) (1 + s/w3)^2) with poles at 10 kHz
+    # (right half plane), 1 kHz and 200 MHz: positive at DC and no turn of
+    # 1 + T around the origin, so the winding count sees nothing; the crossing
+    # reads 176.3 degrees while the closed loop has a pole near 146 kHz in the
+    # right half plane
+    s = 2j * np.pi * FREQUENCY
+    loop = 2000 / ((1 - s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 200e6)) ** 2)
+    loop_post.check_nyquist(loop)
+    _, phase = loop_post.crossover(FREQUENCY, loop)
+    assert 180 + phase == pytest.approx(176.3, abs=0.2)
+    with pytest.raises(MeasurementError, match="not minimum-phase"):
+        loop_post.phase_margin(FREQUENCY, loop)
+
+    # the same magnitude with the pole in the left half plane passes, with the
+    # thin margin that its crossing near 141 kHz really has
+    stable = 2000 / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 200e6)) ** 2)
+    crossing, _ = loop_post.crossover(FREQUENCY, stable)
+    expected = 180 - np.degrees(np.arctan(crossing / 1e4) + np.arctan(crossing / 1e3) + 2 * np.arctan(crossing / 200e6))
+    assert expected == pytest.approx(4.4, abs=0.1)
+    assert loop_post.phase_margin(FREQUENCY, stable) == pytest.approx(expected, abs=0.2)
+
+
+def test_phase_behind_its_magnitude_fails():
+    # a delay of 1 us puts 36 degrees of lag at 100 kHz, below the 5 MHz crossover
+    s = 2j * np.pi * FREQUENCY
+    loop = two_pole(1e4, 5e3, 60e6) * np.exp(-s * 1e-6)
+    with pytest.raises(MeasurementError, match="not minimum-phase"):
+        loop_post.check_gain_phase(FREQUENCY, loop)
+    assert abs(loop_post.check_gain_phase(FREQUENCY, two_pole(1e4, 5e3, 60e6))) < 0.5
+
+
+def test_crossover_too_near_the_record_start_fails():
+    with pytest.raises(MeasurementError, match="too close"):
+        loop_post.check_gain_phase(FREQUENCY, two_pole(10, 100, 1e9))

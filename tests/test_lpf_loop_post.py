@@ -41,3 +41,16 @@ def test_missing_mode_fails(tmp_path):
     write_modes(tmp_path, {"audio": loops})
     with pytest.raises((MeasurementError, OSError)):
         lpf_loop_post.measure(tmp_path)
+
+
+def test_open_loop_right_half_plane_pole_fails(tmp_path):
+    # the stage's differential loop in the wide mode with its second pole moved
+    # into the right half plane below crossover: no encirclement, a large margin
+    loops = ((3e3, 1e3, 40e6), (1e3, 2e3, 40e6))
+    write_modes(tmp_path, {"audio": loops, "wide": loops})
+    s = 2j * np.pi * FREQUENCY
+    unstable = 3e3 / ((1 + s / (2 * np.pi * 1e3)) * (1 - s / (2 * np.pi * 100e3)) * (1 + s / (2 * np.pi * 40e6)))
+    write_loop(tmp_path, "lpf", unstable, two_pole(1e3, 2e3, 40e6, FREQUENCY), FREQUENCY)
+    (tmp_path / "loop_lpf_dm.dat").rename(tmp_path / "lpf_loop_wide_dm.dat")
+    with pytest.raises(MeasurementError, match="wide mode, dm: .*not minimum-phase"):
+        lpf_loop_post.measure(tmp_path)
