@@ -37,6 +37,10 @@ xrfr rfr 0 0 rppd w=1u l=5.95u
 btemp tk 0 v=temper+273.15
 
 .control
+* devices inside the choppers, by instance path, none while the amplifier is static
+echo "chop_hz = 0" > chopped.txt
+echo "devices =" >> chopped.txt
+
 set filetype=binary
 set wr_singlescale
 set wr_vecnames

@@ -559,3 +559,14 @@ case below, and a test holds a record of it.
        ``lpf_loop`` at the four corners keep within 0.8 and 2.4 degrees
      - ``tests/test_loop_post.py`` (the loop above, the same magnitude with a
        stable pole, a delay, known minimum-phase loops)
+   * - No estimate of the noise of a chopped amplifier
+     - ``.noise`` has no periodic analysis, so a chopped device would keep its
+       static flicker noise in the band
+     - minor
+     - ``noise_post`` fits each chopped device's density as A/f + B in the
+       band and takes (8/pi^2) times the sum of S(n fchop)/n^2 over odd n
+       (B + 0.85 A/fchop) in its place. The bench names the chopped devices
+       and the chopping frequency, none yet, and the figures are unchanged
+       (75.40 dB at tt)
+     - ``tests/test_chopping.py`` (the closed form, a device outside the
+       choppers, garbled spectra), ``tests/test_noise_post.py``

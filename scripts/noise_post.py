@@ -17,6 +17,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ota_view import ROOT, is_schematic  # noqa: E402
+from chopping import chopped_band_power  # noqa: E402
 from points import read_points  # noqa: E402
 from waveforms import MeasurementError, signoff_dir  # noqa: E402
 
@@ -286,15 +287,59 @@ def group_of(path, amplifier):
 
 # figures
 
-def code_noise(path, amplifier):
-    """Band power of one code's run: total, each group's and each device's."""
+def read_chopped(path):
+    """Chopping frequency and the instance paths inside the choppers, as the bench writes them."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"no list of chopped devices {path}")
+    fields = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            match = re.fullmatch(r"(chop_hz|devices)\s*=(.*)", line.strip())
+            if not match or match.group(1) in fields:
+                raise MeasurementError(f"{path}:{number}: can't read {line.strip()!r}")
+            fields[match.group(1)] = match.group(2).strip()
+    if set(fields) != {"chop_hz", "devices"}:
+        raise MeasurementError(f"{path}: needs one chop_hz line and one devices line")
+    try:
+        chop = float(fields["chop_hz"])
+    except ValueError:
+        raise MeasurementError(f"{path}: the chopping frequency is not a number") from None
+    devices = fields["devices"].lower().split()
+    if devices and not chop > 0:
+        raise MeasurementError(f"{path}: devices are chopped at {chop:g} Hz")
+    return chop, devices
+
+
+def is_chopped(device, chopped):
+    return any(device == name or device.startswith(name + ".") for name in chopped)
+
+
+def code_noise(path, amplifier, chop=0.0, chopped=()):
+    """Band power of one code's run: total, each group's and each device's.
+
+    A device inside the choppers takes its chopped estimate in place of its
+    static band power, and the total is then the sum of the devices.
+    """
     frequency, total, devices = device_spectra(*read_raw(path), path=path)
+    missing = [name for name in chopped if not any(is_chopped(device, [name]) for device in devices)]
+    if missing:
+        raise MeasurementError(f"{path}: no device {', '.join(missing)} to chop")
     groups = dict.fromkeys(GROUPS, 0.0)
     each = {}
     for device, density in devices.items():
-        power = band_power(frequency, density)
+        if is_chopped(device, chopped):
+            try:
+                power = chopped_band_power(frequency, density, chop, BAND)
+            except MeasurementError as error:
+                raise MeasurementError(f"{path}: {device}: {error}") from None
+        else:
+            power = band_power(frequency, density)
         groups[group_of(device, amplifier)] += power
         each[device] = power
+    if chopped:
+        return sum(each.values()), groups, each
     return band_power(frequency, total), groups, each
 
 
@@ -408,9 +453,10 @@ def main():
         folder = signoff_dir()
         check_solver(os.path.join(folder, "run.log"))
         amplifier, view = amplifier_groups(os.path.join(folder, "cells.spice"), os.path.join(ROOT, "circuits", "ota.sp"))
+        chop, chopped = read_chopped(os.path.join(folder, "chopped.txt"))
         results, tables = {}, []
         for code in CODES:
-            total, groups, each = code_noise(os.path.join(folder, f"noise_{code}.raw"), amplifier)
+            total, groups, each = code_noise(os.path.join(folder, f"noise_{code}.raw"), amplifier, chop, chopped)
             results[code] = (total, groups)
             tables.append(contributor_table(code, total, groups, each))
         check_levels(results, read_levels(os.path.join(folder, "noise_op.dat")))

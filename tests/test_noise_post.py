@@ -220,6 +220,7 @@ def test_whole_run_folder(tmp_path, monkeypatch, capsys):
                                              (0, 1.2, 0.3, 0.7, 0.5, 1600.0, 300.15),
                                              (111111, 1.2, 0.7, 0.3, 0.5, 1600.0, 300.15)])
     (tmp_path / "run.log").write_text("Using SPARSE 1.3 as Direct Linear Solver\n" * 4)
+    (tmp_path / "chopped.txt").write_text("chop_hz = 0\ndevices =\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise_post.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -229,6 +230,15 @@ def test_whole_run_folder(tmp_path, monkeypatch, capsys):
     assert float(printed["dr_static_db"]) == pytest.approx(20 * np.log10(0.283 / (1e-6 * own)), abs=1e-4)
     assert (tmp_path / "noise_contributors.txt").read_text().startswith("amplifier: schematic")
 
+    # the input pair chopped: its white noise stays as it was
+    (tmp_path / "chopped.txt").write_text("chop_hz = 1e6\ndevices = xtia.xota.xm1\n")
+    assert noise_post.main() == 0
+    chopped = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(chopped["noise_101010_uv"]) == pytest.approx(own, rel=1e-4)
+
+    (tmp_path / "chopped.txt").unlink()
+    assert noise_post.main() == 1
+    (tmp_path / "chopped.txt").write_text("chop_hz = 0\ndevices =\n")
     (tmp_path / "noise_000000.raw").unlink()
     assert noise_post.main() == 1
 
