@@ -570,3 +570,13 @@ case below, and a test holds a record of it.
        (75.40 dB at tt)
      - ``tests/test_chopping.py`` (the closed form, a device outside the
        choppers, garbled spectra), ``tests/test_noise_post.py``
+   * - A clone under a path with capitals ran the model bench without logic
+     - ngspice lowers the case of d_cosim's sim_args, so the model bench's
+       whole-circuit run found no logic under such a path and ran idle for
+       minutes, with only a warning in its log
+     - moderate
+     - The model bench copies the logic's build into its run folder and names
+       it there without a path, as the sign-off's own whole-circuit runs
+       already do, and fails at once when the build is missing
+     - ``tests/test_cosim_path.py`` (a few clocks of the logic in d_cosim from
+       a folder with capitals, in about a second)

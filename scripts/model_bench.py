@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -18,6 +19,7 @@ from second_order import fit_ac  # noqa: E402
 from waveforms import MeasurementError, crossings, midlevel, read_table, sample, signoff_dir  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LOGIC_BUILD = "build/logic/dac_logic_cosim.vvp"
 
 PERIOD = 50e-9
 CLOCK_START = 3025e-9
@@ -110,15 +112,29 @@ def write_block_decks(folder, names=tuple(BLOCK_DECKS)):
             handle.write(deck_head(BLOCK_DECKS[name]) + f".include {ROOT}/benches/model_{name}.inc\n.end\n")
 
 
-def write_circuit_deck(folder, bits):
-    # the harness names the logic's build by $ROOT, which a plain deck gets from signoff
-    with open(os.path.join(ROOT, "benches/whole_circuit.inc")) as handle:
-        harness = handle.read().replace("$ROOT", ROOT)
-    with open(os.path.join(folder, "whole_circuit.inc"), "w") as handle:
-        handle.write(harness)
-    vvp = os.path.join(ROOT, "build/logic/dac_logic_cosim.vvp")
+def write_harness(folder, root=ROOT):
+    """The whole-circuit harness in folder, with the logic's build copied beside it.
+
+    ngspice lowers the case of d_cosim's sim_args, so a clone under a path with
+    capitals would find no logic and run idle. The build is therefore copied
+    into the run's folder and named there without a path, as signoff does.
+    """
+    vvp = os.path.join(root, LOGIC_BUILD)
     if not os.path.isfile(vvp):
         raise SimulationError(f"no {vvp}; run make logic")
+    with open(os.path.join(root, "benches/whole_circuit.inc")) as handle:
+        harness = handle.read()
+    if harness.count(f'"$ROOT/{LOGIC_BUILD}"') != 1:
+        raise SimulationError(f"the harness does not name $ROOT/{LOGIC_BUILD} exactly once")
+    local = os.path.basename(LOGIC_BUILD)
+    shutil.copyfile(vvp, os.path.join(folder, local))
+    harness = harness.replace(f'"$ROOT/{LOGIC_BUILD}"', f'"./{local}"').replace("$ROOT", root)
+    with open(os.path.join(folder, "whole_circuit.inc"), "w") as handle:
+        handle.write(harness)
+
+
+def write_circuit_deck(folder, bits):
+    write_harness(folder)
     stop = CLOCK_START + len(bits) * PERIOD
     with open(os.path.join(folder, "model_circuit.sp"), "w") as handle:
         handle.write(deck_head("calibration and a 100-cycle stream on transistors"))
