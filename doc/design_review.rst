@@ -514,8 +514,10 @@ case below, and a test holds a record of it.
        temperature. The outputs' common mode must lie within 20 mV of vcm and
        each output within 0.26 V of it, and Rf must give at least 0.9 of its
        two resistors' 4kTR (1.03 uV at tt)
-     - ``tests/test_noise_post.py`` with the dead run of
-       ``tests/faults/ota_first_stage_4x.patch`` and the real run at tt
+     - ``tests/test_noise_post.py`` with the run at tt of
+       ``tests/faults/ota_first_stage_4x.patch`` on the schematic and the
+       run at tt on the extracted amplifier, both cut to Rf, the bias and
+       the rest
    * - A stuck comparator passed ``calibrate_post``
      - Every code at 31, or every code at 0, keeps the taps' ratios, so the
        tap error read 0.13% and the notch 92 dB, and only the trim-range row
@@ -530,15 +532,16 @@ case below, and a test holds a record of it.
        and 0.57% half a clock early, both inside the 1% row
      - moderate
      - ``stream_post`` refuses a record whose output moves by more than 0.1%
-       of full scale in the 5 ns before its sampling instants. The stream runs
-       at tt and ss_cold moved by 0.0017% and 0.0024%
+       of full scale in the 5 ns before its sampling instants. The output
+       moved by 0.0017% at tt and 0.0024% at ss_cold (``signoff sim
+       signoff/dac.toml stream``, extracted amplifier)
      - ``tests/test_stream_post.py`` (the 6 ns output on time, with the
        instant moved half a clock early, and with the clock recorded half a
        clock ahead)
    * - The common-mode current step was judged where Rf hides the outputs
-     - 10 uA into both summing nodes moves them by 16 mV through Rf, while
-       the outputs kick by 1.75 mV and creep by 0.3 to 0.5 mV, which the
-       summing nodes' overshoot never shows
+     - 10 uA into both summing nodes moves them by 14 to 17 mV through Rf,
+       while each output kicks by 1.5 to 2.1 mV and creeps by 0.2 to 0.5 mV
+       over the four corners, which the summing nodes' overshoot never shows
      - moderate
      - ``cm_step`` records both outputs. Each output's overshoot on the vcm
        step and its kick and creep on the current step, in % of the summing
@@ -555,8 +558,9 @@ case below, and a test holds a record of it.
      - ``loop_post`` (and ``lpf_loop_post``, which shares it) computes the
        minimum-phase phase from the magnitude by Bode's gain-phase relation
        and refuses a loop whose phase misses it by more than 10 degrees
-       anywhere from 316 Hz to a decade below crossover. ``loop`` and
-       ``lpf_loop`` at the four corners keep within 0.8 and 2.4 degrees
+       anywhere from 316 Hz to a decade below crossover. At the four corners
+       ``loop`` (extracted amplifier) keeps within 0.8 degrees and
+       ``lpf_loop`` (the stage's schematic) within 2.4
      - ``tests/test_loop_post.py`` (the loop above, the same magnitude with a
        stable pole, a delay, known minimum-phase loops)
    * - No estimate of the noise of a chopped amplifier
@@ -567,16 +571,27 @@ case below, and a test holds a record of it.
        band and takes (8/pi^2) times the sum of S(n fchop)/n^2 over odd n
        (B + 0.85 A/fchop) in its place. The bench names the chopped devices
        and the chopping frequency, none yet, and the figures are unchanged
-       (75.40 dB at tt)
+       (75.40 dB at tt, extracted amplifier)
      - ``tests/test_chopping.py`` (the closed form, a device outside the
        choppers, garbled spectra), ``tests/test_noise_post.py``
    * - A clone under a path with capitals ran the model bench without logic
      - ngspice lowers the case of d_cosim's sim_args, so the model bench's
-       whole-circuit run found no logic under such a path and ran idle for
-       minutes, with only a warning in its log
+       whole-circuit run found no logic under such a path and ran its whole
+       transient idle, with only a warning in its log
      - moderate
      - The model bench copies the logic's build into its run folder and names
        it there without a path, as the sign-off's own whole-circuit runs
        already do, and fails at once when the build is missing
      - ``tests/test_cosim_path.py`` (a few clocks of the logic in d_cosim from
        a folder with capitals, in about a second)
+   * - The extracted amplifier closes part of the common-mode loop past
+       its break
+     - The extraction gives 1.48 fF from each of outp and outn to cms
+       inside the cell (C15, C16), which the break at fbp/fbn cannot open
+     - minor
+     - Open, because moving them is a layout change. With both capacitors
+       moved to senp and senn in a scratch copy of the extracted netlist, the
+       common-mode margin read 0.6 to 1.0 degree lower (76.3 against
+       77.1 degrees at tt, 72.4 against 73.4 at ff_cold), so the row's figures
+       are that much high
+     - ``cmfb_phase_margin``, 17 degrees above its limit at the worst corner
