@@ -79,7 +79,7 @@ The project's own rows, in the same run:
 
 The noise rows are goals of the project, open in `signoff/pending`. The stage's rows are from its schematic. They are estimates from `.noise` on `tia` with the six taps at static codes, because ngspice has no periodic noise analysis and its devices are silent in transient. Flicker noise of the amplifier's top sources, CMFB sinks and input pair sets the mid-scale figure (47.8 uV rms in the band at tt), and the bias reference and the tap replica add to it at the full-scale codes (52.5 uV). The datasheet lists every contributor.
 
-The common-mode margin is read with the loop broken at the outputs, where Rf, Cf and the CM sense all hang, because a break at the CMFB amplifier's input left a second, positive path through Rf and the input pair's tail closed, and that reading was not a Bode margin. `scripts/loop_post.py` computes Tian's return ratio from the probes' voltages and currents and refuses a loop that is positive at low frequency or whose 1 + T circles the origin.
+The common-mode margin is read with the loop broken at the outputs, where Rf, Cf and the CM sense all hang, because a break at the CMFB amplifier's input left a second, positive path through Rf and the input pair's tail closed, and that reading was not a Bode margin. `scripts/loop_post.py` computes Tian's return ratio from the probes' voltages and currents and refuses a loop that is positive at low frequency or whose 1 + T circles the origin. A margin read from the crossing assumes that the opened circuit is stable, so the post also compares the phase below a decade under crossover with the minimum phase that Bode's gain-phase relation gives for the measured magnitude, and refuses a loop that misses it by more than 10 degrees (a right-half-plane pole, which no winding count sees). The extracted loops stay within 0.8 degrees of it at every corner.
 
 At ff_cold, where one mismatch draw used to stop the simulator, other draws run through too. `signoff sim signoff/dac.toml calibrate --seed 7 --corner ff_cold` ran all five draws (tap error 0.18 to 1.08%, notch 51.8 to 93.9 dB), and seeds 8, 9 and 10 with two draws each (`--samples 2`) gave tap errors of 0.60 to 1.30% and notches of 55.2 to 76.2 dB.
 
@@ -174,7 +174,7 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 | `tap_hold` | one tap into `tia` with the bias and the clock and data buffers, data moved after the rising edge | the latch's hold requirement |
 | `model` | block runs for the model's parameters (the amplifier's loaded by the stage, and an AC run of the stage alone in both modes), then a calibrated 100-cycle stream on the whole circuit and on the model | model error at the settled instants and over the waveform, fitted tap weights of both, both notches, the stage's corner, Q and gain in each mode, CPU time |
 | `model_blocks` | the model's taps and `tia` block runs alone, then the model at trim code 16 | the model's full scale |
-| `noise` | `.noise` on `tia` with six static taps at 101010, 000000 and 111111, the bias, 2 pF and the wire loads of `dac` | noise in 20 Hz to 20 kHz at each code, dynamic range with the bias lines weighted for an idle stream, full-scale SNR, contributors by group |
+| `noise` | `.noise` on `tia` with six static taps at 101010, 000000 and 111111, the bias, 2 pF and the wire loads of `dac` | noise in 20 Hz to 20 kHz at each code, dynamic range with the bias lines weighted for an idle stream, full-scale SNR, contributors by group; refuses outputs off vcm and Rf below its thermal floor, so a dead amplifier can't read as quiet |
 | `lpf_response` | the stage alone with the bias and its load, inputs through 20 Ohm, both modes | gain, droop, attenuation at 2.5 and 5 MHz, corners and Q |
 | `lpf_loop` | the stage opened at fbp/fbn, both modes | differential and common-mode phase margins, crossovers, loop gain at 1 kHz |
 | `lpf_noise` | `.noise` of `tia` and the stage at 101010, at the pins | noise in 20 Hz to 20 kHz, the stage's own part and devices, dynamic range |
@@ -182,6 +182,8 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 | `lpf_mode` | the stage alone at a DC input while `wide` changes | step at a mode change, settling to 1 mV |
 | `logic` | the controller's self-checking bench around the model, each final code against the exact search, and the reset test, in Icarus | failed checks, unknown outputs |
 | `flow` | the stock OpenROAD flow on `dac_logic`, its timing at the slow and fast corners, the bench and the reset test on the routed netlist | routing violations, setup and hold slack, the hold path into d and cal, gate-level failures and unknown outputs, logic power after calibration with the controller's clock stopped, the registers still clocked then, and area |
+
+Each post script refuses a record that it can't judge rather than print a figure from it. Among these checks, `calibrate` refuses a calibration whose comparator gave the same decision on all 30 trials, because a stuck comparator still leaves a good notch from mid-range codes. `stream` refuses an output that still moves by more than 0.1% of full scale in the 5 ns before its sampling instants, so a sampling instant half a clock early can't pass. `cm_step` judges each output's kick and creep as well as the summing nodes, where Rf's drop hides them.
 
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner.
 
