@@ -81,7 +81,7 @@ The noise rows are goals of the project, open in `signoff/pending`. The stage's 
 
 The common-mode margin is read with the loop broken at the outputs, where Rf, Cf and the CM sense all hang, because a break at the CMFB amplifier's input left a second, positive path through Rf and the input pair's tail closed, and that reading was not a Bode margin. `scripts/loop_post.py` computes Tian's return ratio from the probes' voltages and currents and refuses a loop that is positive at low frequency or whose 1 + T circles the origin.
 
-At ff_cold, where one mismatch draw used to stop the simulator, other draws run through too. `signoff sim signoff/dac.toml calibrate --seed 7 --corner ff_cold` ran all five draws (tap error 0.18 to 1.08%, notch 51.8 to 93.9 dB), and seeds 8, 9 and 10 with two draws each (`--samples 2`) gave tap errors of 0.60 to 1.30% and notches of 55.2 to 76.2 dB.
+At ff_cold, where one mismatch draw used to stop the simulator, other draws run through too. Before the stage, `signoff sim signoff/dac.toml calibrate --seed 7 --corner ff_cold` ran all five draws (tap error 0.18 to 1.08%, notch 51.8 to 93.9 dB), and seeds 8, 9 and 10 with two draws each (`--samples 2`) gave tap errors of 0.60 to 1.30% and notches of 55.2 to 76.2 dB. Seed 13 had stopped its fourth draw 4.45 us into calibration then (Design failures, "Common-mode loop and whole-circuit run time"). With the stage, `--seed 13` runs all five draws (tap error 0.26 to 0.99%, notch 52.7 to 87.0 dB, 2,654 CPU-s for the six runs), and seeds 14 and 15 with two draws each give tap errors of 0.25 to 1.13% and notches of 51.0 to 72.3 dB. These runs hold the extracted amplifier and the other blocks' schematics.
 
 ## The reconstruction stage
 

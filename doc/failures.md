@@ -103,6 +103,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 - **A cascoded input-pair tail did not fit.** A cascode would take the tail's output conductance (about 20 uS at tt) out of the positive common-mode path through Rf and the summing nodes. The tail has only 76 mV of Vds over Vdsat at ss_hot and 92 mV at ss_cold (`oppoint`), less than a cascode device's own saturation voltage of about four thermal voltages. The tail is left as it was. The path stays inside the return ratio that `loop` now reads at the outputs, and the common-mode step shows a slow creep of about 0.4 mV after the fast response, which is this path.
 - **ff_cold stopped with "timestep too small" at 3.35 us.** The whole-circuit runs had taken 42% less CPU time at tt with ngspice's trtol kept at 7 (ngspice drops it to 1 for the whole circuit when the logic's XSPICE bridges are present) and a 5 ns step limit. With both changes, `calibrate` at ff_cold stopped 6.5 cycles into calibration. Either change alone ran through. Fix: trtol 7 with the 2 ns step limit kept, 30% less CPU time than before (51 against 73 CPU-s for the first 4 us at ff_cold).
+- **A held-out draw stopped 4.45 us into calibration at ff_cold.** Before the stage was on the amplifier's outputs, `signoff sim signoff/dac.toml calibrate --seed 13 --corner ff_cold` stopped its fourth draw (seed 130004) with "Timestep too small" and "cause unrecorded", so ngspice named no node. The last accepted point lies 1.06 ns after the falling edge of a held clock. There the comparator resolves a trial that the logic never reads, because ical is held on vr, while taps 2 and 3 switch sides. In the next step y of the StrongARM turns down and the output latch starts to flip, and Newton failed at every step size down to ngspice's minimum of 20 zs. An iteration limit of 100 and the logic's input bridges moved 10 V off ground changed nothing, and the run stopped at the same instant each time. The same draw ran through with 1 fF on each internal node of the comparator, with 1 fF on each internal node of the taps' latches and gates, with the integration stopped and restarted shortly before that point, and with ngspice's own trtol of 1 (488 against about 320 CPU-s for the whole run). The stop is therefore not tied to one node or device, and it points to the step history that trtol 7 lets through the StrongARM's regeneration while two blocks switch at once. These were scratch copies of that draw's deck, extracted amplifier and schematic blocks. With the stage, all five draws of seed 13 run through on the same views, and nothing was changed for it. If a draw stops this way again, a comparator that is not strobed in the held clock would remove the coincidence without touching a tolerance (not tried).
 
 ## Measurements and their loads
 
