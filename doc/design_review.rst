@@ -595,3 +595,20 @@ case below, and a test holds a record of it.
        77.1 degrees at tt, 72.4 against 73.4 at ff_cold), so the row's figures
        are that much high
      - ``cmfb_phase_margin``, 17 degrees above its limit at the worst corner
+   * - A mismatch draw stopped the simulator at ff_cold
+     - Before the stage, the fourth draw of seed 13 stopped 4.45 us into
+       calibration with "timestep too small", at a falling edge of a held
+       clock, where the comparator regenerates on a trial that the logic
+       never reads while taps 2 and 3 switch sides. Newton failed at every
+       step size, and ngspice named no node
+     - moderate
+     - Open at its cause. Not reproduced with the stage on the outputs:
+       ``signoff sim signoff/dac.toml calibrate --seed 13 --corner ff_cold``
+       runs all five draws (tap error 0.26 to 0.99%, notch 52.7 to 87.0 dB),
+       and seeds 14 and 15 run through. On the tree before the stage, 1 fF
+       on the comparator's or the latches' internal nodes, a restarted
+       integration or ngspice's own trtol each let the draw through, so no
+       node lacks capacitance. A comparator that is not strobed in the held
+       clock would remove the coincidence, and is not built
+     - the five draws of seed 13 at ff_cold (a run of about 2,650 CPU-s,
+       kept out of CI)
