@@ -49,7 +49,7 @@ The project's own rows, in the same run:
 | Output distance from either rail, full-scale codes | at least 0.15 V | 0.29 V | 0.24 V | met |
 | Output stage Vds over Vdsat | at least 50 mV | 158 mV | 78 mV | met |
 | Input-pair tail Vds over Vdsat | at least 0 mV | 207 mV | 76 mV | met |
-| Common-mode overshoot, 20 mV on vcm and 10 uA into both summing nodes, the stage on the outputs | at most 25% | 7.2% | 8.1% | met |
+| Common-mode overshoot, 20 mV on vcm and 10 uA into both summing nodes, with each output's kick and creep, the stage on the outputs | at most 25% | 10.9% | 11.9% | met |
 | Current left in the summing nodes with cal high | at most 0.05% | 0.0001% | 0.0017% | met |
 | Smallest and largest trim step | 0.375 to 0.625% | 0.49 to 0.51% | 0.44 to 0.57% | met |
 | Comparator offset, 5 samples a corner | at most 3.5 mV | 1.02 mV | 1.02 mV | met |
@@ -196,6 +196,8 @@ Each post script refuses a record that it can't judge rather than print a figure
 | `signoff/dac.toml`, rows and five planted faults | 3041 s | 20,865 CPU-s |
 | `signoff/crossed.toml` | 259 s | 1,444 CPU-s |
 | `signoff/ota.toml` | 33 s | 113 CPU-s |
+
+The table is from the quiet run of the stage's step. The run of the measurement repairs that followed (`bash .ci/run` in a clean clone with an empty HOME, rc 0, the same verdicts, 50 of 54 rows and five of five planted faults) took 104 minutes and 446 CPU-minutes, because two other simulation jobs shared the 8 cores through all of it: 5503 s and 24,923 CPU-s for `signoff/dac.toml`, 441 s and 1,619 CPU-s for the crossed corners, 48 s and 147 CPU-s for the drawn amplifier. The repairs add three operating points to `noise` and nothing else that simulates.
 
 Before the reconstruction stage, `signoff/dac.toml` took 1726 s and 11,600 CPU-seconds. The stage sits in every whole-circuit run and in the amplifier benches, because it is the amplifier's real load, and that is most of the increase: each `calibrate` took about 400 s of wall time against 280 to 340 s before, each `stream` about 610 s. The stage's own benches take about 200 s in all over the four corners. On a machine of two cores the sign-off would now take about three hours, beyond CI's two, so its CPU time is the next thing to cut.
 
