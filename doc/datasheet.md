@@ -69,7 +69,7 @@ Every figure names its view and the run that made it. "Extracted amplifier" mean
 | Differential loop phase margin, the stage on the outputs | at least 55 deg | 76.6 deg | 71.6 deg (ff_cold) | extracted amplifier | `loop` |
 | Common-mode loop phase margin, broken at the outputs, the stage on the outputs | at least 55 deg | 77.1 deg | 73.4 deg (ff_cold) | extracted amplifier | `loop` |
 | Start-up from a 1 us supply ramp, stage included | at most 5 us | 1.28 us | 2.06 us (ss_cold) | transistors, extracted amplifier, schematic stage | `startup` |
-| Common-mode overshoot, 20 mV on vcm and 10 uA into the summing nodes | at most 25% | 16.4% | 22.0% (ff_cold) | extracted amplifier | `cm_step` |
+| Common-mode overshoot, 20 mV on vcm and 10 uA into the summing nodes, with each output's kick and creep | at most 25% | 10.9% | 11.9% (ss_hot) | extracted amplifier | `cm_step` |
 | Start-up from a 1 us supply ramp | at most 5 us | 1.28 us | 1.49 us (ss_hot) | transistors, extracted amplifier | `startup` |
 | Noise in 20 Hz to 20 kHz, dynamic range | at least 100 dB (goal, open) | 75.4 dB | 73.7 dB (ss_hot) | `.noise` at static codes, extracted amplifier | `noise` |
 | Noise in 20 Hz to 20 kHz, SNR at full scale | at least 94 dB (goal, open) | 74.6 dB | 73.1 dB (ss_hot) | `.noise` at static codes, extracted amplifier | `noise` |
