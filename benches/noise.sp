@@ -38,8 +38,8 @@ btemp tk 0 v=temper+273.15
 
 .control
 * devices inside the choppers, by instance path, none while the amplifier is static
-echo "chop_hz = 0" > chopped.txt
-echo "devices =" >> chopped.txt
+echo "chop_hz=0" > chopped.txt
+echo "devices=" >> chopped.txt
 
 set filetype=binary
 set wr_singlescale

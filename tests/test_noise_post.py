@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import noise_post
-from noise_cases import sweep, write_levels, write_raw
+from noise_cases import raw_from_table, sweep, write_levels, write_raw
 from waveforms import MeasurementError
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -273,13 +273,22 @@ def test_an_instance_in_two_groups_fails():
         noise_post.table_groups({"Rf": "xtia.xrfp", "iref": "xbias.xmn xtia.xrfp"})
 
 
-def run_record(tmp_path, monkeypatch, capsys, case, levels=None):
-    """noise_post on a stored run, optionally with its operating-point rows edited; exit code and printout."""
+def stored_run(case, folder):
+    """A run folder from a stored case, its spectra written back as the bench's raw files."""
     import shutil
 
-    folder = tmp_path / case
     shutil.copytree(os.path.join(HERE, "cases", case), folder)
     shutil.copy(os.path.join(ROOT, "circuits", "ota.sp"), folder / "cells.spice")
+    for code in noise_post.CODES:
+        table = folder / f"noise_{code}.txt"
+        raw_from_table(table, folder / f"noise_{code}.raw")
+        table.unlink()
+
+
+def run_record(tmp_path, monkeypatch, capsys, case, levels=None):
+    """noise_post on a stored run, optionally with its operating-point rows edited; exit code and printout."""
+    folder = tmp_path / case
+    stored_run(case, folder)
     if levels is not None:
         lines = (folder / "noise_op.dat").read_text().splitlines()
         (folder / "noise_op.dat").write_text("\n".join(levels(line) for line in lines) + "\n")
@@ -348,9 +357,7 @@ def test_missing_or_short_levels_fail(tmp_path, monkeypatch, capsys):
                            lambda line: "" if line.split()[1].startswith("0.") else line)
     assert code == 1
     folder = tmp_path / "none"
-    import shutil
-    shutil.copytree(os.path.join(HERE, "cases", "noise_good_tt"), folder)
-    shutil.copy(os.path.join(ROOT, "circuits", "ota.sp"), folder / "cells.spice")
+    stored_run("noise_good_tt", folder)
     (folder / "noise_op.dat").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     assert noise_post.main() == 1

@@ -1,4 +1,4 @@
-"""Noise spectra written as ngspice binary raw files."""
+"""Noise spectra written as ngspice binary raw files, and the stored runs kept as text tables."""
 
 import numpy as np
 
@@ -73,9 +73,27 @@ def reduce_run(source, target, stop=100e3):
                 if any(device.startswith(prefix + ".") for prefix in keep)}
         rest = total[inside] ** 2 - sum(density ** 2 for density in kept.values())
         kept["rest"] = np.sqrt(np.maximum(rest, 0.0))
-        write_raw(os.path.join(target, name), frequency[inside], kept, generators=False, total=total[inside])
+        write_table(os.path.join(target, f"noise_{code}.txt"), frequency[inside], kept, total[inside])
     shutil.copy(os.path.join(source, "noise_op.dat"), target)
     with open(os.path.join(source, "run.log"), errors="replace") as handle:
         solvers = [line for line in handle if line.startswith("Using ")]
     with open(os.path.join(target, "run.log"), "w") as handle:
         handle.writelines(solvers)
+
+
+def write_table(path, frequency, devices, total):
+    """A stored spectrum as text: a line of names, then one line a frequency."""
+    names = ["frequency"] + list(devices) + ["total"]
+    columns = [frequency] + [np.asarray(density) for density in devices.values()] + [total]
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e", header=" ".join(names), comments="")
+
+
+def raw_from_table(table, path):
+    """The binary raw file that the noise bench would have written for a stored spectrum."""
+    with open(table) as handle:
+        names = handle.readline().split()
+    values = np.loadtxt(table, skiprows=1, ndmin=2)
+    if names[0] != "frequency" or names[-1] != "total" or values.shape[1] != len(names):
+        raise ValueError(f"{table}: not a stored spectrum")
+    devices = {name: values[:, k] for k, name in enumerate(names[1:-1], start=1)}
+    write_raw(path, values[:, 0], devices, generators=False, total=values[:, -1])
