@@ -17,6 +17,9 @@ rwide widesrc wide 1k
 * The stage opened at fbp/fbn. Its feedback resistors and capacitors and its
 * CM sense all hang on fbp/fbn, so every path back from the outputs passes the probes.
 xlpf vdd 0 inp inn outp outn fbp fbn wide vcm vbtail vbout lpf
+
+* pin load, heavy end of the datasheet's range first (10 kOhm differential,
+* 20 pF a pin), then the light end (1 pF a pin, no resistor)
 rload outp outn 10k
 cloadp outp 0 20p
 cloadn outn 0 20p
@@ -37,48 +40,61 @@ op
 let x = v(vdd)
 set vsup = "$&x"
 
-* mode 0 is the audio mode, 1 the waveform mode
-foreach wideness 0 1
-  set name = audio
-  if $wideness > 0
-    set name = wide
-    alter vwide dc = $vsup
+foreach heavy 1 0
+  set load = heavy
+  if $heavy < 1
+    set load = light
+    alter rload = 1e12
+    alter cloadp = 1p
+    alter cloadn = 1p
   end
 
-  * voltage injection, then current injection, in each loop
-  foreach other -1 1
-    if $other < 0
-      set loop = dm
-    else
-      set loop = cm
+  * mode 0 is the audio mode, 1 the waveform mode
+  foreach wideness 0 1
+    set name = {$load}_audio
+    alter vwide dc = 0
+    if $wideness > 0
+      set name = {$load}_wide
+      alter vwide dc = $vsup
     end
-    alter vprbp acmag=1
-    alter vprbn acmag=$other
-    ac dec 40 100 1g
-    set plotv = $curplot
-    alter vprbp acmag=0
-    alter vprbn acmag=0
-    alter iprbp acmag=1
-    alter iprbn acmag=$other
-    ac dec 40 100 1g
-    alter iprbp acmag=0
-    alter iprbn acmag=0
 
-    * node voltages of the first run and probe currents of the second
-    let outp_re = real({$plotv}.v(outp))
-    let outp_im = imag({$plotv}.v(outp))
-    let outn_re = real({$plotv}.v(outn))
-    let outn_im = imag({$plotv}.v(outn))
-    let fbp_re = real({$plotv}.v(fbp))
-    let fbp_im = imag({$plotv}.v(fbp))
-    let fbn_re = real({$plotv}.v(fbn))
-    let fbn_im = imag({$plotv}.v(fbn))
-    let iprbp_re = real(i(vprbp))
-    let iprbp_im = imag(i(vprbp))
-    let iprbn_re = real(i(vprbn))
-    let iprbn_im = imag(i(vprbn))
-    wrdata lpf_loop_{$name}_{$loop}.dat outp_re outp_im outn_re outn_im fbp_re fbp_im fbn_re fbn_im
+    * voltage injection, then current injection, in each loop
+    foreach other -1 1
+      if $other < 0
+        set loop = dm
+      else
+        set loop = cm
+      end
+      * 1000 points a decade, because a narrow resonance past crossover slips
+      * between the points of a coarse grid, and the winding count misses it.
+      alter vprbp acmag=1
+      alter vprbn acmag=$other
+      ac dec 1000 100 1g
+      set plotv = $curplot
+      alter vprbp acmag=0
+      alter vprbn acmag=0
+      alter iprbp acmag=1
+      alter iprbn acmag=$other
+      ac dec 1000 100 1g
+      alter iprbp acmag=0
+      alter iprbn acmag=0
+
+      * node voltages of the first run and probe currents of the second
+      let outp_re = real({$plotv}.v(outp))
+      let outp_im = imag({$plotv}.v(outp))
+      let outn_re = real({$plotv}.v(outn))
+      let outn_im = imag({$plotv}.v(outn))
+      let fbp_re = real({$plotv}.v(fbp))
+      let fbp_im = imag({$plotv}.v(fbp))
+      let fbn_re = real({$plotv}.v(fbn))
+      let fbn_im = imag({$plotv}.v(fbn))
+      let iprbp_re = real(i(vprbp))
+      let iprbp_im = imag(i(vprbp))
+      let iprbn_re = real(i(vprbn))
+      let iprbn_im = imag(i(vprbn))
+      wrdata lpf_loop_{$name}_{$loop}.dat outp_re outp_im outn_re outn_im fbp_re fbp_im fbn_re fbn_im
 + iprbp_re iprbp_im iprbn_re iprbn_im
+    end
   end
 end
 .endc

@@ -21,20 +21,20 @@ xrfbp1 xp bfp vss rppd w=2u l=55.4u
 xrfbp2 bfp fbp vss rppd w=2u l=55.4u
 xrgp xp gp vss rppd w=2u l=55.4u m=6
 
-* C2, 24 units of 1.35 pF a side: 5 always in, 19 switched at the virtual ground
-* C1's always-in part is sized off the unit, so the waveform mode runs at
-* Q near 0.85. Its corner then moves less with the amplifier's speed and
-* stays inside 1.6 to 2.5 MHz at the RC corners.
-xc2wn fbn gn cap_cmim w=30u l=30u m=5
+* C2, 24 units a side: 5 always in, 19 switched at the virtual ground
+* The always-in parts of C2 and C1 are sized off the unit, so the waveform
+* mode runs at Q near 0.9 and its corner moves less with the amplifier's
+* speed. They center the corner in 1.6 to 2.5 MHz over the RC corners.
+xc2wn fbn gn cap_cmim w=30u l=31.65u m=5
 xc2sn fbn sn cap_cmim w=30u l=30u m=19
-xc2wp fbp gp cap_cmim w=30u l=30u m=5
+xc2wp fbp gp cap_cmim w=30u l=31.65u m=5
 xc2sp fbp sp cap_cmim w=30u l=30u m=19
 
-* C1 between xp and xn, 96 units: 14.3 always in, 81.7 switched at both plates
+* C1 between xp and xn, 96 units: 15.2 always in, 81.7 switched at both plates
 * Each part is split in two halves of opposite orientation, so that both
 * sides see the same bottom-plate capacitance.
-xc1wa xp xn cap_cmim w=30u l=21.5u m=10
-xc1wb xn xp cap_cmim w=30u l=21.5u m=10
+xc1wa xp xn cap_cmim w=30u l=22.7u m=10
+xc1wb xn xp cap_cmim w=30u l=22.7u m=10
 xc1sa s1p s1n cap_cmim w=30u l=32.25u m=38
 xc1sb s1n s1p cap_cmim w=30u l=32.25u m=38
 
@@ -120,13 +120,18 @@ xmsd sbias sbias vss vss sg13_lv_nmos w=2u l=3.5u
 * The kit's NMOS keeps gm/gds near 20 at 0.2 to 0.3 V of Vds whatever its
 * length, so a plain cascode held the first stage near 50 dB. Each cascode's
 * gate comes from a small common-source stage on its own source, which also
-* holds the loads' Vds at 0.15 to 0.28 V.
+* holds the loads' Vds at 0.16 to 0.29 V.
+* Each booster runs on about 26 uA, so that the cascode's source stays
+* resistive up to tens of MHz. With 2 uA it looked inductive there, and with
+* Cc on it the stage oscillated between 20 and 90 MHz at a light pin load.
+* At 13 uA the booster loop itself still rang near 100 MHz. Eight fingers of
+* xman keep the loads' Vds at the higher current.
 xmkn dn rgn kn vss sg13_lv_nmos w=16u l=1u
 xmkp dp rgp kp vss sg13_lv_nmos w=16u l=1u
-xman rgn kn vss vss sg13_lv_nmos w=16u l=0.5u
-xmap rgp kp vss vss sg13_lv_nmos w=16u l=0.5u
-xmbn rgn vbl vdd vdd sg13_lv_pmos w=5u l=1u
-xmbp rgp vbl vdd vdd sg13_lv_pmos w=5u l=1u
+xman rgn kn vss vss sg13_lv_nmos w=16u l=0.5u m=8
+xmap rgp kp vss vss sg13_lv_nmos w=16u l=0.5u m=8
+xmbn rgn vbl vdd vdd sg13_lv_pmos w=20u l=1u m=4
+xmbp rgp vbl vdd vdd sg13_lv_pmos w=20u l=1u m=4
 
 * output stage, push-pull across the two sides
 * Each NMOS driver (6 units) takes its gate from its own side. Its PMOS driver
@@ -181,7 +186,17 @@ xmcf cf cn vss vss sg13_lv_nmos w=8u l=2u
 xmcd cf cf vdd vdd sg13_lv_pmos w=6u l=1u
 
 * differential-mode capacitor between the first stage's outputs
-* It damps the complex poles of the cascode compensation in the audio mode
-* (margin 46 deg at ff_cold without it) and leaves the CM loop alone.
-xcdd dp dn cap_cmim w=13u l=13u
+* It holds the loop through Cc below the cascodes' pole when the pins carry
+* little capacitance, and leaves the CM loop alone. More of it slows the
+* amplifier, which moves the waveform corner and the 5 MHz attenuation.
+xcdd dp dn cap_cmim w=18.4u l=18.4u
+
+* output snubbers, 500 Ohm and 1.9 pF
+* With almost nothing on the pins the CM loop came back above 0 dB at 140
+* to 200 MHz, with 55 degrees at its second crossing at ss_cold. The
+* resistor damps that resonance, and the loop then crosses 0 dB once.
+xrsnp outp snp vss rppd w=2u l=3.85u
+xrsnn outn snn vss rppd w=2u l=3.85u
+xcsnp snp vss cap_cmim w=36u l=36u
+xcsnn snn vss cap_cmim w=36u l=36u
 .ends lpf

@@ -560,7 +560,7 @@ case below, and a test holds a record of it.
        and refuses a loop whose phase misses it by more than 10 degrees
        anywhere from 316 Hz to a decade below crossover. At the four corners
        ``loop`` (extracted amplifier) keeps within 0.8 degrees and
-       ``lpf_loop`` (the stage's schematic) within 2.4
+       ``lpf_loop`` (the stage's schematic) within 2.7
      - ``tests/test_loop_post.py`` (the loop above, the same magnitude with a
        stable pole, a delay, known minimum-phase loops)
    * - No estimate of the noise of a chopped amplifier
@@ -612,3 +612,8 @@ case below, and a test holds a record of it.
        clock would remove the coincidence, and is not built
      - the five draws of seed 13 at ff_cold (a run of about 2,650 CPU-s,
        kept out of CI)
+   * - The stage oscillated at both ends of its load
+     - 1 pF a pin at every corner, 10 kOhm with 20 pF at ff_cold
+     - serious
+     - Boosters at 26 uA, cdd doubled, output snubbers
+     - ``lpf_ring``, ``lpf_loop`` at both load ends on 1000 points a decade

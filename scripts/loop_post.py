@@ -18,11 +18,12 @@ QUANTITIES = ["outp", "outn", "fbp", "fbn", "iprbp", "iprbn"]
 # Bode's gain-phase relation is judged from half a decade above the record's
 # start, where the extrapolated low end no longer matters, to a decade below
 # crossover, away from the excess phase of the high-frequency poles and zeros.
-# The loop and stage benches keep within 2.4 degrees of it at the four corners,
+# The loop and stage benches keep within 2.7 degrees of it at the four corners,
 # and an open-loop right-half-plane pole below crossover misses it by tens.
 BODE_START = np.sqrt(10)
 BODE_STOP = 0.1
 BODE_TOLERANCE = 10.0
+THINNED_DENSITY = 50
 
 
 def read_probes(path):
@@ -108,6 +109,13 @@ def check_gain_phase(frequency, gain):
     magnitude's slope. Returns the largest difference in degrees.
     """
     crossing, _ = crossover(frequency, gain)
+
+    # The integral holds a term for every pair of points, so a fine record is
+    # thinned to about 50 points a decade first; the judged range lies well
+    # below the narrow features that a fine grid is run for.
+    density = (len(frequency) - 1) / np.log10(frequency[-1] / frequency[0])
+    step = max(1, int(density // THINNED_DENSITY))
+    frequency, gain = frequency[::step], gain[::step]
     judged = (frequency >= BODE_START * frequency[0]) & (frequency <= BODE_STOP * crossing)
     if np.count_nonzero(judged) < 2:
         raise MeasurementError(f"the record starts too close to the crossover at {crossing:.3g} Hz "
@@ -140,6 +148,24 @@ def crossover(frequency, gain):
     phase = np.degrees(np.unwrap(np.angle(gain[[lower, upper]])))
     frequency_0db = frequency[lower] * (frequency[upper] / frequency[lower]) ** share
     return frequency_0db, phase[0] + share * (phase[1] - phase[0])
+
+
+def crossing_margins(frequency, gain):
+    """Angle in degrees between T and -1 at every 0 dB crossing of the record.
+
+    A resonance past the first crossover can lift the loop back above 0 dB;
+    its crossings' margins count as much as the first one's. The angle is
+    taken either way round, because such a crossing may lie on either side.
+    """
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    decibels = 20 * np.log10(magnitude)
+    margins = []
+    for lower in np.nonzero(np.diff(np.sign(decibels)) != 0)[0]:
+        share = decibels[lower] / (decibels[lower] - decibels[lower + 1])
+        crossing = phase[lower] + share * (phase[lower + 1] - phase[lower])
+        margins.append(180 - abs(crossing - 360 * np.round(crossing / 360)))
+    return margins
 
 
 def phase_margin(frequency, gain):

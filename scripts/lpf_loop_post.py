@@ -1,4 +1,4 @@
-"""Phase margins, crossovers and low-frequency loop gains of the stage's two loops in both modes."""
+"""Phase margins, crossovers and low-frequency loop gains of the stage's two loops in both modes and at both ends of its load."""
 
 import os
 import sys
@@ -6,10 +6,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from loop_post import MODES as LOOPS, crossover, phase_margin, read_probes, return_ratio  # noqa: E402
+from loop_post import MODES as LOOPS, crossing_margins, crossover, phase_margin, read_probes, return_ratio  # noqa: E402
 from waveforms import MeasurementError, report  # noqa: E402
 
 MODES = ["audio", "wide"]
+LOADS = ["heavy", "light"]
 
 
 def gain_at(frequency, gain, at):
@@ -22,20 +23,22 @@ def gain_at(frequency, gain, at):
 def measure(folder):
     figures = {}
     margins = {loop: [] for loop in LOOPS}
-    for mode in MODES:
-        for loop, sign in LOOPS.items():
-            frequency, probes = read_probes(os.path.join(folder, f"lpf_loop_{mode}_{loop}.dat"))
-            gain = return_ratio(probes, sign)
-            try:
-                margin = phase_margin(frequency, gain)
-            except MeasurementError as error:
-                raise MeasurementError(f"{mode} mode, {loop}: {error}") from None
-            margins[loop].append(margin)
-            prefix = f"{loop}_{mode}" if loop == "cm" else mode
-            figures[f"{prefix}_pm_deg"] = margin
-            figures[f"{prefix}_ugf_mhz"] = crossover(frequency, gain)[0] / 1e6
-            if loop == "dm":
-                figures[f"{mode}_gain_1k_db"] = gain_at(frequency, gain, 1e3)
+    for load in LOADS:
+        for mode in MODES:
+            case = f"{load}_{mode}"
+            for loop, sign in LOOPS.items():
+                frequency, probes = read_probes(os.path.join(folder, f"lpf_loop_{case}_{loop}.dat"))
+                gain = return_ratio(probes, sign)
+                try:
+                    margin = min(phase_margin(frequency, gain), *crossing_margins(frequency, gain))
+                except MeasurementError as error:
+                    raise MeasurementError(f"{load} load, {mode} mode, {loop}: {error}") from None
+                margins[loop].append(margin)
+                prefix = f"cm_{case}" if loop == "cm" else case
+                figures[f"{prefix}_pm_deg"] = margin
+                figures[f"{prefix}_ugf_mhz"] = crossover(frequency, gain)[0] / 1e6
+                if loop == "dm":
+                    figures[f"{case}_gain_1k_db"] = gain_at(frequency, gain, 1e3)
     return {"pm_deg": min(margins["dm"]), "cm_pm_deg": min(margins["cm"]), **figures}
 
 

@@ -249,3 +249,54 @@ def test_phase_behind_its_magnitude_fails():
 def test_crossover_too_near_the_record_start_fails():
     with pytest.raises(MeasurementError, match="too close"):
         loop_post.check_gain_phase(FREQUENCY, two_pole(10, 100, 1e9))
+
+
+def test_fine_record_is_judged_like_a_coarse_one():
+    # 1000 points a decade, as the stage's loop bench runs: thinned before the
+    # integral, it gives the coarse record's difference and fails the same delay
+    fine = np.logspace(2, 9, 7001)
+    loop = two_pole(1e4, 5e3, 60e6, fine)
+    coarse = loop_post.check_gain_phase(FREQUENCY, two_pole(1e4, 5e3, 60e6))
+    assert loop_post.check_gain_phase(fine, loop) == pytest.approx(coarse, abs=0.3)
+    s = 2j * np.pi * fine
+    with pytest.raises(MeasurementError, match="not minimum-phase"):
+        loop_post.check_gain_phase(fine, loop * np.exp(-s * 1e-6))
+
+
+def resonant(frequency, quality):
+    """A loop of 67 degrees whose resonance at 56.6 MHz lifts it back above 0 dB."""
+    s = 2j * np.pi * frequency
+    w = 2 * np.pi * 56.6e6
+    return two_pole(3e3, 1e3, 60e6, frequency) * w ** 2 / (s ** 2 + s * w / quality + w ** 2)
+
+
+def test_narrow_resonance_past_crossover_fails_on_a_fine_grid():
+    # Q 100: 40 points a decade step over its encirclement, 1000 points a decade see it
+    coarse = np.logspace(2, 9, 281)
+    loop_post.check_nyquist(resonant(coarse, 100))
+    fine = np.logspace(2, 9, 7001)
+    with pytest.raises(MeasurementError, match="circles the origin"):
+        loop_post.check_nyquist(resonant(fine, 100))
+
+
+def test_margin_at_every_crossing():
+    # Q 30 does not circle the origin, but the resonance crosses 0 dB twice
+    # with little phase to spare; the first crossing alone reads 87 degrees
+    fine = np.logspace(2, 9, 7001)
+    loop = resonant(fine, 30)
+    assert loop_post.phase_margin(fine, loop) == pytest.approx(87.05, abs=0.1)
+    margins = loop_post.crossing_margins(fine, loop)
+    assert len(margins) == 3
+    assert margins[0] == pytest.approx(87.05, abs=0.1)
+    assert min(margins) < 20
+    plain = loop_post.crossing_margins(fine, two_pole(3e3, 1e3, 60e6, fine))
+    assert plain == pytest.approx([exact_margin(3e3, 1e3, 60e6)[0]], abs=0.1)
+
+
+def test_crossing_margin_either_way_round():
+    # crossings 10 degrees short of -1 and 10 degrees past it both read 10
+    # degrees; one near +1, 167 degrees away from -1, is far from it
+    frequency = np.array([1e6, 2e6, 3e6, 4e6])
+    for phase, expected in [(-170, 10), (-190, 10), (-347, 167), (13, 167), (-110, 70)]:
+        gain = np.array([2.0, 2.0, 0.5, 0.5]) * np.exp(1j * np.radians(phase))
+        assert loop_post.crossing_margins(frequency, gain) == pytest.approx([expected], abs=1e-6)

@@ -29,7 +29,7 @@ The table below is the sign-off run `signoff run signoff/dac.toml` that `bash .c
 | Full scale, differential peak to peak | 0.64 to 0.96 V | 0.802 V | 0.722 to 0.889 V | transistors, extracted amplifier | met |
 | Stream error, typical | at most 1% of full scale | 0.12% | | transistors, extracted amplifier | met |
 | Stream error over corners | at most 2% of full scale | 0.12% | 0.17% | transistors, extracted amplifier | met |
-| Supply power after calibration, core and reconstruction stage | at most 2.4 mW | 2.28 mW | | transistors, extracted amplifier, schematic stage | met |
+| Supply power after calibration, core and reconstruction stage | at most 2.4 mW | 2.34 mW | | transistors, extracted amplifier, schematic stage | met |
 | Start-up from a 1 us supply ramp, with the stage | at most 5 us | 1.28 us | 2.06 us | transistors, extracted amplifier | met |
 | Full-scale settling to 1%, the stage on the outputs | at most 25 ns | 12.8 ns | 18.1 ns | extracted amplifier | met |
 | Differential loop phase margin, the stage on the outputs | at least 55 deg | 76.6 deg | 71.6 deg | extracted amplifier | met |
@@ -65,17 +65,18 @@ The project's own rows, in the same run:
 | Dynamic range in 20 Hz to 20 kHz (`.noise` estimate) | at least 100 dB | 75.4 dB | 73.7 dB | open |
 | SNR at full scale in 20 Hz to 20 kHz (`.noise` estimate) | at least 94 dB | 74.6 dB | 73.1 dB | open |
 | Logic power after calibration, controller's clock stopped | at most 45 uW | 19.8 uW | | met |
-| Core, stage and logic together (goal `total_power_mw`) | at most 2.4 mW | 2.30 mW | | met |
-| Stage gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.016 dB | met |
-| Stage droop to 20 kHz, audio / waveform mode | at most 0.05 dB | 0.005 / 0.002 dB | 0.008 / 0.006 dB | met |
-| Stage attenuation at 2.5 MHz / 5 MHz, audio mode | at least 25 / 40 dB | 33.0 / 44.3 dB | 29.0 / 40.7 dB | met |
-| Stage corner, waveform mode | 1.6 to 2.5 MHz | 2.01 MHz | 1.64 to 2.50 MHz | met |
-| Stage phase margins, differential / common mode, worse mode | at least 55 deg | 73.6 / 66.7 deg | 66.0 / 58.1 deg | met |
-| Stage THD at 1 kHz, full scale, worse mode | at most -90 dB | -112.6 dB | -100.7 dB | met |
-| Stage settling after a mode change | at most 5 us | 0.53 us | 3.04 us | met |
-| Stream at the pins against the ideal FIR through the fitted stage | at most 1% of full scale | 0.49% | tt only | met |
+| Core, stage and logic together (goal `total_power_mw`) | at most 2.4 mW | 2.36 mW | | met |
+| Stage gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.015 dB | met |
+| Stage droop to 20 kHz, audio / waveform mode | at most 0.05 dB | 0.005 / 0.002 dB | 0.009 / 0.006 dB | met |
+| Stage attenuation at 2.5 MHz / 5 MHz, audio mode | at least 25 / 40 dB | 32.9 / 43.7 dB | 29.1 / 40.5 dB | met |
+| Stage corner, waveform mode | 1.6 to 2.5 MHz | 2.00 MHz | 1.63 to 2.46 MHz | met |
+| Stage phase margins, differential / common mode, worst of both modes and both ends of the pin load | at least 55 deg | 70.5 / 66.1 deg | 61.5 / 57.5 deg | met |
+| Stage ringing 1 us after a 20 uA, 1 ns kick at the pins against its early swing, both modes, both ends of the pin load | at most 0.1 | 0.00024 | 0.00047 | met |
+| Stage THD at 1 kHz, full scale, worse mode | at most -90 dB | -112.2 dB | -99.6 dB | met |
+| Stage settling after a mode change | at most 5 us | 0.66 us | 0.96 us | met |
+| Stream at the pins against the ideal FIR through the fitted stage | at most 1% of full scale | 0.55% | tt only | met |
 | Dynamic range at the pins, `tia` and stage at mid-scale (`.noise` estimate) | at least 96 dB | 75.1 dB | tt only | open |
-| Dynamic range of the stage's own noise (`.noise` estimate) | at least 96 dB | 86.6 dB | tt only | open |
+| Dynamic range of the stage's own noise (`.noise` estimate) | at least 96 dB | 86.7 dB | tt only | open |
 
 The noise rows are goals of the project, open in `signoff/pending`. The stage's rows are from its schematic. They are estimates from `.noise` on `tia` with the six taps at static codes, because ngspice has no periodic noise analysis and its devices are silent in transient. Flicker noise of the amplifier's top sources, CMFB sinks and input pair sets the mid-scale figure (47.8 uV rms in the band at tt), and the bias reference and the tap replica add to it at the full-scale codes (52.5 uV). The datasheet lists every contributor.
 
@@ -85,28 +86,31 @@ At ff_cold, where one mismatch draw used to stop the simulator, other draws run 
 
 ## The reconstruction stage
 
-`circuits/lpf.sp` is a fully differential multiple-feedback low-pass of second order. Each side has an input resistor R from the amplifier's output to a node X, a resistor r from X to its amplifier's virtual ground, a resistor R from X back to the output and C2 from the output to the virtual ground. C1 sits between the two X nodes. With R = 12 r and C1 eight times C2 (single-ended), Q is 0.71 and the gain is exactly 1 whatever the sheet, because every ratio is one of matched rppd units or cap_cmim units. R is 14.4 kOhm and the capacitors add up to about 194 pF. The stage is non-inverting (aoutp - aoutn follows outp - outn).
+`circuits/lpf.sp` is a fully differential multiple-feedback low-pass of second order. Each side has an input resistor R from the amplifier's output to a node X, a resistor r from X to its amplifier's virtual ground, a resistor R from X back to the output and C2 from the output to the virtual ground. C1 sits between the two X nodes. With R = 12 r and C1 eight times C2 (single-ended), Q is 0.71 and the gain is exactly 1 whatever the sheet, because every ratio is one of matched rppd units or cap_cmim units. R is 14.4 kOhm and the capacitors add up to about 200 pF. The stage is non-inverting (aoutp - aoutn follows outp - outn).
 
 A large C1 shunts X hard, so little of the input reaches the output past the amplifier at 5 MHz, where the amplifier's loop gain is low. With C1 only four times C2 that path took 2 to 6 dB off the 40 dB at 5 MHz. The larger ratio raises R, though, and the resistors then give about 4.4 uV of the stage's noise.
 
-The waveform mode (`wide` high) switches out most of C1 and C2, at plates that sit at the virtual grounds or at X, which carry only a few mV in the band. The switches are 1.2 mm NMOS devices (at most 20 Ohm at ss_cold), and a switched-out capacitor's plate is held at vcm by a weak device, so a mode change only moves the outputs briefly. `wide` is a static pin, set before reset release. The outputs settle within 1 mV in at most 3.0 us after a change (`lpf_mode`, ff_cold), inside the 5 us that rst_n is held after the supply.
+The waveform mode (`wide` high) switches out most of C1 and C2, at plates that sit at the virtual grounds or at X, which carry only a few mV in the band. The switches are 1.2 mm NMOS devices (at most 20 Ohm at ss_cold), and a switched-out capacitor's plate is held at vcm by a weak device, so a mode change only moves the outputs briefly. `wide` is a static pin, set before reset release. The outputs settle within 1 mV in at most 1.0 us after a change (`lpf_mode`, ss_hot), inside the 5 us that rst_n is held after the supply.
 
-The amplifier has a telescopic first stage with a PMOS pair in weak inversion (320 um2 a side), because the virtual grounds sit at vcm (0.45 V at 1.08 V), where the pair's tail keeps only about 50 mV over its saturation voltage at ss_cold. The NMOS cascodes are regulated, because the kit's NMOS keeps gm/gds near 20 at low Vds whatever its length. The output stage is push-pull across the two sides. Each NMOS driver takes its gate from its own side, and each PMOS driver mirrors a copy of the other side's NMOS driver, so an output can source or sink about 70 uA while a driver unit rests near 8 uA. The common-mode feedback acts through a cascoded sink on the pair's tail, where its devices' noise is common-mode, and through part of the output sources. A start-up path from the tail to the pair's drains removes a second stable state with both outputs at vdd, which the first cut had at ss_cold. The stage draws 222 uA at tt (180 to 272 uA over the corners, from an operating point of the stage alone).
+The amplifier has a telescopic first stage with a PMOS pair in weak inversion (320 um2 a side), because the virtual grounds sit at vcm (0.45 V at 1.08 V), where the pair's tail keeps only about 50 mV over its saturation voltage at ss_cold. The NMOS cascodes are regulated, because the kit's NMOS keeps gm/gds near 20 at low Vds whatever its length. The output stage is push-pull across the two sides. Each NMOS driver takes its gate from its own side, and each PMOS driver mirrors a copy of the other side's NMOS driver, so an output can source or sink about 70 uA while a driver unit rests near 8 uA. The common-mode feedback acts through a cascoded sink on the pair's tail, where its devices' noise is common-mode, and through part of the output sources. A start-up path from the tail to the pair's drains removes a second stable state with both outputs at vdd, which the first cut had at ss_cold. The stage draws 268 uA at tt (219 to 322 uA over the corners, from an operating point of the stage alone).
 
-Figures of the stage, from the sign-off run `signoff run signoff/dac.toml` of `bash .ci/run` on its schematic, with its load of 10 kOhm differential and 20 pF a pin and its inputs through 20 Ohm:
+The compensation capacitors feed back into the cascodes' sources, so those nodes must stay resistive well above the loop's crossover. Each cascode's booster therefore runs on about 26 uA. With a fraction of that the sources looked inductive up to tens of MHz, and the stage oscillated between 20 and 90 MHz with a light pin load. A capacitor between the first stage's outputs keeps the loop through the compensation capacitors below the cascodes' pole when the pins carry little capacitance, and 500 Ohm with 1.9 pF from each output to ground keeps the common-mode loop from coming back above 0 dB at 140 to 200 MHz. The stage is stable in closed loop over the whole pin load of the datasheet, from nothing on the pins to 10 kOhm differential with 20 pF a pin. `lpf_ring` kicks the pins with 20 uA for 1 ns at both ends of that range, in both modes, with steps of at most 0.05 ns, and `lpf_loop` reads both return ratios at both ends on 1000 points a decade, taking the margin at every 0 dB crossing.
+
+Figures of the stage, from `signoff sim signoff/dac.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` on its schematic, the decks of the sign-off run, with its load of 10 kOhm differential and 20 pF a pin and its inputs through 20 Ohm (the margins and the ringing also with 1 pF a pin and no resistor):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.013 dB | -0.014 dB | -0.016 dB |
-| Droop to 20 kHz, audio / waveform mode | at most 0.05 dB | 0.005 / 0.002 dB | 0.005 / 0.003 dB | 0.008 / 0.006 dB | 0.003 / 0.001 dB |
-| Attenuation at 2.5 MHz | at least 25 dB | 33.0 dB | 35.9 dB | 36.7 dB | 29.1 dB |
-| Attenuation at 5 MHz | at least 40 dB | 44.3 dB | 47.2 dB | 47.5 dB | 40.7 dB |
-| Corner, waveform mode | 1.6 to 2.5 MHz | 2.01 MHz | 1.66 MHz | 1.64 MHz | 2.50 MHz |
-| Differential / common-mode phase margin, worse mode | at least 55 deg | 73.6 / 66.7 deg | 71.9 / 66.7 deg | 83.1 / 58.1 deg | 66.0 / 71.3 deg |
-| THD at 1 kHz and full scale, worse mode | at most -90 dB | -112.6 dB | -110.4 dB | -100.7 dB | -119.7 dB |
-| Settling after a mode change | at most 5 us | 0.53 us | 0.28 us | 0.61 us | 3.04 us |
+| Gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.013 dB | -0.014 dB | -0.015 dB |
+| Droop to 20 kHz, audio / waveform mode | at most 0.05 dB | 0.005 / 0.002 dB | 0.006 / 0.003 dB | 0.009 / 0.006 dB | 0.003 / 0.001 dB |
+| Attenuation at 2.5 MHz | at least 25 dB | 32.9 dB | 35.8 dB | 36.5 dB | 29.1 dB |
+| Attenuation at 5 MHz | at least 40 dB | 43.7 dB | 46.5 dB | 46.5 dB | 40.5 dB |
+| Corner, waveform mode | 1.6 to 2.5 MHz | 2.00 MHz | 1.63 MHz | 1.63 MHz | 2.46 MHz |
+| Differential / common-mode phase margin, worst mode and pin load | at least 55 deg | 70.5 / 66.1 deg | 68.2 / 65.9 deg | 77.7 / 57.5 deg | 61.5 / 70.8 deg |
+| Ringing 1 us after a kick at the pins, worst mode and pin load | at most 0.1 | 0.00024 | 0.00021 | 0.00047 | 0.00008 |
+| THD at 1 kHz and full scale, worse mode | at most -90 dB | -112.2 dB | -109.5 dB | -99.6 dB | -119.7 dB |
+| Settling after a mode change | at most 5 us | 0.66 us | 0.58 us | 0.96 us | 0.40 us |
 
-The corner spreads with the kit's RC product, from 324 kHz at ss_hot to 502 kHz at ff_cold in the audio mode. The waveform mode's corner therefore sits close to both ends of its window. The stage's own noise is 13.2 uV in the band at tt (`lpf_noise`), 86.6 dB of dynamic range against the 96 dB goal, from the input pair (7.6 uV a device), the loads (4.0 uV) and the resistors (about 4.4 uV in all). At the pins the transimpedance amplifier's 47.8 uV still dominates, so the dynamic range there is 75.1 dB. Both rows are open in `signoff/pending`.
+The corner spreads with the kit's RC product, from 322 kHz at ss_hot to 499 kHz at ff_cold in the audio mode. The waveform mode's corner therefore sits close to both ends of its window. The stage's own noise is 13.1 uV in the band at tt (`lpf_noise`), 86.7 dB of dynamic range against the 96 dB goal, from the input pair (7.6 uV a device), the loads (4.0 uV) and the resistors (about 4.4 uV in all). At the pins the transimpedance amplifier's 47.8 uV still dominates, so the dynamic range there is 75.1 dB. Both rows are open in `signoff/pending`.
 
 The whole circuit runs through the stage in every transient bench: `dac_audio` holds `dac` and `lpf`, and the harness loads the pins. `loop`, `settle`, `oppoint` and `cm_step` hold the stage on the amplifier's outputs too (`benches/stage_load.inc`). At the pins, the `stream` bench compares the stage's outputs over the stream with the ideal FIR passed through a second-order response fitted on the same run's amplifier output and pins.
 
@@ -176,10 +180,11 @@ The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the s
 | `model_blocks` | the model's taps and `tia` block runs alone, then the model at trim code 16 | the model's full scale |
 | `noise` | `.noise` on `tia` with six static taps at 101010, 000000 and 111111, the bias, 2 pF and the wire loads of `dac` | noise in 20 Hz to 20 kHz at each code, dynamic range with the bias lines weighted for an idle stream, full-scale SNR, contributors by group; refuses outputs off vcm and Rf below its thermal floor, so a dead amplifier can't read as quiet |
 | `lpf_response` | the stage alone with the bias and its load, inputs through 20 Ohm, both modes | gain, droop, attenuation at 2.5 and 5 MHz, corners and Q |
-| `lpf_loop` | the stage opened at fbp/fbn, both modes | differential and common-mode phase margins, crossovers, loop gain at 1 kHz |
+| `lpf_loop` | the stage opened at fbp/fbn, both modes, at both ends of the pin load, 1000 points a decade | differential and common-mode phase margins over every 0 dB crossing, crossovers, loop gain at 1 kHz |
 | `lpf_noise` | `.noise` of `tia` and the stage at 101010, at the pins | noise in 20 Hz to 20 kHz, the stage's own part and devices, dynamic range |
 | `lpf_thd` | the stage alone, a 1 kHz full-scale sine, both modes | THD from harmonics 2 to 9 |
 | `lpf_mode` | the stage alone at a DC input while `wide` changes | step at a mode change, settling to 1 mV |
+| `lpf_ring` | the stage alone in closed loop at one end of the pin load and one mode a run, left at its operating point for 0.2 us, then 20 uA for 1 ns into the pins, steps of at most 0.05 ns | swing at rest, the kick's early swing and what is left 1 us later |
 | `logic` | the controller's self-checking bench around the model, each final code against the exact search, and the reset test, in Icarus | failed checks, unknown outputs |
 | `flow` | the stock OpenROAD flow on `dac_logic`, its timing at the slow and fast corners, the bench and the reset test on the routed netlist | routing violations, setup and hold slack, the hold path into d and cal, gate-level failures and unknown outputs, logic power after calibration with the controller's clock stopped, the registers still clocked then, and area |
 

@@ -49,7 +49,7 @@ While rst_n is low the logic holds every trim code at 16, the reference branches
 
 In operation every tap steers its current to `sump` for a one and to `sumn` for a zero, so the two summing nodes always share 502 units. The output is 2 Rf times the difference, 0.80 V peak to peak at tt, and the common mode of the inputs stays constant whatever the data.
 
-The reconstruction stage follows the amplifier with unity gain. In the audio mode (`wide` low) it is a Butterworth-like low-pass near 400 kHz, which takes at least 25 dB off at 2.5 MHz and 40 dB at 5 MHz on top of the FIR. In the waveform mode (`wide` high) most of its capacitors are switched out and the corner moves to about 2 MHz, for waveforms that need the bandwidth and can live with more of the modulator's noise. `wide` is meant to be set before reset release. The outputs settle within 1 mV in at most 3.0 us after it changes.
+The reconstruction stage follows the amplifier with unity gain. In the audio mode (`wide` low) it is a Butterworth-like low-pass near 400 kHz, which takes at least 25 dB off at 2.5 MHz and 40 dB at 5 MHz on top of the FIR. In the waveform mode (`wide` high) most of its capacitors are switched out and the corner moves to about 2 MHz, for waveforms that need the bandwidth and can live with more of the modulator's noise. `wide` is meant to be set before reset release. The outputs settle within 1 mV in at most 1.0 us after it changes.
 
 ## Results
 
@@ -62,9 +62,9 @@ Every figure names its view and the run that made it. "Extracted amplifier" mean
 | Calibration done and first valid output | at most 100 cycles | 62.8 | 62.8 | transistors with the logic, extracted amplifier | `calibrate` |
 | Full scale, differential peak to peak | 0.64 to 0.96 V | 0.802 V | 0.722 to 0.889 V | transistors, extracted amplifier | `stream` |
 | Stream error against the ideal FIR, settled | at most 1% (tt), 2% | 0.12% | 0.17% (ss_cold) | transistors, extracted amplifier | `stream` |
-| Supply power of the core and the stage after calibration | at most 2.4 mW | 2.28 mW | | transistors, extracted amplifier, schematic stage | `stream` |
-| Core, stage and logic together | at most 2.4 mW | 2.30 mW | | `stream` and the flow's power report | goal `total_power_mw` |
-| Stream at the pins against the ideal FIR through the fitted stage | at most 1% | 0.49% | | transistors, schematic stage | `stream` |
+| Supply power of the core and the stage after calibration | at most 2.4 mW | 2.34 mW | | transistors, extracted amplifier, schematic stage | `stream` |
+| Core, stage and logic together | at most 2.4 mW | 2.36 mW | | `stream` and the flow's power report | goal `total_power_mw` |
+| Stream at the pins against the ideal FIR through the fitted stage | at most 1% | 0.55% | | transistors, schematic stage | `stream` |
 | Full-scale settling to 1%, the stage on the outputs | at most 25 ns | 12.8 ns | 18.1 ns (ss_cold) | extracted amplifier | `settle` |
 | Differential loop phase margin, the stage on the outputs | at least 55 deg | 76.6 deg | 71.6 deg (ff_cold) | extracted amplifier | `loop` |
 | Common-mode loop phase margin, broken at the outputs, the stage on the outputs | at least 55 deg | 77.1 deg | 73.4 deg (ff_cold) | extracted amplifier | `loop` |
@@ -113,20 +113,23 @@ The notch depth is the FIR equation evaluated on the calibrated transistor weigh
 
 ## Reconstruction stage
 
-A differential multiple-feedback low-pass of second order with its own two-stage amplifier (telescopic PMOS-pair first stage, push-pull output, common-mode feedback through the pair's tail). All figures are from the sign-off run on the stage's schematic, except its current, which is from an operating point of the stage alone, loaded by 10 kOhm differential and 20 pF a pin and driven through 20 Ohm.
+A differential multiple-feedback low-pass of second order with its own two-stage amplifier (telescopic PMOS-pair first stage with regulated cascodes, push-pull output, common-mode feedback through the pair's tail). All figures are from `signoff sim signoff/dac.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` on the stage's schematic, with the decks of the sign-off run, except its current, which is from an operating point of the stage alone. The stage is loaded by 10 kOhm differential and 20 pF a pin and driven through 20 Ohm. The phase margins and the ringing are the worst of that load and 1 pF a pin without a resistor, the two ends of the range in the operating conditions.
+
+The stage is stable in closed loop over the whole pin load. `lpf_ring` leaves it at its operating point for 0.2 us, then drives 20 uA for 1 ns into the pins, with steps of at most 0.05 ns, and compares the swing 1 us later, and any swing at rest, with the kick's early swing. `lpf_loop` reads both return ratios on 1000 points a decade and takes the margin at every 0 dB crossing. A scratch run of `lpf_ring` over 0.3, 1, 3, 6, 10 and 20 pF a pin, each with and without 10 kOhm, in both modes and at the four corners, left at most 0.00047 of the kick after 1 us.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.013 dB | -0.014 dB | -0.016 dB | `lpf_response` |
-| Droop to 20 kHz, audio / waveform mode | at most 0.05 dB | 0.005 / 0.002 dB | 0.005 / 0.003 dB | 0.008 / 0.006 dB | 0.003 / 0.001 dB | `lpf_response` |
-| Attenuation at 2.5 MHz, audio mode | at least 25 dB | 33.0 dB | 35.9 dB | 36.7 dB | 29.1 dB | `lpf_response` |
-| Attenuation at 5 MHz, audio mode | at least 40 dB | 44.3 dB | 47.2 dB | 47.5 dB | 40.7 dB | `lpf_response` |
-| -3 dB corner, waveform mode | 1.6 to 2.5 MHz | 2.01 MHz | 1.66 MHz | 1.64 MHz | 2.50 MHz | `lpf_response` |
-| Differential phase margin, worse mode | at least 55 deg | 73.6 deg | 71.9 deg | 83.1 deg | 66.0 deg | `lpf_loop` |
-| Common-mode phase margin, worse mode | at least 55 deg | 66.7 deg | 66.7 deg | 58.1 deg | 71.3 deg | `lpf_loop` |
-| THD at 1 kHz, full scale, worse mode | at most -90 dB | -112.6 dB | -110.4 dB | -100.7 dB | -119.7 dB | `lpf_thd` |
-| Settling after a mode change, to 1 mV | at most 5 us | 0.53 us | 0.28 us | 0.61 us | 3.04 us | `lpf_mode` |
-| Stage current | | 222 uA | 180 uA | 189 uA | 272 uA | operating point of the stage alone |
+| Gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.013 dB | -0.014 dB | -0.015 dB | `lpf_response` |
+| Droop to 20 kHz, audio / waveform mode | at most 0.05 dB | 0.005 / 0.002 dB | 0.006 / 0.003 dB | 0.009 / 0.006 dB | 0.003 / 0.001 dB | `lpf_response` |
+| Attenuation at 2.5 MHz, audio mode | at least 25 dB | 32.9 dB | 35.8 dB | 36.5 dB | 29.1 dB | `lpf_response` |
+| Attenuation at 5 MHz, audio mode | at least 40 dB | 43.7 dB | 46.5 dB | 46.5 dB | 40.5 dB | `lpf_response` |
+| -3 dB corner, waveform mode | 1.6 to 2.5 MHz | 2.00 MHz | 1.63 MHz | 1.63 MHz | 2.46 MHz | `lpf_response` |
+| Differential phase margin, worst mode and pin load | at least 55 deg | 70.5 deg | 68.2 deg | 77.7 deg | 61.5 deg | `lpf_loop` |
+| Common-mode phase margin, worst mode and pin load | at least 55 deg | 66.1 deg | 65.9 deg | 57.5 deg | 70.8 deg | `lpf_loop` |
+| Ringing 1 us after a kick at the pins, against its early swing, worst mode and pin load | at most 0.1 | 0.00024 | 0.00021 | 0.00047 | 0.00008 | `lpf_ring` |
+| THD at 1 kHz, full scale, worse mode | at most -90 dB | -112.2 dB | -109.5 dB | -99.6 dB | -119.7 dB | `lpf_thd` |
+| Settling after a mode change, to 1 mV | at most 5 us | 0.66 us | 0.58 us | 0.96 us | 0.40 us | `lpf_mode` |
+| Stage current | | 268 uA | 219 uA | 230 uA | 322 uA | operating point of the stage alone |
 
 ![Stage response](img/stage_response.png)
 
@@ -176,17 +179,17 @@ Both goals are open (`signoff/pending`). The spectrum falls as 1/f across the ba
 
 At mid-scale the bias lines move both summing nodes alike and cancel. At the full-scale codes every tap copies the bias replica's noise into one side. The replica runs at 40 uA with twice the area it had, which halved its share. A resized amplifier (longer top sources and CMFB sinks, twice the input pair's fingers, larger Miller and lead capacitors) was drawn and reached 79.8 dB with every amplifier row met, but it is not in this release, because with it the operating point of `tap_cal` failed at the crossed corner ff_hot. With a noiseless amplifier the sinks, taps and Rf alone would give 89.5 dB.
 
-At the pins (`lpf_noise`: `tia` and the stage at 101010, audio mode, the same estimate at a static code) the noise at tt is 49.6 uV, a dynamic range of 75.1 dB against the goal of 96 dB. The stage's own devices give 13.2 uV of it (86.6 dB on their own): the input pair 7.6 uV a device, the first-stage loads 4.0 uV a device and the network's resistors about 4.4 uV in all. Both goals are open. The resistors alone allow about 96 dB with the 194 pF of the stage, so the stage needs more capacitance or a quieter amplifier before its own figure can meet 96 dB.
+At the pins (`lpf_noise`: `tia` and the stage at 101010, audio mode, the same estimate at a static code) the noise at tt is 49.6 uV, a dynamic range of 75.1 dB against the goal of 96 dB. The stage's own devices give 13.1 uV of it (86.7 dB on their own): the input pair 7.6 uV a device, the first-stage loads 4.0 uV a device and the network's resistors about 4.4 uV in all. Both goals are open. The resistors alone allow about 96 dB with the 200 pF of the stage, so the stage needs more capacitance or a quieter amplifier before its own figure can meet 96 dB.
 
 ## Power
 
 | Part | Power at tt | Source |
 |---|---|---|
-| Core and stage: bias, taps, amplifier, interface buffers, reconstruction stage | 2.26 mW | transistors, extracted amplifier, schematic stage (`stream`, supply current after calibration) |
-| of which the stage | about 0.27 mW | 222 uA, operating point of the stage alone |
+| Core and stage: bias, taps, amplifier, interface buffers, reconstruction stage | 2.34 mW | transistors, extracted amplifier, schematic stage (`stream`, supply current after calibration) |
+| of which the stage | about 0.32 mW | 268 uA, operating point of the stage alone |
 | Reference current | 12 uW | 10 uA at 1.2 V, drawn from its own supply |
 | Logic | 19.8 uW | the flow's power report at the typical corner (1.2 V, 25 C) after calibration, the controller's clock gate shut, din with half a transition a clock |
-| All | 2.29 mW | |
+| All | 2.37 mW | |
 
 The comparator and the reference branches are off after calibration. After calibration the clock reaches only the shift register and the reset synchronizer (8 of 61 flip-flops). With the controller's clock running the logic drew 91.1 uW. The core, the stage and the logic together are held to 2.4 mW by the sign-off's goal `total_power_mw`.
 
@@ -201,7 +204,7 @@ The comparator and the reference branches are off after calibration. After calib
 | Calibration path | 20,200 um2 | estimate |
 | Comparator | 700 um2 | estimate |
 | Analog core | 111,700 um2 | layout and estimates |
-| Reconstruction stage | 146,200 um2 of devices, 135,000 of them MIM plates; 410,000 um2 with the amplifier's ratio | estimate, an upper bound |
+| Reconstruction stage | 150,700 um2 of devices, 138,100 of them MIM plates; 423,000 um2 with the amplifier's ratio | estimate, an upper bound |
 | Logic | 13,100 um2 | the flow's core area (6,200 um2 of cells) |
 
 The estimates are each block's device area times the ratio that the drawn amplifier shows between its layout and its device area (2.81). A MOS device counts its gate with 0.3 um on every side for the contacts and the diffusion, resistors and capacitors their drawn size. `make area` (`scripts/device_area.py`) prints the table from the netlists. The stage's estimate with the amplifier's ratio is an upper bound, because an array of MIM capacitors packs close to its plate area. The bias is large for its current because of the 40 x 40 um capacitor on vr and the tap replica of 80 long units, and the calibration path because its reference branches are long NMOS devices.
