@@ -239,7 +239,7 @@ The sign-off needs `signoff`, the project's sign-off tool, on the PATH, with ngs
 | din | input | 1-bit stream, sampled on the rising edge |
 | outp, outn | output | the amplifier's differential output, 0.80 V peak to peak at full scale around vcm (0.50 V), loaded by the stage and up to 2 pF each |
 | wide | input | static; low for the audio mode (corner near 400 kHz), high for the waveform mode (near 2 MHz); set before reset release |
-| aoutp, aoutn | output | the stage's differential output, unity gain, around vcm; loads up to 10 kOhm differential and 20 pF each |
+| aoutp, aoutn | output | the stage's differential output, unity gain, around vcm; loads of at least 10 kOhm differential and at most 20 pF each |
 | done | output | calibration finished; the output is valid from the next falling edge |
 
 rst_n must stay low until at least 5 us after the supply and the reference current are valid. The bias lines settle within that time at every corner, and a calibration that starts earlier freezes trim codes taken against a bias that is still moving.
