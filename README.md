@@ -194,17 +194,17 @@ Each post script refuses a record that it can't judge rather than print a figure
 
 ## CI
 
-`bash .ci/run` in a clean clone with an empty HOME took 59 minutes on 8 cores (3545 s), with SIGNOFF PASS on the crossed corners and the drawn amplifier and SIGNOFF OPEN on `signoff/dac.toml`, whose only failed rows are the four noise goals listed in `signoff/pending`. CI prints each sign-off's wall and CPU time (user and system together):
+`bash .ci/run` in a clean clone with an empty HOME took 19.4 minutes on 8 cores (1165 s), with SIGNOFF PASS on the crossed corners and the drawn amplifier and SIGNOFF OPEN on `signoff/dac.toml`, whose only failed rows are the four noise goals listed in `signoff/pending` (51 of 55 rows met, six of six planted faults caught). CI prints each sign-off's wall and CPU time (user and system together):
 
 | Configuration | Wall | CPU |
 |---|---|---|
-| `signoff/dac.toml`, rows and five planted faults | 3041 s | 20,865 CPU-s |
-| `signoff/crossed.toml` | 259 s | 1,444 CPU-s |
-| `signoff/ota.toml` | 33 s | 113 CPU-s |
+| `signoff/dac.toml`, rows and six planted faults | 1007 s | 6,104 CPU-s |
+| `signoff/crossed.toml` | 84 s | 389 CPU-s |
+| `signoff/ota.toml` | 12 s | 41 CPU-s |
 
-The table is from the quiet run of the stage's step. The run of the measurement repairs that followed (`bash .ci/run` in a clean clone with an empty HOME, rc 0, the same verdicts, 50 of 54 rows and five of five planted faults) took 104 minutes and 446 CPU-minutes, because two other simulation jobs shared the 8 cores through all of it: 5503 s and 24,923 CPU-s for `signoff/dac.toml`, 441 s and 1,619 CPU-s for the crossed corners, 48 s and 147 CPU-s for the drawn amplifier. The repairs add three operating points to `noise` and nothing else that simulates.
+The whole run used 6,596 CPU-s, so a machine of two cores needs about an hour. On the same machine `signoff run signoff/dac.toml` of the tree before the stage's closed-loop bench took 873 s and 5,602 CPU-s. The 502 CPU-s between them are `lpf_ring` (about 245 CPU-s over the four corners), the finer `lpf_loop` (about 25 CPU-s more) and the planted weak-booster fault, whose oscillating runs take most of the rest.
 
-Before the reconstruction stage, `signoff/dac.toml` took 1726 s and 11,600 CPU-seconds. The stage sits in every whole-circuit run and in the amplifier benches, because it is the amplifier's real load, and that is most of the increase: each `calibrate` took about 400 s of wall time against 280 to 340 s before, each `stream` about 610 s. The stage's own benches take about 200 s in all over the four corners. On a machine of two cores the sign-off would now take about three hours, beyond CI's two, so its CPU time is the next thing to cut.
+Before the reconstruction stage, `signoff/dac.toml` took 1726 s and 11,600 CPU-seconds, on the machine of that time. The stage sits in every whole-circuit run and in the amplifier benches, because it is the amplifier's real load, and that is most of the increase: each `calibrate` took about 400 s of wall time against 280 to 340 s before, each `stream` about 610 s. The stage's own benches take about 200 s in all over the four corners. The tree before this change took 22,925 CPU-s for `signoff/dac.toml` in its own CI run and 5,602 CPU-s on the machine of the run above, so CPU times are compared here only within one machine. At the earlier rate two cores would need about three hours, beyond CI's two, and at today's about one.
 
 The whole-circuit runs keep ngspice's trtol at 7 (`set xtrtol=7` in the configuration's start-up lines), where the logic's XSPICE bridges would drop it to 1 for the whole circuit. That takes 30% off each `calibrate`, `stream` and `model` run, and the settled outputs of `calibrate` moved by less than 1 uV. The model's planted fault reruns the short `model_blocks` bench instead of the whole `model` bench.
 

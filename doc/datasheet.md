@@ -144,9 +144,9 @@ Records too long for the whole circuit run on the model. `make model-spectrum` d
 | Noise floor near fs/2 | -113.0 dBFS a bin, against -44.2 dBFS for the bit stream itself |
 | fs/2 notch of the weights | 120 dB (the floor of the measurement; the pairs match exactly without mismatch) |
 | SNDR to 20 kHz at the pins, audio mode | 98.3 dB |
-| Noise floor near fs/2 at the pins | -158.2 dBFS a bin |
+| Noise floor near fs/2 at the pins | -158.6 dBFS a bin |
 
-The model's stage is a second-order low-pass whose natural frequency, Q and gain come from an AC run of the stage at the same corner (at tt 362 kHz, Q 0.78 in the audio mode, and 1.73 MHz, Q 0.75 in the waveform mode). At the pins the stage integrates the whole waveform, including each step's settling, which the model takes from the amplifier's block runs for three step sizes and blends by the step's size. That shape's area does not scale exactly with the data, and it is the likely reason for the in-band floor of about -125 dBFS at the pins that the settled samples at the amplifier do not show. It was not analysed further.
+The model's stage is a second-order low-pass whose natural frequency, Q and gain come from an AC run of the stage at the same corner (at tt 356 kHz, Q 0.78 in the audio mode, and 1.60 MHz, Q 0.78 in the waveform mode). At the pins the stage integrates the whole waveform, including each step's settling, which the model takes from the amplifier's block runs for three step sizes and blends by the step's size. That shape's area does not scale exactly with the data, and it is the likely reason for the in-band floor of about -125 dBFS at the pins that the settled samples at the amplifier do not show. It was not analysed further.
 
 With mismatch the notch follows the calibrated weights, 53.8 dB in the worst of the 20 sign-off samples, and the noise near fs/2 rises with it.
 
