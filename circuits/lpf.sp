@@ -120,16 +120,17 @@ xmsd sbias sbias vss vss sg13_lv_nmos w=2u l=3.5u
 * The kit's NMOS keeps gm/gds near 20 at 0.2 to 0.3 V of Vds whatever its
 * length, so a plain cascode held the first stage near 50 dB. Each cascode's
 * gate comes from a small common-source stage on its own source, which also
-* holds the loads' Vds at 0.16 to 0.29 V.
+* holds the loads' Vds at 0.15 to 0.28 V.
 * Each booster runs on about 26 uA, so that the cascode's source stays
 * resistive up to tens of MHz. With 2 uA it looked inductive there, and with
 * Cc on it the stage oscillated between 20 and 90 MHz at a light pin load.
-* At 13 uA the booster loop itself still rang near 100 MHz. Eight fingers of
-* xman keep the loads' Vds at the higher current.
+* At 13 uA the booster loop itself still rang near 100 MHz. Twelve fingers
+* of xman keep the loads' Vds where it was with 2 uA, because the output
+* common mode at ff_hot follows it closely (39 mV high with eight fingers).
 xmkn dn rgn kn vss sg13_lv_nmos w=16u l=1u
 xmkp dp rgp kp vss sg13_lv_nmos w=16u l=1u
-xman rgn kn vss vss sg13_lv_nmos w=16u l=0.5u m=8
-xmap rgp kp vss vss sg13_lv_nmos w=16u l=0.5u m=8
+xman rgn kn vss vss sg13_lv_nmos w=16u l=0.5u m=12
+xmap rgp kp vss vss sg13_lv_nmos w=16u l=0.5u m=12
 xmbn rgn vbl vdd vdd sg13_lv_pmos w=20u l=1u m=4
 xmbp rgp vbl vdd vdd sg13_lv_pmos w=20u l=1u m=4
 
