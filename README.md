@@ -23,14 +23,14 @@ The table below is the sign-off run `signoff run signoff/dac.toml` that `bash .c
 
 | Row | Limit | tt | Corners | View | Status |
 |---|---|---|---|---|---|
-| Tap weight error after trim (mismatch) | at most 2% | 0.17 to 0.53% | 0.93% | transistors, extracted amplifier | met |
+| Tap weight error after trim (mismatch) | at most 2% | 0.17 to 0.53% | 0.92% | transistors, extracted amplifier | met |
 | fs/2 notch depth, from the calibrated weights | at least 32 dB (stretch 40) | 59.5 to 73.3 dB | 53.8 dB | FIR equation on the transistor run's weights | met |
 | Calibration done and first valid output | at most 100 cycles | 62.8 | 62.8 | transistors with the logic, extracted amplifier | met |
 | Full scale, differential peak to peak | 0.64 to 0.96 V | 0.802 V | 0.722 to 0.889 V | transistors, extracted amplifier | met |
 | Stream error, typical | at most 1% of full scale | 0.12% | | transistors, extracted amplifier | met |
 | Stream error over corners | at most 2% of full scale | 0.12% | 0.17% | transistors, extracted amplifier | met |
 | Supply power after calibration, core and reconstruction stage | at most 2.4 mW | 2.34 mW | | transistors, extracted amplifier, schematic stage | met |
-| Start-up from a 1 us supply ramp, with the stage | at most 5 us | 1.28 us | 2.06 us | transistors, extracted amplifier | met |
+| Start-up from a 1 us supply ramp, with the stage | at most 5 us | 1.50 us | 2.13 us | transistors, extracted amplifier | met |
 | Full-scale settling to 1%, the stage on the outputs | at most 25 ns | 12.8 ns | 18.1 ns | extracted amplifier | met |
 | Differential loop phase margin, the stage on the outputs | at least 55 deg | 76.6 deg | 71.6 deg | extracted amplifier | met |
 | Common-mode loop phase margin, broken at the outputs, the stage on the outputs | at least 55 deg | 77.1 deg | 73.4 deg | extracted amplifier | met |
@@ -55,7 +55,7 @@ The project's own rows, in the same run:
 | Comparator offset, 5 samples a corner | at most 3.5 mV | 1.02 mV | 1.02 mV | met |
 | Trim codes' distance from 0 and 31 | at least 1 | 15 | 14 | met |
 | Code difference inside a pair, no mismatch | at most 1 | 0 | 1 | met |
-| Tap error with reset released 5 us after the supply ramp | at most 2% | 0.09% | | met |
+| Tap error with reset released 5 us after the supply ramp | at most 2% | 0.08% | | met |
 | Tap against its branch at code 16, before trim | at most 6% | 0.50 to 0.99% | 1.50% | met |
 | Tap latch hold after the rising clock edge | at most 0.2 ns (the flow's constraint) | 0.120 ns | 0.151 ns | met |
 | Model's fitted tap weights against the transistors' | at most 0.25% of full scale | 0.018% | tt only | met |
@@ -66,14 +66,14 @@ The project's own rows, in the same run:
 | SNR at full scale in 20 Hz to 20 kHz (`.noise` estimate) | at least 94 dB | 74.6 dB | 73.1 dB | open |
 | Logic power after calibration, controller's clock stopped | at most 45 uW | 19.8 uW | | met |
 | Core, stage and logic together (goal `total_power_mw`) | at most 2.4 mW | 2.36 mW | | met |
-| Stage gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.015 dB | met |
+| Stage gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.016 dB | met |
 | Stage droop to 20 kHz, audio / waveform mode | at most 0.05 dB | 0.005 / 0.002 dB | 0.009 / 0.006 dB | met |
-| Stage attenuation at 2.5 MHz / 5 MHz, audio mode | at least 25 / 40 dB | 32.9 / 43.7 dB | 29.1 / 40.5 dB | met |
-| Stage corner, waveform mode | 1.6 to 2.5 MHz | 2.00 MHz | 1.63 to 2.46 MHz | met |
-| Stage phase margins, differential / common mode, worst of both modes and both ends of the pin load | at least 55 deg | 70.5 / 66.1 deg | 61.5 / 57.5 deg | met |
-| Stage ringing 1 us after a 20 uA, 1 ns kick at the pins against its early swing, both modes, both ends of the pin load | at most 0.1 | 0.00024 | 0.00047 | met |
-| Stage THD at 1 kHz, full scale, worse mode | at most -90 dB | -112.2 dB | -99.6 dB | met |
-| Stage settling after a mode change | at most 5 us | 0.66 us | 0.96 us | met |
+| Stage attenuation at 2.5 MHz / 5 MHz, audio mode | at least 25 / 40 dB | 33.0 / 43.8 dB | 29.1 / 40.5 dB | met |
+| Stage corner, waveform mode | 1.6 to 2.5 MHz | 1.99 MHz | 1.62 to 2.45 MHz | met |
+| Stage phase margins, differential / common mode, worst of both modes and both ends of the pin load | at least 55 deg | 71.1 / 66.6 deg | 62.2 / 58.1 deg | met |
+| Stage ringing 1 us after a 20 uA, 1 ns kick at the pins against its early swing, both modes, both ends of the pin load | at most 0.1 | 0.00024 | 0.00046 | met |
+| Stage THD at 1 kHz, full scale, worse mode | at most -90 dB | -112.5 dB | -100.5 dB | met |
+| Stage settling after a mode change | at most 5 us | 0.52 us | 0.94 us | met |
 | Stream at the pins against the ideal FIR through the fitted stage | at most 1% of full scale | 0.55% | tt only | met |
 | Dynamic range at the pins, `tia` and stage at mid-scale (`.noise` estimate) | at least 96 dB | 75.1 dB | tt only | open |
 | Dynamic range of the stage's own noise (`.noise` estimate) | at least 96 dB | 86.7 dB | tt only | open |
@@ -90,9 +90,9 @@ At ff_cold, where one mismatch draw used to stop the simulator, other draws run 
 
 A large C1 shunts X hard, so little of the input reaches the output past the amplifier at 5 MHz, where the amplifier's loop gain is low. With C1 only four times C2 that path took 2 to 6 dB off the 40 dB at 5 MHz. The larger ratio raises R, though, and the resistors then give about 4.4 uV of the stage's noise.
 
-The waveform mode (`wide` high) switches out most of C1 and C2, at plates that sit at the virtual grounds or at X, which carry only a few mV in the band. The switches are 1.2 mm NMOS devices (at most 20 Ohm at ss_cold), and a switched-out capacitor's plate is held at vcm by a weak device, so a mode change only moves the outputs briefly. `wide` is a static pin, set before reset release. The outputs settle within 1 mV in at most 1.0 us after a change (`lpf_mode`, ss_hot), inside the 5 us that rst_n is held after the supply.
+The waveform mode (`wide` high) switches out most of C1 and C2, at plates that sit at the virtual grounds or at X, which carry only a few mV in the band. The switches are 1.2 mm NMOS devices (at most 20 Ohm at ss_cold), and a switched-out capacitor's plate is held at vcm by a weak device, so a mode change only moves the outputs briefly. `wide` is a static pin, set before reset release. The outputs settle within 1 mV in at most 0.94 us after a change (`lpf_mode`, ss_hot), inside the 5 us that rst_n is held after the supply.
 
-The amplifier has a telescopic first stage with a PMOS pair in weak inversion (320 um2 a side), because the virtual grounds sit at vcm (0.45 V at 1.08 V), where the pair's tail keeps only about 50 mV over its saturation voltage at ss_cold. The NMOS cascodes are regulated, because the kit's NMOS keeps gm/gds near 20 at low Vds whatever its length. The output stage is push-pull across the two sides. Each NMOS driver takes its gate from its own side, and each PMOS driver mirrors a copy of the other side's NMOS driver, so an output can source or sink about 70 uA while a driver unit rests near 8 uA. The common-mode feedback acts through a cascoded sink on the pair's tail, where its devices' noise is common-mode, and through part of the output sources. A start-up path from the tail to the pair's drains removes a second stable state with both outputs at vdd, which the first cut had at ss_cold. The stage draws 268 uA at tt (219 to 322 uA over the corners, from an operating point of the stage alone).
+The amplifier has a telescopic first stage with a PMOS pair in weak inversion (320 um2 a side), because the virtual grounds sit at vcm (0.45 V at 1.08 V), where the pair's tail keeps only about 50 mV over its saturation voltage at ss_cold. The NMOS cascodes are regulated, because the kit's NMOS keeps gm/gds near 20 at low Vds whatever its length. The output stage is push-pull across the two sides. Each NMOS driver takes its gate from its own side, and each PMOS driver mirrors a copy of the other side's NMOS driver, so an output can source or sink about 70 uA while a driver unit rests near 8 uA. The common-mode feedback acts through a cascoded sink on the pair's tail, where its devices' noise is common-mode, and through part of the output sources. A start-up path from the tail to the pair's drains removes a second stable state with both outputs at vdd, which the first cut had at ss_cold. The stage draws 271 uA at tt (221 to 325 uA over the corners, from an operating point of the stage alone).
 
 The compensation capacitors feed back into the cascodes' sources, so those nodes must stay resistive well above the loop's crossover. Each cascode's booster therefore runs on about 26 uA. With a fraction of that the sources looked inductive up to tens of MHz, and the stage oscillated between 20 and 90 MHz with a light pin load. A capacitor between the first stage's outputs keeps the loop through the compensation capacitors below the cascodes' pole when the pins carry little capacitance, and 500 Ohm with 1.9 pF from each output to ground keeps the common-mode loop from coming back above 0 dB at 140 to 200 MHz. The stage is stable in closed loop over the whole pin load of the datasheet, from nothing on the pins to 10 kOhm differential with 20 pF a pin. `lpf_ring` kicks the pins with 20 uA for 1 ns at both ends of that range, in both modes, with steps of at most 0.05 ns, and `lpf_loop` reads both return ratios at both ends on 1000 points a decade, taking the margin at every 0 dB crossing.
 
@@ -100,15 +100,15 @@ Figures of the stage, from `signoff sim signoff/dac.toml BENCH --corner tt,ss_co
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.013 dB | -0.014 dB | -0.015 dB |
+| Gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.013 dB | -0.014 dB | -0.016 dB |
 | Droop to 20 kHz, audio / waveform mode | at most 0.05 dB | 0.005 / 0.002 dB | 0.006 / 0.003 dB | 0.009 / 0.006 dB | 0.003 / 0.001 dB |
-| Attenuation at 2.5 MHz | at least 25 dB | 32.9 dB | 35.8 dB | 36.5 dB | 29.1 dB |
-| Attenuation at 5 MHz | at least 40 dB | 43.7 dB | 46.5 dB | 46.5 dB | 40.5 dB |
-| Corner, waveform mode | 1.6 to 2.5 MHz | 2.00 MHz | 1.63 MHz | 1.63 MHz | 2.46 MHz |
-| Differential / common-mode phase margin, worst mode and pin load | at least 55 deg | 70.5 / 66.1 deg | 68.2 / 65.9 deg | 77.7 / 57.5 deg | 61.5 / 70.8 deg |
-| Ringing 1 us after a kick at the pins, worst mode and pin load | at most 0.1 | 0.00024 | 0.00021 | 0.00047 | 0.00008 |
-| THD at 1 kHz and full scale, worse mode | at most -90 dB | -112.2 dB | -109.5 dB | -99.6 dB | -119.7 dB |
-| Settling after a mode change | at most 5 us | 0.66 us | 0.58 us | 0.96 us | 0.40 us |
+| Attenuation at 2.5 MHz | at least 25 dB | 33.0 dB | 35.8 dB | 36.6 dB | 29.1 dB |
+| Attenuation at 5 MHz | at least 40 dB | 43.8 dB | 46.5 dB | 46.6 dB | 40.5 dB |
+| Corner, waveform mode | 1.6 to 2.5 MHz | 1.99 MHz | 1.63 MHz | 1.62 MHz | 2.45 MHz |
+| Differential / common-mode phase margin, worst mode and pin load | at least 55 deg | 71.1 / 66.6 deg | 68.5 / 66.6 deg | 78.2 / 58.1 deg | 62.2 / 71.4 deg |
+| Ringing 1 us after a kick at the pins, worst mode and pin load | at most 0.1 | 0.00024 | 0.00021 | 0.00046 | 0.00008 |
+| THD at 1 kHz and full scale, worse mode | at most -90 dB | -112.5 dB | -110.2 dB | -100.5 dB | -119.6 dB |
+| Settling after a mode change | at most 5 us | 0.52 us | 0.58 us | 0.94 us | 0.41 us |
 
 The corner spreads with the kit's RC product, from 322 kHz at ss_hot to 499 kHz at ff_cold in the audio mode. The waveform mode's corner therefore sits close to both ends of its window. The stage's own noise is 13.1 uV in the band at tt (`lpf_noise`), 86.7 dB of dynamic range against the 96 dB goal, from the input pair (7.6 uV a device), the loads (4.0 uV) and the resistors (about 4.4 uV in all). At the pins the transimpedance amplifier's 47.8 uV still dominates, so the dynamic range there is 75.1 dB. Both rows are open in `signoff/pending`.
 
@@ -143,16 +143,16 @@ Every short bench ran once at every crossed corner on this design (`signoff sim 
 | Summing-node difference | at most 2 mV | 1.48 mV, ff_hot_wcs | 0.99 mV, ss_hot |
 | Smaller input device's share | at least 10% | 49.5%, ff_hot_wcs | 49.7%, ss_hot |
 | Output from either rail | at least 0.15 V | 0.250 V, sf_cold | 0.241 V, ss_cold |
-| Output stage Vds over Vdsat | at least 50 mV | 141.5 mV, sf_cold (82.6 mV, ff_hot_wcs, before the stage loaded the outputs) | 78.1 mV, ss_hot |
-| Input-pair tail Vds over Vdsat | at least 0 mV | 72.0 mV, ss_cold_bcs | 76.1 mV, ss_hot |
+| Output stage Vds over Vdsat | at least 50 mV | 141.5 mV, sf_cold (82.6 mV, ff_hot_wcs, before the stage loaded the outputs) | 78.2 mV, ss_hot |
+| Input-pair tail Vds over Vdsat | at least 0 mV | 72.0 mV, ss_cold_bcs | 76.2 mV, ss_hot |
 | Tap against its branch at code 16 | at most 3% | 0.60%, ff_hot | |
 | Current left with cal high | at most 0.05% | 0.0026%, ff_hot | 0.0017%, ss_hot |
-| Trim steps | 0.375 to 0.625% | 0.462 to 0.527% | 0.439 to 0.567% |
+| Trim steps | 0.375 to 0.625% | 0.462 to 0.527% | 0.442 to 0.569% |
 | Comparator offset, 5 samples | at most 3.5 mV | 2.02 mV, ff_hot | 1.02 mV, ss_hot |
-| Full-scale settling, extracted amplifier | at most 25 ns | 18.2 ns, ff_hot_wcs | 18.0 ns, ss_cold |
-| Differential phase margin, extracted amplifier | at least 55 deg | 67.6 deg, ff_hot | 71.1 deg, ff_cold |
-| Common-mode phase margin at the outputs, extracted amplifier | at least 55 deg | 69.9 deg, ss_cold_bcs | 73.4 deg, ff_cold |
-| Start-up, with the stage | at most 5 us | 1.83 us, ss_cold_bcs | 2.06 us, ss_cold |
+| Full-scale settling, extracted amplifier | at most 25 ns | 18.2 ns, ff_hot_wcs | 18.1 ns, ss_cold |
+| Differential phase margin, extracted amplifier | at least 55 deg | 67.6 deg, ff_hot | 71.6 deg, ff_cold |
+| Common-mode phase margin at the outputs, extracted amplifier | at least 55 deg | 69.8 deg, ss_cold_bcs | 73.4 deg, ff_cold |
+| Start-up, with the stage | at most 5 us | 1.93 us, ss_cold_bcs | 2.13 us, ss_cold |
 
 The configuration keeps the `oppoint`, `tia_codes` and `tap_ratio` rows at the sf and fs corners, and each other row at its worst crossed corner, with the comparator's offset over 5 samples at ff_hot. With the stage on the amplifier's outputs it took 1,565 CPU-seconds (about 26 CPU-minutes) in the CI run. The start-up figures with the stage come from `signoff sim signoff/crossed.toml startup --corner C` at each of the seven corners (1.46 to 1.83 us), because the configuration holds no start-up row. The comparator's nominal offset at the hot, high-supply corners comes from the testbench's unequal source impedances on its two inputs (20 kOhm against 5 kOhm with 4 pF). With equal impedances it drops to 0.04 mV.
 
@@ -194,15 +194,15 @@ Each post script refuses a record that it can't judge rather than print a figure
 
 ## CI
 
-`bash .ci/run` in a clean clone with an empty HOME took 19.4 minutes on 8 cores (1165 s), with SIGNOFF PASS on the crossed corners and the drawn amplifier and SIGNOFF OPEN on `signoff/dac.toml`, whose only failed rows are the four noise goals listed in `signoff/pending` (51 of 55 rows met, six of six planted faults caught). CI prints each sign-off's wall and CPU time (user and system together):
+`bash .ci/run` in a clean clone with an empty HOME took 19.9 minutes on 8 cores (1195 s), with SIGNOFF PASS on the crossed corners and the drawn amplifier and SIGNOFF OPEN on `signoff/dac.toml`, whose only failed rows are the four noise goals listed in `signoff/pending` (51 of 55 rows met, six of six planted faults caught). CI prints each sign-off's wall and CPU time (user and system together):
 
 | Configuration | Wall | CPU |
 |---|---|---|
-| `signoff/dac.toml`, rows and six planted faults | 1007 s | 6,104 CPU-s |
-| `signoff/crossed.toml` | 84 s | 389 CPU-s |
-| `signoff/ota.toml` | 12 s | 41 CPU-s |
+| `signoff/dac.toml`, rows and six planted faults | 1013 s | 6,207 CPU-s |
+| `signoff/crossed.toml` | 89 s | 513 CPU-s |
+| `signoff/ota.toml` | 14 s | 45 CPU-s |
 
-The whole run used 6,596 CPU-s, so a machine of two cores needs about an hour. On the same machine `signoff run signoff/dac.toml` of the tree before the stage's closed-loop bench took 873 s and 5,602 CPU-s. The 502 CPU-s between them are `lpf_ring` (about 245 CPU-s over the four corners), the finer `lpf_loop` (about 25 CPU-s more) and the planted weak-booster fault, whose oscillating runs take most of the rest.
+The whole run used 6,846 CPU-s, so a machine of two cores needs about an hour. On the same machine `signoff run signoff/dac.toml` of the tree before the stage's closed-loop bench took 873 s and 5,602 CPU-s. The 605 CPU-s between them are `lpf_ring` (about 245 CPU-s over the four corners), the finer `lpf_loop` (about 25 CPU-s more) and the planted weak-booster fault, whose oscillating runs take most of the rest.
 
 Before the reconstruction stage, `signoff/dac.toml` took 1726 s and 11,600 CPU-seconds, on the machine of that time. The stage sits in every whole-circuit run and in the amplifier benches, because it is the amplifier's real load, and that is most of the increase: each `calibrate` took about 400 s of wall time against 280 to 340 s before, each `stream` about 610 s. The stage's own benches take about 200 s in all over the four corners. The tree before this change took 22,925 CPU-s for `signoff/dac.toml` in its own CI run and 5,602 CPU-s on the machine of the run above, so CPU times are compared here only within one machine. At the earlier rate two cores would need about three hours, beyond CI's two, and at today's about one.
 

@@ -49,7 +49,7 @@ While rst_n is low the logic holds every trim code at 16, the reference branches
 
 In operation every tap steers its current to `sump` for a one and to `sumn` for a zero, so the two summing nodes always share 502 units. The output is 2 Rf times the difference, 0.80 V peak to peak at tt, and the common mode of the inputs stays constant whatever the data.
 
-The reconstruction stage follows the amplifier with unity gain. In the audio mode (`wide` low) it is a Butterworth-like low-pass near 400 kHz, which takes at least 25 dB off at 2.5 MHz and 40 dB at 5 MHz on top of the FIR. In the waveform mode (`wide` high) most of its capacitors are switched out and the corner moves to about 2 MHz, for waveforms that need the bandwidth and can live with more of the modulator's noise. `wide` is meant to be set before reset release. The outputs settle within 1 mV in at most 1.0 us after it changes.
+The reconstruction stage follows the amplifier with unity gain. In the audio mode (`wide` low) it is a Butterworth-like low-pass near 400 kHz, which takes at least 25 dB off at 2.5 MHz and 40 dB at 5 MHz on top of the FIR. In the waveform mode (`wide` high) most of its capacitors are switched out and the corner moves to about 2 MHz, for waveforms that need the bandwidth and can live with more of the modulator's noise. `wide` is meant to be set before reset release. The outputs settle within 1 mV in at most 0.94 us after it changes.
 
 ## Results
 
@@ -57,7 +57,7 @@ Every figure names its view and the run that made it. "Extracted amplifier" mean
 
 | Figure | Limit | tt | Worst over corners | Source | Bench |
 |---|---|---|---|---|---|
-| Tap weight error after trim, 5 samples a corner | at most 2% | 0.17 to 0.53% | 0.93% (ss_cold) | transistors, extracted amplifier | `calibrate` |
+| Tap weight error after trim, 5 samples a corner | at most 2% | 0.17 to 0.53% | 0.92% (ss_cold) | transistors, extracted amplifier | `calibrate` |
 | fs/2 notch depth, 5 samples a corner | at least 32 dB (stretch 40) | 59.5 to 73.3 dB | 53.8 dB (ss_cold) | FIR equation on the transistors' weights | `calibrate` |
 | Calibration done and first valid output | at most 100 cycles | 62.8 | 62.8 | transistors with the logic, extracted amplifier | `calibrate` |
 | Full scale, differential peak to peak | 0.64 to 0.96 V | 0.802 V | 0.722 to 0.889 V | transistors, extracted amplifier | `stream` |
@@ -68,14 +68,14 @@ Every figure names its view and the run that made it. "Extracted amplifier" mean
 | Full-scale settling to 1%, the stage on the outputs | at most 25 ns | 12.8 ns | 18.1 ns (ss_cold) | extracted amplifier | `settle` |
 | Differential loop phase margin, the stage on the outputs | at least 55 deg | 76.6 deg | 71.6 deg (ff_cold) | extracted amplifier | `loop` |
 | Common-mode loop phase margin, broken at the outputs, the stage on the outputs | at least 55 deg | 77.1 deg | 73.4 deg (ff_cold) | extracted amplifier | `loop` |
-| Start-up from a 1 us supply ramp, stage included | at most 5 us | 1.28 us | 2.06 us (ss_cold) | transistors, extracted amplifier, schematic stage | `startup` |
+| Start-up from a 1 us supply ramp, stage included | at most 5 us | 1.50 us | 2.13 us (ss_cold) | transistors, extracted amplifier, schematic stage | `startup` |
 | Common-mode overshoot, 20 mV on vcm and 10 uA into the summing nodes, with each output's kick and creep | at most 25% | 10.9% | 11.9% (ss_hot) | extracted amplifier | `cm_step` |
 | Start-up from a 1 us supply ramp | at most 5 us | 1.28 us | 1.49 us (ss_hot) | transistors, extracted amplifier | `startup` |
 | Noise in 20 Hz to 20 kHz, dynamic range | at least 100 dB (goal, open) | 75.4 dB | 73.7 dB (ss_hot) | `.noise` at static codes, extracted amplifier | `noise` |
 | Noise in 20 Hz to 20 kHz, SNR at full scale | at least 94 dB (goal, open) | 74.6 dB | 73.1 dB (ss_hot) | `.noise` at static codes, extracted amplifier | `noise` |
 | Model against transistors, settled, 100 cycles | at most 2% of full scale | 0.14% | tt only | model and transistors, extracted amplifier | `model` |
 | Model's fitted tap weights against the transistors' | at most 0.25% of full scale | 0.018% | tt only | model and transistors, extracted amplifier | `model` |
-| Model against transistors, whole waveform | | 1.30% | tt only | model and transistors, extracted amplifier | `model` |
+| Model against transistors, whole waveform | | 1.34% | tt only | model and transistors, extracted amplifier | `model` |
 | Model's full scale at code 16 from its block runs | 0.64 to 0.96 V | 0.805 V | tt only | model on the block runs | `model_blocks` |
 | Controller bench around the model, failed checks | 0 | 0 of 35,900 | no corners | RTL and model | `logic` |
 | Unknown outputs in the reset test | 0 | 0 | no corners | RTL | `logic` |
@@ -99,13 +99,13 @@ Before trim each tap sits at code 16. The `untrimmed` bench holds the six taps a
 | Corner | Weight error, code 16 | Tap against its branch, code 16 | Notch, code 16 | Weight error, trimmed | Notch, trimmed |
 |---|---|---|---|---|---|
 | tt | 0.28 to 0.61% | 0.50 to 0.99% | 57.6 to 80.5 dB | 0.17 to 0.53% | 59.5 to 73.3 dB |
-| ss_cold | 0.28 to 0.65% | 0.41 to 1.50% | 57.4 to 88.3 dB | 0.31 to 0.93% | 53.8 to 66.2 dB |
-| ss_hot | 0.28 to 0.57% | 0.34 to 1.16% | 57.4 to 75.7 dB | 0.38 to 0.46% | 55.2 to 61.4 dB |
-| ff_cold | 0.27 to 0.65% | 0.73 to 1.29% | 58.0 to 100.9 dB | 0.26 to 0.61% | 57.6 to 87.8 dB |
+| ss_cold | 0.28 to 0.65% | 0.41 to 1.50% | 57.4 to 88.3 dB | 0.32 to 0.92% | 53.8 to 66.2 dB |
+| ss_hot | 0.28 to 0.57% | 0.34 to 1.16% | 57.4 to 75.7 dB | 0.39 to 0.46% | 54.6 to 61.4 dB |
+| ff_cold | 0.27 to 0.65% | 0.73 to 1.29% | 58.0 to 100.9 dB | 0.26 to 0.61% | 57.6 to 87.7 dB |
 
 The figures at code 16 are from the schematic (`untrimmed`), the trimmed ones from the whole circuit with the extracted amplifier (`calibrate`). The notch at code 16 uses the six tap currents in the same FIR equation as the trimmed notch. The two benches are different netlists, so their mismatch draws are not the same devices' draws, and the comparison holds between the ranges, not sample by sample.
 
-The kit's mismatch on taps of this size is small. Before trim no tap is more than 1.5% from its branch, well inside the trim range of -8 to +7.5%. The trim's 0.5% step is coarser than that spread, so calibration does not improve the weights in these draws. The worst trimmed figures (0.93% and 53.8 dB) are a little worse than the worst untrimmed ones (0.65% and 57.4 dB), because every trimmed weight carries up to half a step of quantization besides the comparator's and the branch's errors. The trim is there for what the mismatch model does not hold, such as gradients along the tap row, and for the systematic offset between the PMOS taps and the NMOS branches, which is at most 0.65% on the corners run so far (ff at 1.32 V and 105 C, `signoff/crossed.toml`).
+The kit's mismatch on taps of this size is small. Before trim no tap is more than 1.5% from its branch, well inside the trim range of -8 to +7.5%. The trim's 0.5% step is coarser than that spread, so calibration does not improve the weights in these draws. The worst trimmed figures (0.92% and 53.8 dB) are a little worse than the worst untrimmed ones (0.65% and 57.4 dB), because every trimmed weight carries up to half a step of quantization besides the comparator's and the branch's errors. The trim is there for what the mismatch model does not hold, such as gradients along the tap row, and for the systematic offset between the PMOS taps and the NMOS branches, which is at most 0.65% on the corners run so far (ff at 1.32 V and 105 C, `signoff/crossed.toml`).
 
 ## Notch
 
@@ -115,21 +115,21 @@ The notch depth is the FIR equation evaluated on the calibrated transistor weigh
 
 A differential multiple-feedback low-pass of second order with its own two-stage amplifier (telescopic PMOS-pair first stage with regulated cascodes, push-pull output, common-mode feedback through the pair's tail). All figures are from `signoff sim signoff/dac.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` on the stage's schematic, with the decks of the sign-off run, except its current, which is from an operating point of the stage alone. The stage is loaded by 10 kOhm differential and 20 pF a pin and driven through 20 Ohm. The phase margins and the ringing are the worst of that load and 1 pF a pin without a resistor, the two ends of the range in the operating conditions.
 
-The stage is stable in closed loop over the whole pin load. `lpf_ring` leaves it at its operating point for 0.2 us, then drives 20 uA for 1 ns into the pins, with steps of at most 0.05 ns, and compares the swing 1 us later, and any swing at rest, with the kick's early swing. `lpf_loop` reads both return ratios on 1000 points a decade and takes the margin at every 0 dB crossing. A scratch run of `lpf_ring` over 0.3, 1, 3, 6, 10 and 20 pF a pin, each with and without 10 kOhm, in both modes and at the four corners, left at most 0.00047 of the kick after 1 us.
+The stage is stable in closed loop over the whole pin load. `lpf_ring` leaves it at its operating point for 0.2 us, then drives 20 uA for 1 ns into the pins, with steps of at most 0.05 ns, and compares the swing 1 us later, and any swing at rest, with the kick's early swing. `lpf_loop` reads both return ratios on 1000 points a decade and takes the margin at every 0 dB crossing. A scratch run of `lpf_ring` over 0.3, 1, 3, 6, 10 and 20 pF a pin, each with and without 10 kOhm, in both modes and at the four corners, left at most 0.00046 of the kick after 1 us.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.013 dB | -0.014 dB | -0.015 dB | `lpf_response` |
+| Gain at 1 kHz | within 0.1 dB | -0.014 dB | -0.013 dB | -0.014 dB | -0.016 dB | `lpf_response` |
 | Droop to 20 kHz, audio / waveform mode | at most 0.05 dB | 0.005 / 0.002 dB | 0.006 / 0.003 dB | 0.009 / 0.006 dB | 0.003 / 0.001 dB | `lpf_response` |
-| Attenuation at 2.5 MHz, audio mode | at least 25 dB | 32.9 dB | 35.8 dB | 36.5 dB | 29.1 dB | `lpf_response` |
-| Attenuation at 5 MHz, audio mode | at least 40 dB | 43.7 dB | 46.5 dB | 46.5 dB | 40.5 dB | `lpf_response` |
-| -3 dB corner, waveform mode | 1.6 to 2.5 MHz | 2.00 MHz | 1.63 MHz | 1.63 MHz | 2.46 MHz | `lpf_response` |
-| Differential phase margin, worst mode and pin load | at least 55 deg | 70.5 deg | 68.2 deg | 77.7 deg | 61.5 deg | `lpf_loop` |
-| Common-mode phase margin, worst mode and pin load | at least 55 deg | 66.1 deg | 65.9 deg | 57.5 deg | 70.8 deg | `lpf_loop` |
-| Ringing 1 us after a kick at the pins, against its early swing, worst mode and pin load | at most 0.1 | 0.00024 | 0.00021 | 0.00047 | 0.00008 | `lpf_ring` |
-| THD at 1 kHz, full scale, worse mode | at most -90 dB | -112.2 dB | -109.5 dB | -99.6 dB | -119.7 dB | `lpf_thd` |
-| Settling after a mode change, to 1 mV | at most 5 us | 0.66 us | 0.58 us | 0.96 us | 0.40 us | `lpf_mode` |
-| Stage current | | 268 uA | 219 uA | 230 uA | 322 uA | operating point of the stage alone |
+| Attenuation at 2.5 MHz, audio mode | at least 25 dB | 33.0 dB | 35.8 dB | 36.6 dB | 29.1 dB | `lpf_response` |
+| Attenuation at 5 MHz, audio mode | at least 40 dB | 43.8 dB | 46.5 dB | 46.6 dB | 40.5 dB | `lpf_response` |
+| -3 dB corner, waveform mode | 1.6 to 2.5 MHz | 1.99 MHz | 1.63 MHz | 1.62 MHz | 2.45 MHz | `lpf_response` |
+| Differential phase margin, worst mode and pin load | at least 55 deg | 71.1 deg | 68.5 deg | 78.2 deg | 62.2 deg | `lpf_loop` |
+| Common-mode phase margin, worst mode and pin load | at least 55 deg | 66.6 deg | 66.6 deg | 58.1 deg | 71.4 deg | `lpf_loop` |
+| Ringing 1 us after a kick at the pins, against its early swing, worst mode and pin load | at most 0.1 | 0.00024 | 0.00021 | 0.00046 | 0.00008 | `lpf_ring` |
+| THD at 1 kHz, full scale, worse mode | at most -90 dB | -112.5 dB | -110.2 dB | -100.5 dB | -119.6 dB | `lpf_thd` |
+| Settling after a mode change, to 1 mV | at most 5 us | 0.52 us | 0.58 us | 0.94 us | 0.41 us | `lpf_mode` |
+| Stage current | | 271 uA | 221 uA | 234 uA | 325 uA | operating point of the stage alone |
 
 ![Stage response](img/stage_response.png)
 
@@ -146,7 +146,7 @@ Records too long for the whole circuit run on the model. `make model-spectrum` d
 | SNDR to 20 kHz at the pins, audio mode | 98.3 dB |
 | Noise floor near fs/2 at the pins | -158.6 dBFS a bin |
 
-The model's stage is a second-order low-pass whose natural frequency, Q and gain come from an AC run of the stage at the same corner (at tt 356 kHz, Q 0.78 in the audio mode, and 1.60 MHz, Q 0.78 in the waveform mode). At the pins the stage integrates the whole waveform, including each step's settling, which the model takes from the amplifier's block runs for three step sizes and blends by the step's size. That shape's area does not scale exactly with the data, and it is the likely reason for the in-band floor of about -125 dBFS at the pins that the settled samples at the amplifier do not show. It was not analysed further.
+The model's stage is a second-order low-pass whose natural frequency, Q and gain come from an AC run of the stage at the same corner (at tt 356 kHz, Q 0.78 in the audio mode, and 1.60 MHz, Q 0.77 in the waveform mode). At the pins the stage integrates the whole waveform, including each step's settling, which the model takes from the amplifier's block runs for three step sizes and blends by the step's size. That shape's area does not scale exactly with the data, and it is the likely reason for the in-band floor of about -125 dBFS at the pins that the settled samples at the amplifier do not show. It was not analysed further.
 
 With mismatch the notch follows the calibrated weights, 53.8 dB in the worst of the 20 sign-off samples, and the noise near fs/2 rises with it.
 
@@ -186,7 +186,7 @@ At the pins (`lpf_noise`: `tia` and the stage at 101010, audio mode, the same es
 | Part | Power at tt | Source |
 |---|---|---|
 | Core and stage: bias, taps, amplifier, interface buffers, reconstruction stage | 2.34 mW | transistors, extracted amplifier, schematic stage (`stream`, supply current after calibration) |
-| of which the stage | about 0.32 mW | 268 uA, operating point of the stage alone |
+| of which the stage | about 0.33 mW | 271 uA, operating point of the stage alone |
 | Reference current | 12 uW | 10 uA at 1.2 V, drawn from its own supply |
 | Logic | 19.8 uW | the flow's power report at the typical corner (1.2 V, 25 C) after calibration, the controller's clock gate shut, din with half a transition a clock |
 | All | 2.37 mW | |
@@ -204,7 +204,7 @@ The comparator and the reference branches are off after calibration. After calib
 | Calibration path | 20,200 um2 | estimate |
 | Comparator | 700 um2 | estimate |
 | Analog core | 111,700 um2 | layout and estimates |
-| Reconstruction stage | 150,700 um2 of devices, 138,100 of them MIM plates; 423,000 um2 with the amplifier's ratio | estimate, an upper bound |
+| Reconstruction stage | 150,900 um2 of devices, 138,100 of them MIM plates; 423,000 um2 with the amplifier's ratio | estimate, an upper bound |
 | Logic | 13,100 um2 | the flow's core area (6,200 um2 of cells) |
 
 The estimates are each block's device area times the ratio that the drawn amplifier shows between its layout and its device area (2.81). A MOS device counts its gate with 0.3 um on every side for the contacts and the diffusion, resistors and capacitors their drawn size. `make area` (`scripts/device_area.py`) prints the table from the netlists. The stage's estimate with the amplifier's ratio is an upper bound, because an array of MIM capacitors packs close to its plate area. The bias is large for its current because of the 40 x 40 um capacitor on vr and the tap replica of 80 long units, and the calibration path because its reference branches are long NMOS devices.

@@ -136,13 +136,13 @@ Every figure here is from `signoff sim signoff/dac.toml BENCH --corner C` on the
 - **A second operating point with both outputs at vdd.** At ss_cold, with the inputs on vcm and the supply ramped from zero, the pair was cut off and the fixed output sources held the outputs at 1.03 V. Fix: a start-up path from the tail to the pair's drains, whose gates see vbl through about 200 kOhm and a capacitor to vdd. It leaks below 1 uA a side at the ss corners and is off at tt and ff_cold. A transient started in that state now recovers, and `startup` comes up at every corner (2.06 us at worst, ss_cold).
 - **A noise bench that never ran its analysis.** With vdd named as the noise input source, ngspice's noise analysis gave up on its own operating point, although the operating point before it converged. Fix: iref carries the AC unit and is the input source, as in the `noise` bench.
 - **Probes lost inside dac_audio.** The start-up and calibration decks probed `xdut.vr` and the bias lines, which sit one level down once dac_audio holds dac. Fix: `xdut.xdac.NET`, and `xdut.NET` for vcm, vbtail and vbout, which are dac's ports.
-- **Oscillation at the ends of the pin load.** With 1 pF a pin and no resistor the stage oscillated at every corner, and at ff_cold also with 10 kOhm and 20 pF (`lpf_ring`: 24.5 at worst against the limit of 0.1, ss_cold in the waveform mode, and 3.19 at ff_cold with the heavy load). On 1000 points a decade `lpf_loop` saw 1 + T circle the origin at ff_cold. The cascode boosters ran on about 2 uA, so the cascodes' sources, where Cc feeds back, looked inductive up to tens of MHz and formed a lightly damped resonance with Cc between 20 and 90 MHz. With a light load the loop through Cc crossed over near it. The benches had missed it, because `lpf_loop` took 40 points a decade at the heavy load only and every transient ran gear with steps of 1 ns or more. Fix: boosters of about 26 uA with eight fingers of xman, which keep the loads' Vds, cdd at twice its area, the always-in parts of C2 and C1 5.5% larger to center the waveform corner again, and 500 Ohm with 1.9 pF from each output to ground. Four attempts came first:
+- **Oscillation at the ends of the pin load.** With 1 pF a pin and no resistor the stage oscillated at every corner, and at ff_cold also with 10 kOhm and 20 pF (`lpf_ring`: 24.5 at worst against the limit of 0.1, ss_cold in the waveform mode, and 3.19 at ff_cold with the heavy load). On 1000 points a decade `lpf_loop` saw 1 + T circle the origin at ff_cold. The cascode boosters ran on about 2 uA, so the cascodes' sources, where Cc feeds back, looked inductive up to tens of MHz and formed a lightly damped resonance with Cc between 20 and 90 MHz. With a light load the loop through Cc crossed over near it. The benches had missed it, because `lpf_loop` took 40 points a decade at the heavy load only and every transient ran gear with steps of 1 ns or more. Fix: boosters of about 26 uA with twelve fingers of xman, which keep the loads' Vds, cdd at twice its area, the always-in parts of C2 and C1 5.5% larger to center the waveform corner again, and 500 Ohm with 1.9 pF from each output to ground. Four attempts came first:
   - cdd eight times larger: stable everywhere, but the amplifier slowed and the differential margin in the waveform mode fell to 46.6 degrees at ss_hot.
   - 3 or 6 pF on each output: the heavy load and the waveform mode were mended, and the audio mode oscillated harder with 1 pF on the pins.
   - 1 or 2 kOhm in series with Cc, or 1 or 4 pF on the boosters' outputs: worse. Faster mirrors in the output stage: no change.
   - cdd four times larger with boosters of about 6.5 uA: stable, but the waveform corner reached 2.79 MHz and the attenuation at 5 MHz 39.7 dB at ff_cold.
 
-  With boosters of 13 uA the booster loop itself still rang near 100 MHz (decay time about 0.1 us at ff_cold with 0.3 pF on the pins), and without the output resistors the CM loop came back above 0 dB at 140 to 200 MHz, with 55 degrees at its second crossing at ss_cold.
+  With eight fingers of xman the loads' Vds rose by about 15 mV, and the output common mode at ff_hot followed it to 39 mV above vcm, so `startup` missed its 20 mV window at the crossed corners ff_hot, ff_hot_wcs and fs_hot (`signoff sim signoff/crossed.toml startup`); twelve fingers put it back at -11 mV. With boosters of 13 uA the booster loop itself still rang near 100 MHz (decay time about 0.1 us at ff_cold with 0.3 pF on the pins), and without the output resistors the CM loop came back above 0 dB at 140 to 200 MHz, with 55 degrees at its second crossing at ss_cold.
 - **A margin read at the first crossing only.** A resonance past crossover can lift T above 0 dB again without circling -1. `lpf_loop_post` takes the worst margin over every 0 dB crossing, each as the angle between T and -1. On 7000 points the gain-phase check built a matrix of several GB and its post was killed at ff_cold. It now thins the record to about 50 points a decade first.
 
 The stage's own noise is open (`lpf_own_noise`, 96 dB at tt). Five attempts, each run with `lpf_noise` at tt:
